@@ -1,0 +1,73 @@
+`timescale 1ns/1ps
+
+module seq (
+    input  logic CLK,
+    input  logic EN,
+    input  logic AVDD_OK,
+    input  logic CORE_OK,
+    output logic BIAS_EN,
+    output logic STARTUP_EN,
+    output logic CLAMP_N,
+    output logic READY
+);
+
+    localparam int unsigned CLAMP_EDGE = 12;
+    localparam int unsigned READY_EDGE = 16;
+
+    logic       reset_n;
+    logic       enable_meta;
+    logic       core_meta;
+    logic       core_sync;
+    logic [3:0] count;
+
+    // The release of reset_n is not synchronised for the other flops. That is safe because
+    // each of them, except the two first stages, has its reset value on D when reset_n rises.
+    assign reset_n = EN & AVDD_OK;
+
+    // reset synchroniser
+    // enable_meta samples reset_n rather than a constant one to avoid a tie cell, whose
+    // resistor the kit's SPICE models lack. BIAS_EN is the second stage.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            enable_meta <= 1'b0;
+            BIAS_EN     <= 1'b0;
+        end else begin
+            enable_meta <= reset_n;
+            BIAS_EN     <= enable_meta;
+        end
+    end
+
+    // core_ok synchroniser
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            core_meta <= 1'b0;
+            core_sync <= 1'b0;
+        end else begin
+            core_meta <= CORE_OK;
+            core_sync <= core_meta;
+        end
+    end
+
+    // edge counter
+    // After edge k the count holds k - 2, so a flop that rises at edge k tests k - 3.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n)
+            count <= '0;
+        else if (BIAS_EN && count != '1)
+            count <= count + 4'd1;
+    end
+
+    // registered outputs
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            STARTUP_EN <= 1'b0;
+            CLAMP_N    <= 1'b0;
+            READY      <= 1'b0;
+        end else begin
+            STARTUP_EN <= BIAS_EN;
+            CLAMP_N    <= count >= 4'(CLAMP_EDGE - 3);
+            READY      <= count >= 4'(READY_EDGE - 3) && core_sync;
+        end
+    end
+
+endmodule

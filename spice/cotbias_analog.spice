@@ -1,0 +1,53 @@
+* cotbias_analog
+.include pnp_pair.spice
+.include res_r1r2.spice
+.include ota_ptat.spice
+.include ota_ctat.spice
+.include core_mirror.spice
+.include bias.spice
+.include startup.spice
+.include sum_trim.spice
+.include out_mirror.spice
+.include pwr.spice
+
+.subckt cotbias_analog VDDA VDDD VSS BIAS_EN STARTUP_EN CLAMP_N AVDD_OK_D CORE_OK_D TRIM0 TRIM1 TRIM2 TRIM3 OUT0 OUT1 OUT2 OUT3
+
+* front end
+XPNP E1F E1S E2 VSS pnp_pair
+XRES R1F R1S E2 R2F R2S VSS res_r1r2
+XA1 VDDA VSS R1S E1S VGP VBN VBP VCP VCN ota_ptat
+XA2 VDDA VSS R2S E1S VGC VBN VBP VCP VCN ota_ctat
+XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM IBIAS ISTP ISTC core_mirror
+XBIAS VDDA VSS IBIAS VBN VBP VCP VCN bias
+
+* trim and outputs
+XSUM ISUM VGO TRIM0 TRIM1 TRIM2 TRIM3 VSS sum_trim
+XOUT VDDA VSS VGO VCP CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
+
+* start-up and power control
+XSTART VDDA VSS ST_EN ST_EN_B VGP VGC VGO ISTP ISTC ISTO CORE_OK startup
+XPWR VDDA VDDD VSS BIAS_EN STARTUP_EN CLAMP_N CORE_OK AVDD_OK_D CORE_OK_D ST_EN ST_EN_B CLAMP VGP VGC VGO ISUM VBP VBN VCP VCN pwr
+
+* estimated wire loads
+* gate and bias lines run across the macro, the sense lines stay short
+CWVGP VGP VSS 10f
+CWVGC VGC VSS 10f
+CWVGO VGO VSS 5f
+CWVCP VCP VSS 15f
+CWVCN VCN VSS 10f
+CWVBN VBN VSS 10f
+CWVBP VBP VSS 10f
+CWE1F E1F VSS 10f
+CWE1S E1S VSS 5f
+CWR1F R1F VSS 5f
+CWR1S R1S VSS 5f
+CWR2F R2F VSS 10f
+CWR2S R2S VSS 5f
+CWISUM ISUM VSS 10f
+CWIBIAS IBIAS VSS 5f
+CWOUT0 OUT0 VSS 10f
+CWOUT1 OUT1 VSS 10f
+CWOUT2 OUT2 VSS 10f
+CWOUT3 OUT3 VSS 10f
+
+.ends cotbias_analog

@@ -1,0 +1,32 @@
+* out_mirror
+.subckt out_mirror VDDA VSS VGO VCP CLAMP ISTO OUT0 OUT1 OUT2 OUT3
+
+* itrim diode
+XD VDDA VGO VCP VGO out_mirror_unit
+
+* outputs and the start-up sense copy
+XO0 VDDA VGO VCP OUT0 out_mirror_unit
+XO1 VDDA VGO VCP OUT1 out_mirror_unit
+XO2 VDDA VGO VCP OUT2 out_mirror_unit
+XO3 VDDA VGO VCP OUT3 out_mirror_unit
+XO4 VDDA VGO VCP ISTO out_mirror_unit
+
+* output clamps
+XK0 OUT0 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK1 OUT1 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK2 OUT2 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK3 OUT3 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate line decoupling to vdda
+* 2 pF against about 5 fF to vss (one cascode drain and wiring) keeps the line 400 times stiffer to vdda
+XCD VGO VDDA sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+.ends out_mirror
+
+* cascoded unit, 1 ua
+.subckt out_mirror_unit VDDA GATE VCP DRAIN
+* gm/ID 6, 0.33 uA/um, VDSsat 0.28 V (pfet_01v8_lvt L=8 tt); long for matching
+XMS MID GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* narrow minimum-length cascode keeps out's capacitance to supply-following nodes below 0.6 fF
+XMC DRAIN VCP MID VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends out_mirror_unit

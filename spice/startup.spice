@@ -1,0 +1,69 @@
+* startup
+.subckt startup VDDA VSS ST_EN ST_EN_B VGP VGC VGO ISTP ISTC ISTO CORE_OK
+
+* current detectors
+* each sense copy of ip, ic or itrim pulls its node up against a sink of about half its final value
+XDP ISTP ST_EN ST_EN_B VSS startup_sink
+XDC ISTC ST_EN ST_EN_B VSS startup_sink
+XDO ISTO ST_EN ST_EN_B VSS startup_sink
+
+* core_ok and the active window
+XNA ISTP ISTC ISTO NOT_OK VDDA VSS startup_nand3
+XIO NOT_OK CORE_OK VDDA VSS startup_inv
+XNR ST_EN_B CORE_OK ACTIVE VDDA VSS startup_nor2
+XIA ACTIVE ACTIVE_B VDDA VSS startup_inv
+
+* vgp kick
+* about 6 uA, enough to bring the core out of its zero-current state in a few us without slamming vgp to ground
+XK VGP ACTIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pre-charge ties of vgc and the output mirror gate to vgp
+XTCN VGC ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTCP VGC ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTON VGO ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTOP VGO ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+.ends startup
+
+* reference sink and reset
+* fourteen long devices in series give about 0.5 uA at tt with the gate at vdda (0.42 to 0.55 uA over corners)
+.subckt startup_sink NODE ST_EN ST_EN_B VSS
+XS1 NODE ST_EN N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2 N1 ST_EN N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS3 N2 ST_EN N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS4 N3 ST_EN N4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS5 N4 ST_EN N5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS6 N5 ST_EN N6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS7 N6 ST_EN N7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS8 N7 ST_EN N8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS9 N8 ST_EN N9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS10 N9 ST_EN N10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS11 N10 ST_EN N11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS12 N11 ST_EN N12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS13 N12 ST_EN N13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS14 N13 ST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XR NODE ST_EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends startup_sink
+
+* logic on vdda
+* long channels limit the crowbar current while a detector node crosses mid-rail
+.subckt startup_inv A Y VDDA VSS
+XP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends startup_inv
+
+.subckt startup_nand3 A B C Y VDDA VSS
+XPA Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPB Y B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPC Y C VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNB N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNC N2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends startup_nand3
+
+.subckt startup_nor2 A B Y VDDA VSS
+XPA N1 A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPB Y B N1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends startup_nor2

@@ -1,0 +1,6 @@
+module tiny(A, Y);
+  input A;
+  output Y;
+  sky130_fd_sc_hd__inv_1 _0_ (.A(A), .Y(Y));
+  always @(posedge A) ;
+endmodule

@@ -1,0 +1,6 @@
+module tiny(A, B, Y);
+  input A;
+  input B;
+  output Y;
+  sky130_fd_sc_hd__nand2_1 _0_ (.A(A), .Y(Y));
+endmodule

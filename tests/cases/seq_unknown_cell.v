@@ -1,0 +1,5 @@
+module tiny(A, Y);
+  input A;
+  output Y;
+  sky130_fd_sc_hd__inv_99 _0_ (.A(A), .Y(Y));
+endmodule
