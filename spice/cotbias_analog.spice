@@ -17,8 +17,8 @@ XPNP E1F E1S E2 VSS pnp_pair
 XRES R1F R1S E2 R2F R2S VSS res_r1r2
 XA1 VDDA VSS R1S E1S VGP VBN VBP VCP VCN ota_ptat
 XA2 VDDA VSS R2S E1S VGC VBN VBP VCP VCN ota_ctat
-XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM IBIAS ISTP ISTC core_mirror
-XBIAS VDDA VSS IBIAS VBN VBP VCP VCN bias
+XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM VBN ISTP ISTC core_mirror
+XBIAS VDDA VSS VBN VBP VCP VCN bias
 
 * trim and outputs
 XSUM ISUM VGO TRIM0 TRIM1 TRIM2 TRIM3 VSS sum_trim
@@ -44,7 +44,6 @@ CWR1S R1S VSS 5f
 CWR2F R2F VSS 10f
 CWR2S R2S VSS 5f
 CWISUM ISUM VSS 10f
-CWIBIAS IBIAS VSS 5f
 CWOUT0 OUT0 VSS 10f
 CWOUT1 OUT1 VSS 10f
 CWOUT2 OUT2 VSS 10f

@@ -12,10 +12,12 @@ XNA ISTP ISTC ISTO NOT_OK VDDA VSS startup_nand3
 XIO NOT_OK CORE_OK VDDA VSS startup_inv
 XNR ST_EN_B CORE_OK ACTIVE VDDA VSS startup_nor2
 XIA ACTIVE ACTIVE_B VDDA VSS startup_inv
+XNK ST_EN_B ISTP KICK VDDA VSS startup_nor2
 
 * vgp kick
-* about 6 uA, enough to bring the core out of its zero-current state in a few us without slamming vgp to ground
-XK VGP ACTIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* about 6 uA while the ip copy is below half its value. The kick ends on ip alone, because
+* a1 can't hold vgp against it and would leave vgp, vgc and the output gate near vss.
+XK VGP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pre-charge ties of vgc and the output mirror gate to vgp
 XTCN VGC ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
