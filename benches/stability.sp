@@ -17,11 +17,11 @@ XPNP E1F E1S E2 0 pnp_pair
 XRES R1F R1S E2 R2F R2S 0 res_r1r2
 XA1 VDDA 0 R1S E1S A1OUT VBN VBP VCP VCN ota_ptat
 XA2 VDDA 0 R2S E1S A2OUT VBN VBP VCP VCN ota_ctat
-XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM IBIAS ISTP ISTC core_mirror
-XBIAS VDDA 0 IBIAS VBN VBP VCP VCN bias
+XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM VBN ISTP ISTC core_mirror
+XBIAS VDDA 0 VBN VBP VCP VCN bias
 XSUM ISUM VGO TRIM0 TRIM1 TRIM2 TRIM3 0 sum_trim
 XOUT VDDA 0 VGO VCP CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
-XSTART VDDA 0 ST_EN ST_EN_B VGP VGC VGO ISTP ISTC ISTO CORE_OK startup
+XSTART VDDA 0 ST_EN ST_EN_B VGP VGC VGO VCP ISTP ISTC ISTO CORE_OK startup
 XPWR VDDA VDDD 0 BIAS_EN STARTUP_EN CLAMP_N CORE_OK AVDD_OK CORE_OK_D ST_EN ST_EN_B CLAMP VGP VGC VGO ISUM VBP VBN VCP VCN pwr
 CWVGP VGP 0 10f
 CWVGC VGC 0 10f
@@ -37,7 +37,6 @@ CWR1S R1S 0 5f
 CWR2F R2F 0 10f
 CWR2S R2S 0 5f
 CWISUM ISUM 0 10f
-CWIBIAS IBIAS 0 5f
 
 * injection
 vip VGP A1OUT dc 0 ac 0
@@ -64,7 +63,9 @@ let load = -i(vip)
 let ti = (1 - load)/load
 let ti_re = real(ti)
 let ti_im = imag(ti)
-wrdata stability_ptat.txt ac1.tv_re ac1.tv_im ti_re ti_im
+let tv_re = ac1.tv_re
+let tv_im = ac1.tv_im
+wrdata stability_ptat.txt tv_re tv_im ti_re ti_im
 alter @iip[acmag] = 0
 
 alter @vic[acmag] = 1
@@ -78,6 +79,8 @@ let load = -i(vic)
 let ti = (1 - load)/load
 let ti_re = real(ti)
 let ti_im = imag(ti)
-wrdata stability_ctat.txt ac3.tv_re ac3.tv_im ti_re ti_im
+let tv_re = ac3.tv_re
+let tv_im = ac3.tv_im
+wrdata stability_ctat.txt tv_re tv_im ti_re ti_im
 .endc
 .end

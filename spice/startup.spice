@@ -1,5 +1,5 @@
 * startup
-.subckt startup VDDA VSS ST_EN ST_EN_B VGP VGC VGO ISTP ISTC ISTO CORE_OK
+.subckt startup VDDA VSS ST_EN ST_EN_B VGP VGC VGO VCP ISTP ISTC ISTO CORE_OK
 
 * current detectors
 * each sense copy of ip, ic or itrim pulls its node up against a sink of about half its final value
@@ -18,6 +18,11 @@ XNK ST_EN_B ISTP KICK VDDA VSS startup_nor2
 * about 6 uA while the ip copy is below half its value. The kick ends on ip alone, because
 * a1 can't hold vgp against it and would leave vgp, vgc and the output gate near vss.
 XK VGP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pmos cascode line to its far rail while the kick runs
+* When the enables are already high on a slow vdda ramp, nothing parks vcp and its decoupling
+* carries it up with vdda, which holds every pmos cascode off against the kick.
+XKC VCP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pre-charge ties of vgc and the output mirror gate to vgp
 XTCN VGC ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
