@@ -1,5 +1,5 @@
 * startup
-.subckt startup VDDA VSS ST_EN ST_EN_B VGP VGC VGO VCP ISTP ISTC ISTO CORE_OK
+.subckt startup VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK
 
 * current detectors
 * each sense copy of ip, ic or itrim pulls its node up against a sink of about half its final value
@@ -29,6 +29,12 @@ XTCN VGC ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 p
 XTCP VGC ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTON VGO ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTOP VGO ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* pre-charge of the folding source gate
+* vbp comes from the core mirror's unit at 1 uA like vgp, and its own 1 uA sink would take
+* about 2 us to pull it from vdda once the kick has ended
+XTBN VBP ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTBP VBP ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .ends startup
 
