@@ -1,0 +1,42 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+include mk/seq.mk
+
+.PHONY: all gmid models test sim slowramp clean
+
+all: seq gmid models
+
+gmid: build/gmid/gmid_table.txt
+
+build/gmid/gmid_table.txt: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+models: build/models/tt.spice
+
+build/models/tt.spice: scripts/models.py
+	$(PYTHON) scripts/models.py --out build/models
+
+test: seq
+	$(PYTHON) -m pytest -q tests
+
+# whole macro at typical, from enable to ready
+sim: seq
+	signoff sim signoff/cotbias.toml wakeup --corner tt
+
+# 1 ms vdda ramp with en high through the whole macro; records the vdda at which ready rises
+SLOWRAMP_CORNERS := tt:1.8 ss:1.62 ff:1.98
+slowramp: seq models
+	mkdir -p build/slowramp
+	for entry in $(SLOWRAMP_CORNERS); do \
+		corner=$${entry%%:*}; supply=$${entry##*:}; mkdir -p build/slowramp/$$corner; \
+		{ echo "* slowramp at $$corner"; echo ".include $(CURDIR)/build/models/$$corner.spice"; echo ".param vdd=$$supply"; \
+		  sed -e '1d' -e "s|\.\./spice/|$(CURDIR)/spice/|" -e "s|^\.include \([a-z]*\.inc\)|.include $(CURDIR)/benches/\1|" \
+			benches/slowramp.sp; } > build/slowramp/$$corner/run.sp; \
+		(cd build/slowramp/$$corner && ngspice -b run.sp > run.log 2>&1 && \
+			SIGNOFF_DIR=. SIGNOFF_VDDD=1.8 SIGNOFF_VDD=$$supply $(PYTHON) $(CURDIR)/scripts/post.py slowramp) | sed "s/^/$$corner: /"; \
+	done | tee build/slowramp/results.txt
+
+clean:
+	rm -rf build

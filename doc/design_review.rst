@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it. Each fault that held is listed with its fix and the run that covers it. Runs named ``signoff`` are rows of ``signoff run signoff/cotbias.toml`` at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Decoupled gate lines start at their power-down rail. A2 and ITRIM alone would take 10 to 500 µs to slew VGC and the output gate, so READY rises with IC near zero.
+     - serious
+     - From startup_en until core_ok the start-up cell ties VGC, the output gate and VBP to VGP. The kick ends once the IP copy passes half its value.
+     - wakeup and rampup (ready_enable_settle, ready_ramp_settle), which print the settle times of VGP, VGC and the output gate. Met at tt and ff_hot, missed at ss_cold and listed in signoff/pending.
+   * - 2
+     - PMOS cascode lines parked at VDDA keep the core off after the kick, a second zero-current state.
+     - serious
+     - In power-down, source gates are parked on their own rail and cascode gates on the far rail. The kick also pulls VCP to VSS, because on a slow ramp with the enables high nothing else parks it.
+     - startup (startup_slow_ramp) and wakeup, every corner
+   * - 3
+     - pfet_01v8 leaves VGP too low at gm/ID 6, and the loop factors were taken from weak inversion.
+     - serious
+     - VGP, VGC and output devices are pfet_01v8_lvt at gm/ID 6. Compensation is sized on βP ≈ 0.3 and βC ≈ 4.4.
+     - stability (pm_ptat, pm_ctat), ripple (supply_ripple), powerdown (powerdown_current), every corner they are locked at
+   * - 4
+     - The trim DAC's drains load the output gate line.
+     - moderate
+     - One lvt cascode between the DAC and the output diode.
+     - ripple and wakeup
+   * - 5
+     - Each output's own drain capacitance adds ripple.
+     - moderate
+     - Output cascode 1 µm wide at 0.35 µm.
+     - ripple, outputs at 1.1 V
+   * - 6
+     - Half a trim step is 1.67% at the low-code end.
+     - moderate
+     - The error budget books 1.67%.
+     - accuracy (accuracy_trimmed), 12 samples a corner, with the chosen code printed
+   * - 7
+     - READY can rise before VDDA gives the outputs headroom under a slow ramp.
+     - serious
+     - avdd_ok and core_ok enter VDDD through Schmitt inputs. No circuit fix. The README states the ramp condition.
+     - ``make slowramp`` (outside CI) records the VDDA at which READY rises
+   * - 8
+     - The level shifters can pass a random sequencer state while VDDD ramps.
+     - moderate
+     - VDDD comes up before VDDA. The shifters resolve to power-down with VDDD at 0 V.
+     - powerdown, second instance with VDDD at 0 V (idd_vddd_off_na, iout_vddd_off_na)
+   * - 9
+     - A raised diode load can't hold an output at 0.3 V.
+     - moderate
+     - The low pair's diode sources sit on bench sources below VSS, set for each corner, with each diode's body on its source.
+     - wakeup, rampup and ripple print the settled output voltages (0.300 and 1.100 V at tt)
+   * - 10
+     - EN and READY high, VDDA switched off and on again after falling only to 1.05 V. avdd_ok never falls, the sequencer is not reset, and READY stays high over outputs without headroom.
+     - serious
+     - The README's Pins section states that EN must go low before VDDA is switched off, and may rise again only once VDDA is below avdd_ok's falling threshold or back above 1.62 V.
+     - Not simulated yet. Listed in signoff/pending as vdda-interruption.

@@ -1,0 +1,42 @@
+Design failures
+===============
+
+Bias block cut off from its reference
+-------------------------------------
+
+Symptom
+   The first whole-macro wakeup at tt gave outputs 57% low, and READY never rose. VBN stayed at VSS.
+Cause
+   The IP copy arrived on a port of bias that no device used, so the tail reference diode carried no current.
+Fix
+   The IP copy feeds the VBN diode directly, and the port was removed.
+
+Core stuck at zero current on a slow ramp
+-----------------------------------------
+
+Symptom
+   startup_slow_ramp read 0.004 µA at tt. VGP was kicked to VSS, yet no core current flowed.
+Cause
+   With the enables already high, nothing parked VCP. Its decoupling to VDDA carried it up with the ramp, so every PMOS cascode stayed off.
+Fix
+   The kick also pulls VCP to VSS.
+
+Gate lines settling after READY
+-------------------------------
+
+Symptom
+   With more decoupling on VGP and the output gate (ripple had been 0.58% at tt), ready_enable_settle read 2.1% at tt.
+Cause
+   The kick ends at half the IP value, and A1's loop, slowed by the larger capacitor, then took about 10 µs to bring VGP the last 0.1 V. VBP also came down slowly from VDDA through its own 1 µA sink.
+Fix
+   A1's tail went from 1 to 2 µA, which doubles its crossover to 150 kHz, and VBP is tied to VGP during the pre-charge. At tt the settle error is 0.3% and ripple 0.29%. ss_cold still misses, and stays listed.
+
+Output voltages off their target
+--------------------------------
+
+Symptom
+   The outputs meant to sit at 0.3 and 1.1 V settled at 0.21 and 1.19 V.
+Cause
+   The load diodes' bodies were on VSS, so the low pair's forward-biased body lowered its threshold.
+Fix
+   Each bench diode's body sits on its own source.
