@@ -27,16 +27,21 @@ sim: seq
 
 # 1 ms vdda ramp with en high through the whole macro; records the vdda at which ready rises
 SLOWRAMP_CORNERS := tt:1.8 ss:1.62 ff:1.98
+SLOWRAMP_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 slowramp: seq models
 	mkdir -p build/slowramp
+	rm -f build/slowramp/results.txt
 	for entry in $(SLOWRAMP_CORNERS); do \
 		corner=$${entry%%:*}; supply=$${entry##*:}; mkdir -p build/slowramp/$$corner; \
-		{ echo "* slowramp at $$corner"; echo ".include $(CURDIR)/build/models/$$corner.spice"; echo ".param vdd=$$supply"; \
+		{ echo "* slowramp at $$corner"; echo ".include $(CURDIR)/build/models/$$corner.spice"; \
+		  echo ".include $(SLOWRAMP_CELLS)"; echo ".param vdd=$$supply"; \
 		  sed -e '1d' -e "s|\.\./spice/|$(CURDIR)/spice/|" -e "s|^\.include \([a-z]*\.inc\)|.include $(CURDIR)/benches/\1|" \
 			benches/slowramp.sp; } > build/slowramp/$$corner/run.sp; \
 		(cd build/slowramp/$$corner && ngspice -b run.sp > run.log 2>&1 && \
-			SIGNOFF_DIR=. SIGNOFF_VDDD=1.8 SIGNOFF_VDD=$$supply $(PYTHON) $(CURDIR)/scripts/post.py slowramp) | sed "s/^/$$corner: /"; \
-	done | tee build/slowramp/results.txt
+			SIGNOFF_DIR=. SIGNOFF_VDDD=1.8 SIGNOFF_VDD=$$supply $(PYTHON) $(CURDIR)/scripts/post.py slowramp > result.txt) || exit 1; \
+		sed "s/^/$$corner: /" build/slowramp/$$corner/result.txt >> build/slowramp/results.txt; \
+	done
+	cat build/slowramp/results.txt
 
 clean:
 	rm -rf build
