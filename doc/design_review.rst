@@ -46,7 +46,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - READY can rise before VDDA gives the outputs headroom under a slow ramp.
      - serious
      - avdd_ok and core_ok enter VDDD through Schmitt inputs. No circuit fix. The README states the ramp condition.
-     - ``make slowramp`` (outside CI) records the VDDA at which READY rises
+     - ``make slowramp`` (outside CI) records the VDDA at which READY rises: 1.05 V at tt, 1.14 V at ss, 1.00 V at ff
    * - 8
      - The level shifters can pass a random sequencer state while VDDD ramps.
      - moderate

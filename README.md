@@ -55,6 +55,8 @@ The Verilog-A model, the sequencer's self-checking bench and its OpenROAD flow a
 
 VDDD must be up before VDDA is switched on. READY is guaranteed for a VDDA ramp of 0.36 V/µs or faster with EN high, or with EN raised after VDDA reaches 1.62 V. EN must go low before VDDA is switched off, and may rise again only once VDDA is below avdd_ok's falling threshold or back above 1.62 V, because avdd_ok does not fall on a short dip and READY would stay high over outputs without headroom.
 
+On a 1 ms VDDA ramp with EN high, READY rises at VDDA = 1.05 V at tt, 1.14 V at ss and 1.00 V at ff (`make slowramp`, schematic, run on 2026-12-22, with VDDA ramped to 1.8, 1.62 and 1.98 V), well below the 1.5 V that outputs at 1.1 V need. This is why the ramp condition above applies.
+
 ## Layout of the sources
 
 | Path | Contents |
