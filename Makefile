@@ -4,7 +4,7 @@ export PDK_ROOT
 
 include mk/seq.mk
 
-.PHONY: all gmid models test sim slowramp clean
+.PHONY: all gmid models test sim slowramp crossings clean
 
 all: seq gmid models
 
@@ -42,6 +42,10 @@ slowramp: seq models
 		sed "s/^/$$corner: /" build/slowramp/$$corner/result.txt >> build/slowramp/results.txt; \
 	done
 	cat build/slowramp/results.txt
+
+# every macro bench once at the crossings of the specification's ranges, outside ci
+crossings: seq
+	scripts/crossings.sh
 
 clean:
 	rm -rf build
