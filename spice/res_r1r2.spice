@@ -40,9 +40,9 @@ XDUMA VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
 XDUMB VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107.2
 
 * top straps, force and sense apart
-RF1 R1F R1TOP sky130_fd_pr__res_generic_m1 w=1 l=20
-RS1 R1TOP R1S sky130_fd_pr__res_generic_m1 w=0.14 l=20
-RF2 R2F R2TOP sky130_fd_pr__res_generic_m1 w=1 l=20
-RS2 R2TOP R2S sky130_fd_pr__res_generic_m1 w=0.14 l=20
+RF1 R1F R1TOP sky130_fd_pr__res_generic_m1 w=0.5 l=4
+RS1 R1TOP R1S sky130_fd_pr__res_generic_m1 w=0.3 l=4
+RF2 R2F R2TOP sky130_fd_pr__res_generic_m1 w=0.5 l=4
+RS2 R2TOP R2S sky130_fd_pr__res_generic_m1 w=0.3 l=4
 
 .ends res_r1r2
