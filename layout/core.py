@@ -287,15 +287,12 @@ def ota_ptat(library):
         (tail_w, tail_l, "VSS", "VBN", "TAIL"),
     ])
 
-    # folding sources ABBA between dummies, then the cascodes
-    fold_half = fold_w / 2
+    # folding sources whole, since half-width units fall in another model bin
     upper = Row("p", True, [
-        (fold_half, fold_l, "VDDA", "VDDA", "VDDA"),
-        (fold_half, fold_l, "VDDA", "VBP", "FOLDL"),
-        (fold_half, fold_l, "VDDA", "VBP", "FOLDR"),
-        (fold_half, fold_l, "VDDA", "VBP", "FOLDR"),
-        (fold_half, fold_l, "VDDA", "VBP", "FOLDL"),
-        (fold_half, fold_l, "VDDA", "VDDA", "VDDA"),
+        (fold_w, fold_l, "VDDA", "VDDA", "VDDA"),
+        (fold_w, fold_l, "VDDA", "VBP", "FOLDL"),
+        (fold_w, fold_l, "VDDA", "VBP", "FOLDR"),
+        (fold_w, fold_l, "VDDA", "VDDA", "VDDA"),
         (pcasc_w, pcasc_l, "FOLDL", "VCP", "MIR"),
         (pcasc_w, pcasc_l, "FOLDR", "VCP", "OUT"),
     ])
