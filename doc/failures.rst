@@ -40,3 +40,33 @@ Cause
    The load diodes' bodies were on VSS, so the low pair's forward-biased body lowered its threshold.
 Fix
    Each bench diode's body sits on its own source.
+
+PNP base ring turned into a substrate tap
+-----------------------------------------
+
+Symptom
+   Magic's DRC on pnp_pair gave 576 diff/tap.11 errors and 2,652 licon.7 errors, all inside the kit's pnp_05v5 cells.
+Cause
+   One psdm rectangle covered the whole array to fill the gaps between the collector rings, and it also covered each device's n-tap base ring.
+Fix
+   psdm is drawn only in the gaps between devices, where it meets each cell's own collector implant.
+
+A1 gain lost to half-width folding sources
+------------------------------------------
+
+Symptom
+   The extracted ota_ptat gave 64.0 dB of DC gain at tt against 67.3 dB from its schematic.
+Cause
+   The folding sources were drawn as two 3 µm units each. The kit's models are binned by width, and the narrower units have a higher output conductance.
+Fix
+   The folding sources are drawn whole (6 µm) between dummies, and the extracted gain is 67.2 dB at tt. The input pair and the folding mirror stay split, and their extracted gain matches the schematic.
+
+A1 block bench with its cascodes in triode
+------------------------------------------
+
+Symptom
+   The first ota_ptat block bench read 45 dB of DC gain at tt.
+Cause
+   VCN came from two stacked diodes, which put NL 0.06 V below MIR, and the NMOS cascodes ran in triode.
+Fix
+   The bench biases VBP, VCP and VCN with the same kit-device arrangement as the bias block, from a 1 µA reference, and holds the output at VBP, the level of VGP in the macro.
