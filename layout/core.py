@@ -2,7 +2,7 @@
 """Draw the bias core cells pnp_pair, res_r1r2 and ota_ptat for sky130A."""
 
 import argparse
-import math
+import datetime
 import os
 import pathlib
 import warnings
@@ -13,9 +13,9 @@ import gdstk
 OTA = {
     "tail": (4.0, 8.0),
     "pair": (20.0, 8.0),
-    "fold_source": (6.0, 8.0),
-    "pcasc": (3.0, 1.0),
-    "ncasc": (4.0, 1.0),
+    "folding_source": (6.0, 8.0),
+    "pmos_cascode": (3.0, 1.0),
+    "nmos_cascode": (4.0, 1.0),
     "mirror": (2.0, 8.0),
 }
 CAP_SIDE = 50.0
@@ -41,11 +41,11 @@ LAYER = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13), "met1res": (68, 13), "boundary": (235, 4),
+    "polyres": (66, 13), "met1res": (68, 13),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# cut size, spacing, and the enclosure used for each cut layer
+# cut size and spacing
 CUT = {
     "licon": (0.17, 0.21),
     "mcon": (0.17, 0.21),
@@ -103,16 +103,14 @@ class Canvas:
         if top == "met3":
             self.via2(x, y)
 
-    def tap_strip(self, kind, x0, y0, x1, y1, metal=True):
-        """A substrate (p) or well (n) tap with li, and met1 when asked."""
+    def tap_strip(self, kind, x0, y0, x1, y1):
         implant = "psdm" if kind == "p" else "nsdm"
         self.rect("tap", x0, y0, x1, y1)
         self.rect(implant, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
         self.rect("li", x0, y0, x1, y1)
         self.cuts("licon", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
-        if metal:
-            self.cuts("mcon", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
-            self.rect("met1", x0, y0, x1, y1)
+        self.cuts("mcon", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+        self.rect("met1", x0, y0, x1, y1)
 
     def tap_ring(self, kind, x0, y0, x1, y1, width, metal_sides):
         sides = {
@@ -140,10 +138,10 @@ class Canvas:
                     self.rect("met1", a, b + width, c, d - width)
 
 
-# ---------------------------------------------------------------- mos units
-
 SOURCE_DRAIN = 0.6
 UNIT_GAP = 1.2
+TRACK = 1.0
+TAP_BAND = 2.0
 
 
 def mos_unit(canvas, x, y, width, length):
@@ -200,12 +198,8 @@ class Row:
         return TAP_BAND + len(lower) * TRACK + 1.6 + tallest + 0.8 + len(upper) * TRACK
 
 
-TRACK = 1.0
-TAP_BAND = 2.0
-
-
 def draw_row(canvas, row, x0, y0, right_edge, buses):
-    """Draw a row from (x0, y0); record each bus as (net, y, xmin, xmax) in buses."""
+    """Draw a row from (x0, y0) and add its buses as (net, y, xmin, xmax, layer)."""
     upper, lower = row.nets()
     tallest = max(u[0] for u in row.units)
     tap_y = y0 + 0.5
@@ -257,10 +251,10 @@ def ota_ptat(library):
 
     pair_w, pair_l = OTA["pair"]
     mirror_w, mirror_l = OTA["mirror"]
-    fold_w, fold_l = OTA["fold_source"]
+    fold_w, fold_l = OTA["folding_source"]
     tail_w, tail_l = OTA["tail"]
-    ncasc_w, ncasc_l = OTA["ncasc"]
-    pcasc_w, pcasc_l = OTA["pcasc"]
+    ncasc_w, ncasc_l = OTA["nmos_cascode"]
+    pcasc_w, pcasc_l = OTA["pmos_cascode"]
 
     # input pair split in two halves each, ABBA between dummies
     half = pair_w / 2
@@ -303,7 +297,6 @@ def ota_ptat(library):
     y = 0.0
     for row in rows:
         y = draw_row(canvas, row, 0.0, y, right_edge, buses)
-    top = y
 
     # one met3 spine a net for nets that leave a row; vdda last, next to the capacitor
     ports = ["VSS", "INP", "INN", "OUT", "VBN", "VBP", "VCP", "VCN", "VDDA"]
@@ -361,8 +354,6 @@ def ota_ptat(library):
     library.add(canvas.cell)
     return canvas.cell
 
-
-# ---------------------------------------------------------------- resistors
 
 def resistor_unit(canvas, x, y):
     """One res_high_po unit, body from y to y + RES_LENGTH; returns the head centres."""
@@ -476,8 +467,6 @@ def res_r1r2(library):
     return canvas.cell
 
 
-# ---------------------------------------------------------------- pnp pair
-
 def kit_pnp(library):
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
     # gdstk reports every NODE record of the kit library on stderr; those records are not needed
@@ -582,7 +571,8 @@ def main():
     for name in args.cells:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         CELLS[name](library)
-        library.write_gds(str(out / f"{name}.gds"))
+        # a fixed timestamp keeps rebuilt files identical
+        library.write_gds(str(out / f"{name}.gds"), timestamp=datetime.datetime(2000, 1, 1))
 
 
 if __name__ == "__main__":
