@@ -148,14 +148,16 @@ def mos_unit(canvas, x, y, width, length):
     """One transistor, gate vertical, diffusion bottom at y; returns strap x and pad y."""
     half = length / 2
     canvas.rect("diff", x - half - SOURCE_DRAIN, y, x + half + SOURCE_DRAIN, y + width)
-    canvas.rect("poly", x - half, y - 1.2, x + half, y + width + 0.2)
+    canvas.rect("poly", x - half, y - 0.6, x + half, y + width + 0.2)
 
-    # gate contact below the diffusion
-    canvas.rect("npc", x - half - 0.1, y - 1.3, x + half + 0.1, y - 0.4)
-    canvas.rect("li", x - half + 0.05, y - 1.1, x + half - 0.05, y - 0.6)
-    canvas.cuts("licon", x - half + 0.12, y - 0.95, x + half - 0.12, y - 0.75)
-    canvas.cuts("mcon", x - half + 0.12, y - 0.95, x + half - 0.12, y - 0.75)
-    canvas.rect("met1", x - half, y - 1.15, x + half, y - 0.55)
+    # gate contact below the diffusion, widened for short gates
+    pad = max(half, 0.3)
+    canvas.rect("poly", x - pad, y - 1.2, x + pad, y - 0.5)
+    canvas.rect("npc", x - pad - 0.1, y - 1.3, x + pad + 0.1, y - 0.4)
+    canvas.rect("li", x - pad + 0.05, y - 1.1, x + pad - 0.05, y - 0.6)
+    canvas.cuts("licon", x - pad + 0.12, y - 0.95, x + pad - 0.12, y - 0.75)
+    canvas.cuts("mcon", x - pad + 0.12, y - 0.95, x + pad - 0.12, y - 0.75)
+    canvas.rect("met1", x - pad, y - 1.15, x + pad, y - 0.55)
 
     straps = []
     for sign in (-1, 1):
