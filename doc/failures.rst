@@ -59,14 +59,14 @@ Symptom
 Cause
    The folding sources were drawn as two 3 µm units each. The kit's models are binned by width, and the narrower units have a higher output conductance.
 Fix
-   The folding sources are drawn whole (6 µm) between dummies, and the extracted gain is 67.2 dB at tt. The input pair and the folding mirror stay split, and their extracted gain matches the schematic.
+   The folding sources are drawn whole (6 µm) between dummies. The extracted gain is then 67.2 dB at tt, within 0.1 dB of the schematic, with the input pair and the folding mirror still split.
 
 A1 block bench with its cascodes in triode
 ------------------------------------------
 
 Symptom
-   The first ota_ptat block bench read 45 dB of DC gain at tt.
+   The first ota_ptat block bench read 45 dB of DC gain at tt and 49 dB at ff_hot.
 Cause
-   VCN came from two stacked diodes, which put NL 0.06 V below MIR, and the NMOS cascodes ran in triode.
+   VCN came from two stacked diodes, which left NL only 0.06 V below MIR at ff_hot, so the NMOS cascodes ran in triode. The output was also held at VDDA − 0.65 V, above the reach of the PMOS cascode.
 Fix
    The bench biases VBP, VCP and VCN with the same kit-device arrangement as the bias block, from a 1 µA reference, and holds the output at VBP, the level of VGP in the macro.
