@@ -3,10 +3,11 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 include mk/seq.mk
+include mk/layout.mk
 
 .PHONY: all gmid models test sim slowramp crossings clean
 
-all: seq gmid models
+all: seq gmid models layout
 
 gmid: build/gmid/gmid_table.txt
 

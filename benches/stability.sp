@@ -30,12 +30,6 @@ CWVCP VCP 0 15f
 CWVCN VCN 0 10f
 CWVBN VBN 0 10f
 CWVBP VBP 0 10f
-CWE1F E1F 0 10f
-CWE1S E1S 0 5f
-CWR1F R1F 0 5f
-CWR1S R1S 0 5f
-CWR2F R2F 0 10f
-CWR2S R2S 0 5f
 CWISUM ISUM 0 10f
 
 * injection

@@ -29,7 +29,7 @@ XSTART VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK startup
 XPWR VDDA VDDD VSS BIAS_EN STARTUP_EN CLAMP_N CORE_OK AVDD_OK_D CORE_OK_D ST_EN ST_EN_B CLAMP VGP VGC VGO ISUM VBP VBN VCP VCN pwr
 
 * estimated wire loads
-* gate and bias lines run across the macro, the sense lines stay short
+* gate and bias lines run across the macro; the drawn core carries its own extracted wiring
 CWVGP VGP VSS 10f
 CWVGC VGC VSS 10f
 CWVGO VGO VSS 5f
@@ -37,12 +37,6 @@ CWVCP VCP VSS 15f
 CWVCN VCN VSS 10f
 CWVBN VBN VSS 10f
 CWVBP VBP VSS 10f
-CWE1F E1F VSS 10f
-CWE1S E1S VSS 5f
-CWR1F R1F VSS 5f
-CWR1S R1S VSS 5f
-CWR2F R2F VSS 10f
-CWR2S R2S VSS 5f
 CWISUM ISUM VSS 10f
 CWOUT0 OUT0 VSS 10f
 CWOUT1 OUT1 VSS 10f

@@ -1,6 +1,6 @@
 * pwr block testbench
-.include /work/main/build/models/tt.spice
-.include /work/main/spice/pwr.spice
+.include ../../build/models/tt.spice
+.include ../../spice/pwr.spice
 .options abstol=1e-15
 
 * gate lines with their decoupling and the next stage on every output
