@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_CODE = 8
 TRIM_TEMP = 27
 TRIM_VDDA = 1.8
-TEMPS = [-40, 27, 85]
+TEMPS = [-40, -10, 27, 55, 85]
 SUPPLIES = [1.62, 1.98]
 OUT_LOW, OUT_HIGH = 0.3, 1.1
 RESULT = re.compile(r"^\s*i\((vo[0-3])\)\s*=\s*(\S+)\s*$")
@@ -93,13 +93,19 @@ def main():
         conditions = [(temp, vdda) for temp in TEMPS for vdda in SUPPLIES]
         points = [(f"{label}_{index}", chosen, temp, vdda) for label, chosen in (("trim", code), ("ref", REFERENCE_CODE))
                   for index, (temp, vdda) in enumerate(conditions)]
+        points += [(f"drift_{index}", code, temp, TRIM_VDDA) for index, temp in enumerate(TEMPS)]
         sweep = simulate(folder, "sweep", header, netlist, vddd, points)
+        output_spread = measure.spread_pct(search[f"code{code}"])
+        drift = measure.worst_drift_ppm(TEMPS, [[sweep[f"drift_{index}"][output] for index in range(len(TEMPS))]
+                                                for output in range(4)])
     except MeasureError as error:
         raise SystemExit(f"accuracy: {error}")
     print(f"trim_code = {code}")
     print(f"iout_code8_ua = {means[REFERENCE_CODE] * 1e6:.6g}")
-    print(f"err_pct = {spread({k: v for k, v in sweep.items() if k.startswith('trim')}):.6g}")
+    print(f"err_pct = {spread({k: v for k, v in sweep.items() if k.startswith(('trim', 'drift'))}):.6g}")
     print(f"untrimmed_pct = {spread({k: v for k, v in sweep.items() if k.startswith('ref')}):.6g}")
+    print(f"output_spread_pct = {output_spread:.6g}")
+    print(f"drift_ppm = {drift:.6g}")
 
 
 if __name__ == "__main__":

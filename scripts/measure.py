@@ -140,3 +140,41 @@ def best_code(currents, target=NOMINAL):
     if not currents:
         raise MeasureError("no trim codes")
     return min(sorted(currents), key=lambda code: abs(abs(currents[code]) - target))
+
+
+def _finite(values, what):
+    values = list(values)
+    if any(not isinstance(value, (int, float)) or not math.isfinite(value) for value in values):
+        raise MeasureError(f"{what} holds a value that is not a finite number")
+    return values
+
+
+def spread_pct(currents):
+    """Largest minus smallest current over their mean, in percent."""
+    currents = _finite(currents, "spread")
+    if len(currents) < 2:
+        raise MeasureError("a spread needs two or more currents")
+    mean = sum(currents) / len(currents)
+    if mean <= 0:
+        raise MeasureError("currents with a mean of zero or below")
+    return (max(currents) - min(currents)) / mean * 100.0
+
+
+def box_drift_ppm(temperatures, currents):
+    """Drift by the box method, (Imax - Imin) / (Imean * temperature span), in ppm/C."""
+    temperatures = _finite(temperatures, "temperatures")
+    currents = _finite(currents, "currents")
+    if len(temperatures) != len(currents) or len(currents) < 2:
+        raise MeasureError(f"{len(currents)} currents at {len(temperatures)} temperatures")
+    span = max(temperatures) - min(temperatures)
+    mean = sum(currents) / len(currents)
+    if span <= 0 or mean <= 0:
+        raise MeasureError("no temperature span or no current")
+    return (max(currents) - min(currents)) / (mean * span) * 1e6
+
+
+def worst_drift_ppm(temperatures, outputs):
+    """Largest box drift among outputs, each a list of currents at the given temperatures."""
+    if not outputs:
+        raise MeasureError("no outputs")
+    return max(box_drift_ppm(temperatures, currents) for currents in outputs)

@@ -6,17 +6,17 @@
 * gm/ID above 20, 0.13 uA/um (nfet_01v8_lvt L=1 tt, beyond the table's weak-inversion end)
 XCD ISUM ISUM DIODE VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * gm/ID 19, 0.063 uA/um, VDSsat below 0.1 V (nfet_01v8 L=8 tt); 26 nA a unit
-XUD DIODE ISUM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=78 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUD DIODE ISUM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=78 mult=78 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * dac, 30 + code units
 * the single cascode keeps the 45 unit drains off the out_mirror gate line
 * same current density as the diode cascode
 XCT ITRIM ISUM DAC VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XUF DAC ISUM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=30 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU0 DAC ISUM S0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU1 DAC ISUM S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU2 DAC ISUM S2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU3 DAC ISUM S3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUF DAC ISUM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=30 mult=30 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU0 DAC ISUM S0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU1 DAC ISUM S1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU2 DAC ISUM S2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU3 DAC ISUM S3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ground-side trim switches
 XS0 S0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
