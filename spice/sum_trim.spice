@@ -1,12 +1,13 @@
 * sum_trim
 .subckt sum_trim ISUM ITRIM TRIM0 TRIM1 TRIM2 TRIM3 VSS
 
-* isum diode, 78 units
+* isum diode, 77 units
 * cascode gates sit on the diode line itself; the lvt cascode runs about 0.15 V below the units' vgs and holds their drains there
 * gm/ID above 20, 0.13 uA/um (nfet_01v8_lvt L=1 tt, beyond the table's weak-inversion end)
 XCD ISUM ISUM DIODE VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * gm/ID 19, 0.063 uA/um, VDSsat below 0.1 V (nfet_01v8 L=8 tt); 26 nA a unit
-XUD DIODE ISUM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=78 mult=78 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 77 rather than 75 units centres code 8 on the spread of corners, so that slow and fast parts stay clear of codes 0 and 15
+XUD DIODE ISUM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=77 mult=77 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * dac, 30 + code units
 * the single cascode keeps the 45 unit drains off the out_mirror gate line
