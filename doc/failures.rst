@@ -40,3 +40,33 @@ Cause
    The load diodes' bodies were on VSS, so the low pair's forward-biased body lowered its threshold.
 Fix
    Each bench diode's body sits on its own source.
+
+Trim DAC mismatch nine times too large
+--------------------------------------
+
+Symptom
+   accuracy_trimmed read 9.95% at ss_cold (sample 4), and the untrimmed spread was 13%.
+Cause
+   The sum_trim groups had m=78, m=30 and so on without mult, so each group drew a single unit's threshold offset.
+Fix
+   Every grouped kit device carries mult equal to m. The worst trimmed error fell to 3.65% (tt), with codes 11 to 15 at ss_cold.
+
+Trim span used up at ss_cold
+----------------------------
+
+Symptom
+   With the mismatch corrected, an ss_cold sample still chose code 15, and the ff_hot samples sat at codes 1 to 3.
+Cause
+   Code 8 gave 0.89 µA at ss_cold and 1.18 µA at ff_hot, so each end kept about two codes, and a 2σ part used them up.
+Fix
+   The ISUM diode went from 78 to 77 units, which raises every code by 1.3% and leaves both ends about 1.5% from a code change. The output mirror units grew from 24 to 54 µm², which halves the output-to-output spread. The codes now run from 11 to 14 at ss_cold and from 1 to 3 at ff_hot.
+
+Wake-up slowed by larger mirror units
+-------------------------------------
+
+Symptom
+   With output mirror units of 96 µm², core mirror units of 54 µm² and trim units of L = 16 µm, ready_enable_settle read 3.7% at tt (0.33% before).
+Cause
+   The output gate line is pulled only by ITRIM, and its 5 pF decoupling plus 3 pF of gate settled after READY. Each of the three changes alone cost between 0.4% and 1% of settle error.
+Fix
+   Only the output mirror grew, and to 54 µm² (settle error 0.64% at tt). The core mirror and the trim units keep their sizes.
