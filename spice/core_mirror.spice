@@ -27,6 +27,8 @@ XC3 VDDA VGC VCP ISTC core_mirror_unit
 .subckt core_mirror_unit VDDA GATE VCP DRAIN
 * gm/ID 6, 0.33 uA/um, VDSsat 0.28 V (pfet_01v8_lvt L=8 tt); long for matching
 XMS MID GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* gm/ID 10, 0.67 uA/um, VDSsat 0.16 V (pfet_01v8_lvt L=1 tt)
-XMC DRAIN VCP MID VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* gm/ID above 15, 0.13 uA/um (pfet_01v8_lvt L=1 tt)
+* wide for a low vsg, because vcp follows vdda and the source device keeps only vdda - vcp - vsg
+* at 1.5 um the source device sat in triode at ss_cold, and the cascode's own offset gave copy errors of up to 3.8% that changed with temperature
+XMC DRAIN VCP MID VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends core_mirror_unit

@@ -28,6 +28,7 @@ XCD VGO VDDA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * gm/ID 6, VDSsat 0.28 V (pfet_01v8_lvt, the L=8 density of 0.33 uA/um scaled to L=12 tt)
 * 54 um2 gives 1.5 mV sigma VT, about 0.9% a unit. More area would slow the gate line, which only itrim pulls
 XMS MID GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4.5 l=12 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* narrow minimum-length cascode keeps out's capacitance to supply-following nodes below 0.6 fF
-XMC DRAIN VCP MID VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum length, and 3 um wide so that its lower vsg leaves the source device 0.36 V at ss_cold (0.30 V at 1 um)
+* the output impedance gained outweighs the added drain capacitance, and ripple at 1.1 V fell from 0.47% to 0.43% at ss_cold
+XMC DRAIN VCP MID VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends out_mirror_unit
