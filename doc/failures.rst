@@ -70,3 +70,13 @@ Cause
    The output gate line is pulled only by ITRIM, and its 5 pF decoupling plus 3 pF of gate settled after READY. Each of the three changes alone cost between 0.4% and 1% of settle error.
 Fix
    Only the output mirror grew, and to 54 µm² (settle error 0.64% at tt). The core mirror and the trim units keep their sizes.
+
+Core mirror sources in triode at ss_cold
+----------------------------------------
+
+Symptom
+   Some samples drifted 2.5% over temperature after trim (drift_ppm up to 194 at ss_cold), far more than the nominal curve. In one sample the ratio of the IC copy to its reference moved by +3.8% at −40 °C and −1.4% at 85 °C.
+Cause
+   VCP follows VDDA, so each source device keeps VDDA − VCP − VSG of its cascode. With a 1.5 µm cascode that was 0.20 V at ss_cold, below the source's VDSsat, and the cascode's own threshold offset (8.9 mV sigma) then set the copy current.
+Fix
+   The core cascodes are 8 µm wide, which lowers their VSG and leaves the sources 0.25 V. The same sample's copy error fell to +0.8% and −0.2%, and the worst drift_ppm at ss_cold to 110. The output cascodes went from 1 to 3 µm for the same reason, which gives the output sources 0.36 V at ss_cold and lowered ripple at 1.1 V from 0.47% to 0.43%.
