@@ -70,3 +70,43 @@ Cause
    VCN came from two stacked diodes, which left NL only 0.06 V below MIR at ff_hot, so the NMOS cascodes ran in triode. The output was also held at VDDA − 0.65 V, above the reach of the PMOS cascode.
 Fix
    The bench biases VBP, VCP and VCN with the same kit-device arrangement as the bias block, from a 1 µA reference, and holds the output at VBP, the level of VGP in the macro.
+
+Trim DAC mismatch nine times too large
+--------------------------------------
+
+Symptom
+   accuracy_trimmed read 9.95% at ss_cold (sample 4), and the untrimmed spread was 13%.
+Cause
+   The sum_trim groups had m=78, m=30 and so on without mult, so each group drew a single unit's threshold offset.
+Fix
+   Every grouped kit device carries mult equal to m. The worst trimmed error fell to 3.65% (tt), with codes 11 to 15 at ss_cold.
+
+Trim span used up at ss_cold
+----------------------------
+
+Symptom
+   With the mismatch corrected, an ss_cold sample still chose code 15, and the ff_hot samples sat at codes 1 to 3.
+Cause
+   Code 8 gave 0.89 µA at ss_cold and 1.18 µA at ff_hot, so each end kept about two codes, and a 2σ part used them up.
+Fix
+   The ISUM diode went from 78 to 77 units, which raises every code by 1.3% and leaves both ends about 1.5% from a code change. The output mirror units grew from 24 to 54 µm², which halves the output-to-output spread. The codes now run from 11 to 14 at ss_cold and from 1 to 3 at ff_hot.
+
+Wake-up slowed by larger mirror units
+-------------------------------------
+
+Symptom
+   With output mirror units of 96 µm², core mirror units of 54 µm² and trim units of L = 16 µm, ready_enable_settle read 3.7% at tt (0.33% before).
+Cause
+   The output gate line is pulled only by ITRIM, and its 5 pF decoupling plus 3 pF of gate settled after READY. Each of the three changes alone cost between 0.4% and 1% of settle error.
+Fix
+   Only the output mirror grew, and to 54 µm² (settle error 0.64% at tt). The core mirror and the trim units keep their sizes.
+
+Core mirror sources in triode at ss_cold
+----------------------------------------
+
+Symptom
+   Some samples drifted 2.5% over temperature after trim (drift_ppm up to 194 at ss_cold), far more than the nominal curve. In one sample the ratio of the IC copy to its reference moved by +3.8% at −40 °C and −1.4% at 85 °C.
+Cause
+   VCP follows VDDA, so each source device keeps VDDA − VCP − VSG of its cascode. With a 1.5 µm cascode that was 0.20 V at ss_cold, below the source's VDSsat, and the cascode's own threshold offset (8.9 mV sigma) then set the copy current.
+Fix
+   The core cascodes are 8 µm wide, which lowers their VSG and leaves the sources 0.25 V. The same sample's copy error fell to +0.8% and −0.2%, and the worst drift_ppm at ss_cold to 110. The output cascodes went from 1 to 3 µm for the same reason, which gives the output sources 0.36 V at ss_cold and lowered ripple at 1.1 V from 0.47% to 0.43%.
