@@ -62,3 +62,58 @@ The plan was reviewed before design work by working concrete cases through it. E
      - serious
      - The README's Pins section states that EN must go low before VDDA is switched off, and may rise again only once VDDA is below avdd_ok's falling threshold or back above 1.62 V.
      - Not simulated yet. Listed in signoff/pending as vdda-interruption.
+
+Review of the first cut
+-----------------------
+
+The whole macro was read as netlists, logs and waveforms from a clean CI run, and each suspected cause was checked by short runs on a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The trim DAC's mismatch was simulated about nine times too large. Groups of nfet_01v8 with m=78 and m=30 drew one sample each at a single unit's sigma. ss_cold sample 4 ran out of trim span and accuracy_trimmed read 9.95%.
+     - serious
+     - Every kit device drawn as N units carries m=N mult=N. The rule is stated in the README.
+     - accuracy (accuracy_trimmed), 12 samples a corner, printing the chosen code
+   * - 12
+     - The trim span was nearly used up at ss_cold. Code 8 gave 0.890 µA there and 1.181 µA at ff_hot, and ss_cold samples chose code 15.
+     - moderate
+     - The ISUM diode has 77 units instead of 78, which raises every code by 1.3%.
+     - accuracy (trim_code, iout_code8_ua) and wakeup (function_corners)
+   * - 13
+     - Mismatch in weak-inversion mirrors changes with temperature and survives the trim. One tt sample drifted 2.8% from −40 to 85 °C.
+     - serious
+     - Output mirror units of 54 µm². Core mirror cascodes 8 µm wide, so that the source devices stay saturated at ss_cold. The DAC units keep their size, because larger ones slow the output gate line.
+     - accuracy at five temperatures (accuracy_trimmed, drift_ppm)
+   * - 14
+     - Output-to-output spread can't be trimmed. One tt sample spread 4% at 27 °C.
+     - moderate
+     - Output mirror units of 54 µm² instead of 24 µm².
+     - accuracy (output_spread_pct)
+   * - 15
+     - Gate lines slewed after the pre-charge at ss_cold. VGC moved from 0.823 to 0.620 V between 14 and 25 µs, and the settle error at READY was 34.7%.
+     - serious
+     - See the fix in the failure notes (gate lines at ss_cold).
+     - wakeup and rampup (ready_enable_settle, ready_ramp_settle) at every corner
+   * - 16
+     - Ripple and settling had little margin at 1.62 V over process, at corners that CI does not hold.
+     - serious
+     - The crossings are run outside CI, and each broken case is kept as a row or listed.
+     - ``make crossings``
+   * - 17
+     - The accuracy bench read three temperatures, and the nominal curve peaks near 40 °C.
+     - moderate
+     - Five temperatures, −40, −10, 27, 55 and 85 °C.
+     - accuracy (drift_ppm)
+   * - 18
+     - READY can stand over outputs without headroom after a short VDDA dip, because avdd_ok does not fall.
+     - serious
+     - See the vdda_dip bench.
+     - vdda_dip
