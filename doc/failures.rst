@@ -70,3 +70,43 @@ Cause
    VCN came from two stacked diodes, which left NL only 0.06 V below MIR at ff_hot, so the NMOS cascodes ran in triode. The output was also held at VDDA − 0.65 V, above the reach of the PMOS cascode.
 Fix
    The bench biases VBP, VCP and VCN with the same kit-device arrangement as the bias block, from a 1 µA reference, and holds the output at VBP, the level of VGP in the macro.
+
+A1 gain lost at ff_hot to squeezed folding sources
+--------------------------------------------------
+
+Symptom
+   The extracted ota_ptat gave 58.9 dB of DC gain at ff_hot against 67 dB at tt and ss_cold.
+Cause
+   OUT sits at the VBP level, which leaves the folding source and the PMOS cascode 0.67 V together at ff_hot. The 3/1 cascode needed so much of it that the 6/8 folding source had 0.38 V against a VDSsat of 0.33 V, and both devices had a low output resistance.
+Fix
+   The PMOS cascode is 20/2 at 0.05 µA/µm, so its lower VSG leaves the folding sources 0.41 V at ff_hot, and each folding source is two 26/16 devices in series. The extracted gain is 72.7 dB at ff_hot and 77.2 dB at tt.
+
+A1 offset against the PTAT loop's phase margin
+----------------------------------------------
+
+Symptom
+   With the input pair at 72/20 (1,440 µm² a side) the schematic offset sigma was 0.31 mV, but pm_ptat fell from 80° to 23° at tt, and to 39° with the folding mirror back at 4/4.
+Cause
+   The pair's gate capacitance loads the top of R1, where about 76 kΩ sets a pole. The loop's feedback is the difference of the R1 path and the E1 path, so a phase lag on the R1 path costs more margin than the pole alone. A large folding mirror adds a pole-zero pair near the crossover at its gate.
+Fix
+   The pair is 48/16 (768 µm² a side), the largest that keeps pm_ptat above 50° at every corner, and the folding mirror is two narrow 4/12 devices in series. The extracted offset sigma is 0.35 mV over 30 samples at tt. A 56/20 pair gave 0.37 mV and 42° to 46°.
+
+nfet_01v8 input pair starves the tail at ff_hot
+-----------------------------------------------
+
+Symptom
+   An nfet_01v8 input pair of 64/8 gave 0.30 mV of offset sigma and 60° at tt, but the tail carried 1.80 µA at ff_hot instead of 2.0 µA.
+Cause
+   The standard-threshold pair needs about 50 mV more VGS than the lvt pair, so at ff_hot, with the common mode at 0.61 V, the tail had 0.14 V against a VDSsat of 0.20 V.
+Fix
+   The lvt pair was kept, because the plan's headroom for the tail at ff_hot can't be met with nfet_01v8.
+
+Latch-up distance in tall A1 rows
+---------------------------------
+
+Symptom
+   Magic's DRC on ota_ptat gave LU.2 and LU.3 errors once the input pair units were 24 µm and the folding source units 26 µm wide.
+Cause
+   Each row has one tap strip below its gate tracks, and the top of a tall unit's source and drain diffusion was more than 15 µm from it.
+Fix
+   The input pair is drawn in 12 µm quarters and the folding sources in 13 µm halves, each over two common-centroid rows, and each PMOS row has a second well tap above its tracks.

@@ -12,11 +12,11 @@ import gdstk
 # ota_ptat sizes (um), each device as in spice/ota_ptat.spice
 OTA = {
     "tail": (4.0, 8.0),
-    "pair": (20.0, 8.0),
-    "folding_source": (6.0, 8.0),
-    "pmos_cascode": (3.0, 1.0),
-    "nmos_cascode": (4.0, 1.0),
-    "mirror": (2.0, 8.0),
+    "pair": (48.0, 16.0),
+    "folding_source": (26.0, 16.0),
+    "pmos_cascode": (20.0, 2.0),
+    "nmos_cascode": (8.0, 2.0),
+    "mirror": (4.0, 12.0),
 }
 CAP_SIDE = 50.0
 
@@ -176,10 +176,11 @@ def unit_span(length):
 class Row:
     """Units on one baseline, with met2 tracks above for drains and sources and below for gates."""
 
-    def __init__(self, kind, lvt, units):
+    def __init__(self, kind, lvt, units, top_tap=False):
         self.kind = kind
         self.lvt = lvt
         self.units = units  # (width, length, source, gate, drain)
+        self.top_tap = top_tap
 
     def nets(self):
         upper, lower = [], []
@@ -197,7 +198,8 @@ class Row:
     def height(self):
         upper, lower = self.nets()
         tallest = max(u[0] for u in self.units)
-        return TAP_BAND + len(lower) * TRACK + 1.6 + tallest + 0.8 + len(upper) * TRACK
+        top = TAP_BAND if self.top_tap else 0.0
+        return TAP_BAND + len(lower) * TRACK + 1.6 + tallest + 0.8 + len(upper) * TRACK + top
 
 
 def draw_row(canvas, row, x0, y0, right_edge, buses):
@@ -234,14 +236,22 @@ def draw_row(canvas, row, x0, y0, right_edge, buses):
     canvas.rect(implant, first - 0.25, base - 0.25, last + 0.25, base + tallest + 0.25)
     if row.lvt:
         canvas.rect("lvtn", first - 0.3, base - 0.3, last + 0.3, base + tallest + 0.3)
+    well_top = base + tallest + 1.0
+    if row.top_tap:
+        top_tap_y = upper_y + len(upper) * TRACK + 0.7
+        well_top = top_tap_y + 1.1
     if row.kind == "p":
-        canvas.rect("nwell", x0 - 1.0, y0 - 0.5, right_edge + 1.0, base + tallest + 1.0)
+        canvas.rect("nwell", x0 - 1.0, y0 - 0.5, right_edge + 1.0, well_top)
 
     # substrate or well tap along the bottom, on met1 out to the right
     tap_kind = "p" if row.kind == "n" else "n"
     canvas.tap_strip(tap_kind, x0, tap_y, right_edge, tap_y + 0.6)
     tap_net = "VSS" if row.kind == "n" else "VDDA"
     buses.append((tap_net, tap_y + 0.3, x0, right_edge, "met1"))
+    if row.top_tap:
+        canvas.tap_strip(tap_kind, x0, top_tap_y, right_edge, top_tap_y + 0.6)
+        buses.append((tap_net, top_tap_y + 0.3, x0, right_edge, "met1"))
+
 
     for (net, track), columns in reach.items():
         buses.append((net, track, min(columns), max(columns), "met2"))
@@ -258,42 +268,51 @@ def ota_ptat(library):
     ncasc_w, ncasc_l = OTA["nmos_cascode"]
     pcasc_w, pcasc_l = OTA["pmos_cascode"]
 
-    # input pair split in two halves each, ABBA between dummies
-    half = pair_w / 2
-    pair = Row("n", True, [
-        (half, pair_l, "VSS", "VSS", "VSS"),
-        (half, pair_l, "TAIL", "INP", "FOLDL"),
-        (half, pair_l, "TAIL", "INN", "FOLDR"),
-        (half, pair_l, "TAIL", "INN", "FOLDR"),
-        (half, pair_l, "TAIL", "INP", "FOLDL"),
-        (half, pair_l, "VSS", "VSS", "VSS"),
-    ])
+    # Tall units would leave diffusion out of the taps' 15 um latch-up reach, so the pair and
+    # the folding sources are split into quarters and halves over two rows each, and the
+    # pmos rows get a second well tap above their tracks.
+    # input pair in quarters, common-centroid over two rows between dummies
+    quarter = pair_w / 4
+    pair_rows = []
+    for first, second in (("INP", "INN"), ("INN", "INP")):
+        drain = {"INP": "FOLDL", "INN": "FOLDR"}
+        pair_rows.append(Row("n", True, [
+            (quarter, pair_l, "VSS", "VSS", "VSS"),
+            (quarter, pair_l, "TAIL", first, drain[first]),
+            (quarter, pair_l, "TAIL", second, drain[second]),
+            (quarter, pair_l, "TAIL", second, drain[second]),
+            (quarter, pair_l, "TAIL", first, drain[first]),
+            (quarter, pair_l, "VSS", "VSS", "VSS"),
+        ]))
 
-    # folding mirror ABBA between dummies, then cascodes and tail
-    mirror_half = mirror_w / 2
+    # folding mirror, two in series a side, ABBA between dummies, then cascodes and tail
     lower = Row("n", False, [
-        (mirror_half, mirror_l, "VSS", "VSS", "VSS"),
-        (mirror_half, mirror_l, "VSS", "MIR", "NL"),
-        (mirror_half, mirror_l, "VSS", "MIR", "NR"),
-        (mirror_half, mirror_l, "VSS", "MIR", "NR"),
-        (mirror_half, mirror_l, "VSS", "MIR", "NL"),
-        (mirror_half, mirror_l, "VSS", "VSS", "VSS"),
+        (mirror_w, mirror_l, "VSS", "VSS", "VSS"),
+        (mirror_w, mirror_l, "VSS", "MIR", "NLM"),
+        (mirror_w, mirror_l, "VSS", "MIR", "NRM"),
+        (mirror_w, mirror_l, "NRM", "MIR", "NR"),
+        (mirror_w, mirror_l, "NLM", "MIR", "NL"),
+        (mirror_w, mirror_l, "VSS", "VSS", "VSS"),
         (ncasc_w, ncasc_l, "NL", "VCN", "MIR"),
         (ncasc_w, ncasc_l, "NR", "VCN", "OUT"),
         (tail_w, tail_l, "VSS", "VBN", "TAIL"),
     ])
 
-    # folding sources whole, since half-width units fall in another model bin
-    upper = Row("p", True, [
-        (fold_w, fold_l, "VDDA", "VDDA", "VDDA"),
-        (fold_w, fold_l, "VDDA", "VBP", "FOLDL"),
-        (fold_w, fold_l, "VDDA", "VBP", "FOLDR"),
-        (fold_w, fold_l, "VDDA", "VDDA", "VDDA"),
-        (pcasc_w, pcasc_l, "FOLDL", "VCP", "MIR"),
-        (pcasc_w, pcasc_l, "FOLDR", "VCP", "OUT"),
-    ])
+    # folding sources, two in series a side, in halves, common-centroid over two rows
+    half = fold_w / 2
+    dummy = (half, fold_l, "VDDA", "VDDA", "VDDA")
+    left = [(half, fold_l, "VDDA", "VBP", "FL"), (half, fold_l, "FL", "VBP", "FOLDL")]
+    right = [(half, fold_l, "VDDA", "VBP", "FR"), (half, fold_l, "FR", "VBP", "FOLDR")]
+    upper_rows = [
+        Row("p", True, [dummy, left[0], right[0], right[1], left[1], dummy], top_tap=True),
+        Row("p", True, [dummy, right[0], left[0], left[1], right[1], dummy,
+                        (pcasc_w / 2, pcasc_l, "FOLDL", "VCP", "MIR"),
+                        (pcasc_w / 2, pcasc_l, "FOLDR", "VCP", "OUT"),
+                        (pcasc_w / 2, pcasc_l, "FOLDR", "VCP", "OUT"),
+                        (pcasc_w / 2, pcasc_l, "FOLDL", "VCP", "MIR")], top_tap=True),
+    ]
 
-    rows = [pair, lower, upper]
+    rows = pair_rows + [lower] + upper_rows
     right_edge = max(r.width() for r in rows)
     buses = []
     y = 0.0

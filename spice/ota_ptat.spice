@@ -6,31 +6,37 @@
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, 1 ua a side
-* gm/ID 21, 0.05 uA/um (nfet_01v8_lvt L=8 tt); 160 um2 a side keeps the offset sigma near 0.4 mV
-* The tail current sets gm for a loop time constant near 1 us, so that vgp settles from the
-* kick's end to 1% before ready.
-XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* gm/ID 21, 0.06 uA/um (nfet_01v8_lvt L=16 tt); 768 um2 a side for about 0.35 mV of offset sigma
+* A larger pair loads R1's top with its gate capacitance and takes the ptat loop's phase
+* margin under 50 degrees, so the pair stops at this size.
+XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* folding sources, 2 ua
-* gm/ID 6, 0.33 uA/um, VDSsat 0.28 V (pfet_01v8_lvt L=8 tt), the core mirror's density
-XMFL FOLDL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMFR FOLDR VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* folding sources, 2 ua, two in series for an effective 26/32
+* the bias diode's 0.375 squares a microampere, so vbp sets the same density; gm/ID 6 overall
+* 832 um2 a side brings their share of the offset to about 0.2 mV
+XMFL FL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=26 l=16 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMFL2 FOLDL VBP FL VDDA sky130_fd_pr__pfet_01v8_lvt w=26 l=16 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMFR FR VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=26 l=16 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMFR2 FOLDR VBP FR VDDA sky130_fd_pr__pfet_01v8_lvt w=26 l=16 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * pmos cascodes, 1 ua
-* gm/ID 12, 0.33 uA/um (pfet_01v8_lvt L=1 tt)
-XMCL MIR VCP FOLDL VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMCR OUT VCP FOLDR VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* gm/ID 17, 0.05 uA/um (pfet_01v8_lvt L=2 tt); the low vsg leaves the folding sources 0.41 V at ff_hot
+XMCL MIR VCP FOLDL VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMCR OUT VCP FOLDR VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * nmos cascodes
-* gm/ID 16, 0.25 uA/um (nfet_01v8 L=1 tt)
-XMNL MIR VCN NL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNR OUT VCN NR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 22, 0.11 uA/um (nfet_01v8 L=2 tt)
+XMNL MIR VCN NL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNR OUT VCN NR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* folding mirror
-* gm/ID 10, 0.5 uA/um, VDSsat 0.18 V (nfet_01v8 L=8 tt); long for a low offset share
-XMBL NL MIR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR NR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* folding mirror, two in series for an effective 4/24
+* gm/ID 6 in the lower device (nfet_01v8 tt), which runs near triode; both sides share one drain level
+* Its gate capacitance makes a pole-zero pair near the crossover, so it is kept narrow.
+XMBL NLM MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBL2 NL MIR NLM VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBR NRM MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBR2 NR MIR NRM VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation and vgp decoupling
 * dominant pole at the output, taken to vdda so that the gate line follows the supply
