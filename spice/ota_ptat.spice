@@ -2,18 +2,18 @@
 .subckt ota_ptat VDDA VSS INP INN OUT VBN VBP VCP VCN
 
 * tail, 2 ua
-* gm/ID 10, 0.5 uA/um, VDSsat 0.18 V (nfet_01v8 L=8 tt); leaves 0.1 V spare at ff_hot
+* gm/ID 10, 0.5 uA/um, VDSsat 0.18 V (nfet_01v8 L=8 tt); the common mode leaves it 0.2 V at ff_hot, at the edge
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, 1 ua a side
-* gm/ID 21, 0.06 uA/um (nfet_01v8_lvt L=16 tt); 768 um2 a side for about 0.35 mV of offset sigma
+* gm/ID 21, 0.02 uA/um (nfet_01v8_lvt L=16 tt); 768 um2 a side for about 0.35 mV of offset sigma
 * A larger pair loads R1's top with its gate capacitance and takes the ptat loop's phase
 * margin under 50 degrees, so the pair stops at this size.
 XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * folding sources, 2 ua, two in series for an effective 26/32
-* the bias diode's 0.375 squares a microampere, so vbp sets the same density; gm/ID 6 overall
+* 0.81 squares against the bias diode's 0.375 at 1 ua; the longer model bin gives 1.97 ua at tt, gm/ID 6
 * 832 um2 a side brings their share of the offset to about 0.2 mV
 XMFL FL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=26 l=16 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XMFL2 FOLDL VBP FL VDDA sky130_fd_pr__pfet_01v8_lvt w=26 l=16 ad=7.54 as=7.54 pd=52.58 ps=52.58
