@@ -79,27 +79,27 @@ Symptom
 Cause
    OUT sits at the VBP level, which leaves the folding source and the PMOS cascode 0.67 V together at ff_hot. The 3/1 cascode needed so much of it that the 6/8 folding source had 0.38 V against a VDSsat of 0.33 V, and both devices had a low output resistance.
 Fix
-   The PMOS cascode is 20/2 at 0.05 µA/µm, so its lower VSG leaves the folding sources 0.41 V at ff_hot, and each folding source is two 26/16 devices in series. The extracted gain is 72.7 dB at ff_hot and 77.2 dB at tt.
+   The PMOS cascode is 20/2, so its lower VSG leaves the folding sources 0.45 V at ff_hot, and each folding source is two long devices in series. The extracted gain is 77.2 dB at ff_hot, 83.4 dB at tt and 83.0 dB at ss_cold.
 
 A1 offset against the PTAT loop's phase margin
 ----------------------------------------------
 
 Symptom
-   With the input pair at 72/20 (1,440 µm² a side) the schematic offset sigma was 0.31 mV, but pm_ptat fell from 80° to 23° at tt, and to 39° with the folding mirror back at 4/4.
+   With an nfet_01v8_lvt input pair of 72/20 (1,440 µm² a side) the schematic offset sigma was 0.31 mV, but pm_ptat fell from 80° to 23° at tt, and to 39° with the folding mirror back at 4/4.
 Cause
    The pair's gate capacitance loads the top of R1, where about 76 kΩ sets a pole. The loop's feedback is the difference of the R1 path and the E1 path, so a phase lag on the R1 path costs more margin than the pole alone. A large folding mirror adds a pole-zero pair near the crossover at its gate.
 Fix
-   The pair is 48/16 (768 µm² a side), the largest that keeps pm_ptat above 50° at every corner, and the folding mirror is two narrow 4/12 devices in series. The extracted offset sigma is 0.35 mV over 30 samples at tt. A 56/20 pair gave 0.37 mV and 42° to 46°.
+   The pair is nfet_01v8, which matches 1.6 times better than nfet_01v8_lvt for the same gate area, at 64/8 (512 µm² a side). The folding mirror is two narrow 4/12 devices in series. pm_ptat is 56.7° at tt, 54.1° at ss_cold and 65.5° at ff_hot with the extracted cell.
 
-nfet_01v8 input pair starves the tail at ff_hot
------------------------------------------------
+A1 offset row passed on a lucky draw
+------------------------------------
 
 Symptom
-   An nfet_01v8 input pair of 64/8 gave 0.30 mV of offset sigma and 60° at tt, but the tail carried 1.80 µA at ff_hot instead of 2.0 µA.
+   An nfet_01v8_lvt pair of 48/16 gave 0.345 mV of offset sigma over the row's 30 samples on the extracted cell, and 0.449 mV after a layout change that only reordered the extracted devices.
 Cause
-   The standard-threshold pair needs about 50 mV more VGS than the lvt pair, so at ff_hot, with the common mode at 0.61 V, the tail had 0.14 V against a VDSsat of 0.20 V.
+   The sigma of 30 samples spreads by about 13%, and the reorder gave each device other draws. Over 300 samples the schematic read 0.403 mV, at the limit.
 Fix
-   The lvt pair was kept, because the plan's headroom for the tail at ff_hot can't be met with nfet_01v8.
+   The nfet_01v8 pair of 64/8 reads 0.341 mV over 300 samples and 0.298 mV over the row's 30 on the extracted cell. Its higher threshold leaves the tail 0.14 V at ff_hot with the common mode at 0.61 V, so the tail carries 1.8 µA there instead of 2.0 µA.
 
 Latch-up distance in tall A1 rows
 ---------------------------------
@@ -109,4 +109,14 @@ Symptom
 Cause
    Each row has one tap strip below its gate tracks, and the top of a tall unit's source and drain diffusion was more than 15 µm from it.
 Fix
-   The input pair is drawn in 12 µm quarters and the folding sources in 13 µm halves, each over two common-centroid rows, and each PMOS row has a second well tap above its tracks.
+   The input pair is drawn in 8 µm eighths and the folding sources in 13 µm halves, each over two common-centroid rows, and each PMOS row has a second well tap above its tracks.
+
+Wake-up slowed by the folding sources' gate area
+------------------------------------------------
+
+Symptom
+   With each folding source two 26/16 devices in series, the extracted wakeup bench at tt gave settle_err_pct = 1.05% against the limit of 1% and 0.37% before the change.
+Cause
+   VBP starts a wake-up at VDDA and the bias block pulls it down with 1 µA. The folding sources put 1,664 µm² of gate on it, about ten times its decoupling capacitor.
+Fix
+   The folding current is cut to 1.4 µA, with 0.4 µA in the cascode branch, so the same offset share needs only 412 µm² a side. settle_err_pct is 0.61% at tt on the extracted cell. A cut to 1.2 µA left 0.2 µA in the cascodes and took pm_ptat at ss_cold down to 44°.

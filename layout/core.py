@@ -12,8 +12,8 @@ import gdstk
 # ota_ptat sizes (um), each device as in spice/ota_ptat.spice
 OTA = {
     "tail": (4.0, 8.0),
-    "pair": (48.0, 16.0),
-    "folding_source": (26.0, 16.0),
+    "pair": (64.0, 8.0),
+    "folding_source": (15.5, 13.3),
     "pmos_cascode": (20.0, 2.0),
     "nmos_cascode": (8.0, 2.0),
     "mirror": (4.0, 12.0),
@@ -268,22 +268,15 @@ def ota_ptat(library):
     ncasc_w, ncasc_l = OTA["nmos_cascode"]
     pcasc_w, pcasc_l = OTA["pmos_cascode"]
 
-    # Tall units would leave diffusion out of the taps' 15 um latch-up reach, so the pair and
-    # the folding sources are split into quarters and halves over two rows each, and the
-    # pmos rows get a second well tap above their tracks.
-    # input pair in quarters, common-centroid over two rows between dummies
-    quarter = pair_w / 4
+    # input pair in eighths, common-centroid over two rows between dummies
+    eighth = pair_w / 8
+    drain = {"INP": "FOLDL", "INN": "FOLDR"}
     pair_rows = []
     for first, second in (("INP", "INN"), ("INN", "INP")):
-        drain = {"INP": "FOLDL", "INN": "FOLDR"}
-        pair_rows.append(Row("n", True, [
-            (quarter, pair_l, "VSS", "VSS", "VSS"),
-            (quarter, pair_l, "TAIL", first, drain[first]),
-            (quarter, pair_l, "TAIL", second, drain[second]),
-            (quarter, pair_l, "TAIL", second, drain[second]),
-            (quarter, pair_l, "TAIL", first, drain[first]),
-            (quarter, pair_l, "VSS", "VSS", "VSS"),
-        ]))
+        order = [first, second, second, first, first, second, second, first]
+        units = [(eighth, pair_l, "TAIL", gate, drain[gate]) for gate in order]
+        dummy = (eighth, pair_l, "VSS", "VSS", "VSS")
+        pair_rows.append(Row("n", False, [dummy] + units + [dummy]))
 
     # folding mirror, two in series a side, ABBA between dummies, then cascodes and tail
     lower = Row("n", False, [
@@ -299,6 +292,8 @@ def ota_ptat(library):
     ])
 
     # folding sources, two in series a side, in halves, common-centroid over two rows
+    # Whole units would leave diffusion beyond the taps' 15 um latch-up reach, so they are
+    # halved, and each pmos row gets a second well tap above its tracks.
     half = fold_w / 2
     dummy = (half, fold_l, "VDDA", "VDDA", "VDDA")
     left = [(half, fold_l, "VDDA", "VBP", "FL"), (half, fold_l, "FL", "VBP", "FOLDL")]
@@ -317,15 +312,16 @@ def ota_ptat(library):
     buses = []
     y = 0.0
     for row in rows:
+        if row is upper_rows[0]:
+            upper_bottom = y
         y = draw_row(canvas, row, 0.0, y, right_edge, buses)
 
-    # one met3 spine a net for nets that leave a row; vdda last, next to the capacitor
+    # one met3 spine a net for nets that leave a row; vdda first, next to the capacitor
     ports = ["VSS", "INP", "INN", "OUT", "VBN", "VBP", "VCP", "VCN", "VDDA"]
     rows_of = {}
     for net, track, _, _, _ in buses:
         rows_of.setdefault(net, set()).add(track)
-    spined = [n for n in rows_of if (len(rows_of[n]) > 1 or n in ports) and n != "VDDA"]
-    spined.append("VDDA")
+    spined = ["VDDA"] + [n for n in rows_of if (len(rows_of[n]) > 1 or n in ports) and n != "VDDA"]
     spine_x = {net: right_edge + 2.0 + i * 1.5 for i, net in enumerate(spined)}
 
     for net, track, xmin, xmax, metal in buses:
@@ -345,23 +341,23 @@ def ota_ptat(library):
             low, high = spans.get(net, (track, track))
             spans[net] = (min(low, track), max(high, track))
 
-    # capacitor beside the spines, bottom plate in met3 joined to the vdda spine
-    cap_x = spine_x["VDDA"] + 3.0
-    cap_y = 2.0
+    # capacitor over the pmos rows, which hold no met3, bottom plate in met3 joined to the vdda spine
+    cap_x = 1.0
+    cap_y = upper_bottom + 2.0
     plate = 1.0
     canvas.rect("met3", cap_x - plate, cap_y - plate, cap_x + CAP_SIDE + plate, cap_y + CAP_SIDE + plate)
     canvas.rect("capm", cap_x, cap_y, cap_x + CAP_SIDE, cap_y + CAP_SIDE)
     canvas.cuts("via3", cap_x + 0.6, cap_y + 0.6, cap_x + CAP_SIDE - 0.6, cap_y + CAP_SIDE - 0.6)
     canvas.rect("met4", cap_x + 0.3, cap_y + 0.3, cap_x + CAP_SIDE - 0.3, cap_y + CAP_SIDE - 0.3)
     vdda_x = spine_x["VDDA"]
-    canvas.rect("met3", vdda_x - 0.3, cap_y, cap_x, cap_y + 3.0)
+    canvas.rect("met3", cap_x + CAP_SIDE, cap_y, vdda_x + 0.3, cap_y + 3.0)
     low, high = spans["VDDA"]
     spans["VDDA"] = (min(low, cap_y + 1.5), max(high, cap_y + 1.5))
 
     # top plate over to the out spine in met4
     out_x = spine_x["OUT"]
     strap_y = cap_y + CAP_SIDE / 2
-    canvas.rect("met4", out_x - 0.5, strap_y - 0.5, cap_x + 1.0, strap_y + 0.5)
+    canvas.rect("met4", cap_x + CAP_SIDE - 1.0, strap_y - 0.5, out_x + 0.5, strap_y + 0.5)
     canvas.via3(out_x, strap_y)
     low, high = spans["OUT"]
     spans["OUT"] = (min(low, strap_y), max(high, strap_y))

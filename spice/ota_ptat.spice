@@ -2,36 +2,38 @@
 .subckt ota_ptat VDDA VSS INP INN OUT VBN VBP VCP VCN
 
 * tail, 2 ua
-* gm/ID 10, 0.5 uA/um, VDSsat 0.18 V (nfet_01v8 L=8 tt); the common mode leaves it 0.2 V at ff_hot, at the edge
+* gm/ID 10, 0.5 uA/um, VDSsat 0.18 V (nfet_01v8 L=8 tt)
+* At ff_hot the 0.61 V common mode leaves it 0.14 V, in triode, and it carries 1.8 uA there.
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, 1 ua a side
-* gm/ID 21, 0.02 uA/um (nfet_01v8_lvt L=16 tt); 768 um2 a side for about 0.35 mV of offset sigma
-* A larger pair loads R1's top with its gate capacitance and takes the ptat loop's phase
-* margin under 50 degrees, so the pair stops at this size.
-XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* gm/ID 23, 0.02 uA/um (nfet_01v8 L=8 tt); 512 um2 a side, about 0.25 mV of the offset sigma
+* The standard-threshold pair matches 1.6 times better than lvt for the same gate area, and the
+* gate area loads R1's top, where every picofarad costs the ptat loop phase margin.
+XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* folding sources, 2 ua, two in series for an effective 26/32
-* 0.81 squares against the bias diode's 0.375 at 1 ua; the longer model bin gives 1.97 ua at tt, gm/ID 6
-* 832 um2 a side brings their share of the offset to about 0.2 mV
-XMFL FL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=26 l=16 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMFL2 FOLDL VBP FL VDDA sky130_fd_pr__pfet_01v8_lvt w=26 l=16 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMFR FR VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=26 l=16 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMFR2 FOLDR VBP FR VDDA sky130_fd_pr__pfet_01v8_lvt w=26 l=16 ad=7.54 as=7.54 pd=52.58 ps=52.58
+* folding sources, 1.4 ua, two in series for an effective 15.5/26.6
+* 0.58 squares against the bias diode's 0.375 at 1 ua; the longer model bin gives 1.42 ua at tt, gm/ID 6
+* Their gates load vbp, which the bias block pulls down with 1 uA at wake-up, so the area is
+* held to 412 um2 a side and the folding current is cut to keep their offset share near 0.19 mV.
+XMFL FL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15.5 l=13.3 ad=4.495 as=4.495 pd=31.58 ps=31.58
+XMFL2 FOLDL VBP FL VDDA sky130_fd_pr__pfet_01v8_lvt w=15.5 l=13.3 ad=4.495 as=4.495 pd=31.58 ps=31.58
+XMFR FR VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15.5 l=13.3 ad=4.495 as=4.495 pd=31.58 ps=31.58
+XMFR2 FOLDR VBP FR VDDA sky130_fd_pr__pfet_01v8_lvt w=15.5 l=13.3 ad=4.495 as=4.495 pd=31.58 ps=31.58
 
-* pmos cascodes, 1 ua
-* gm/ID 17, 0.05 uA/um (pfet_01v8_lvt L=2 tt); the low vsg leaves the folding sources 0.41 V at ff_hot
+* pmos cascodes, 0.4 ua
+* gm/ID 18, 0.02 uA/um (pfet_01v8_lvt L=2 tt); the low vsg leaves the folding sources 0.45 V at ff_hot
 XMCL MIR VCP FOLDL VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCR OUT VCP FOLDR VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * nmos cascodes
-* gm/ID 22, 0.11 uA/um (nfet_01v8 L=2 tt)
+* gm/ID 24, 0.05 uA/um (nfet_01v8 L=2 tt)
 XMNL MIR VCN NL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNR OUT VCN NR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * folding mirror, two in series for an effective 4/24
-* gm/ID 6 in the lower device (nfet_01v8 tt), which runs near triode; both sides share one drain level
+* gm/ID 9 in the lower device (nfet_01v8 tt), which runs near triode; both sides share one drain level
 * Its gate capacitance makes a pole-zero pair near the crossover, so it is kept narrow.
 XMBL NLM MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBL2 NL MIR NLM VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
