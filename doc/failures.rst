@@ -109,7 +109,7 @@ Symptom
 Cause
    Each row has one tap strip below its gate tracks, and the top of a tall unit's source and drain diffusion was more than 15 µm from it.
 Fix
-   The input pair is drawn in 8 µm eighths and the folding sources in 13 µm halves, each over two common-centroid rows, and each PMOS row has a second well tap above its tracks.
+   The input pair is drawn in eighths and the folding sources in halves, each over two common-centroid rows, and each PMOS row has a second well tap above its tracks.
 
 Wake-up slowed by the folding sources' gate area
 ------------------------------------------------

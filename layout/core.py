@@ -292,8 +292,8 @@ def ota_ptat(library):
     ])
 
     # folding sources, two in series a side, in halves, common-centroid over two rows
-    # Whole units would leave diffusion beyond the taps' 15 um latch-up reach, so they are
-    # halved, and each pmos row gets a second well tap above its tracks.
+    # Halving keeps every diffusion within the taps' 15 um latch-up reach, together with a
+    # second well tap above each pmos row's tracks.
     half = fold_w / 2
     dummy = (half, fold_l, "VDDA", "VDDA", "VDDA")
     left = [(half, fold_l, "VDDA", "VBP", "FL"), (half, fold_l, "FL", "VBP", "FOLDL")]
