@@ -12,11 +12,11 @@ import gdstk
 # ota_ptat sizes (um), each device as in spice/ota_ptat.spice
 OTA = {
     "tail": (4.0, 8.0),
-    "pair": (20.0, 8.0),
-    "folding_source": (6.0, 8.0),
-    "pmos_cascode": (3.0, 1.0),
-    "nmos_cascode": (4.0, 1.0),
-    "mirror": (2.0, 8.0),
+    "pair": (64.0, 8.0),
+    "folding_source": (15.5, 13.3),
+    "pmos_cascode": (20.0, 2.0),
+    "nmos_cascode": (8.0, 2.0),
+    "mirror": (4.0, 12.0),
 }
 CAP_SIDE = 50.0
 
@@ -176,10 +176,11 @@ def unit_span(length):
 class Row:
     """Units on one baseline, with met2 tracks above for drains and sources and below for gates."""
 
-    def __init__(self, kind, lvt, units):
+    def __init__(self, kind, lvt, units, top_tap=False):
         self.kind = kind
         self.lvt = lvt
         self.units = units  # (width, length, source, gate, drain)
+        self.top_tap = top_tap
 
     def nets(self):
         upper, lower = [], []
@@ -197,7 +198,8 @@ class Row:
     def height(self):
         upper, lower = self.nets()
         tallest = max(u[0] for u in self.units)
-        return TAP_BAND + len(lower) * TRACK + 1.6 + tallest + 0.8 + len(upper) * TRACK
+        top = TAP_BAND if self.top_tap else 0.0
+        return TAP_BAND + len(lower) * TRACK + 1.6 + tallest + 0.8 + len(upper) * TRACK + top
 
 
 def draw_row(canvas, row, x0, y0, right_edge, buses):
@@ -234,14 +236,22 @@ def draw_row(canvas, row, x0, y0, right_edge, buses):
     canvas.rect(implant, first - 0.25, base - 0.25, last + 0.25, base + tallest + 0.25)
     if row.lvt:
         canvas.rect("lvtn", first - 0.3, base - 0.3, last + 0.3, base + tallest + 0.3)
+    well_top = base + tallest + 1.0
+    if row.top_tap:
+        top_tap_y = upper_y + len(upper) * TRACK + 0.7
+        well_top = top_tap_y + 1.1
     if row.kind == "p":
-        canvas.rect("nwell", x0 - 1.0, y0 - 0.5, right_edge + 1.0, base + tallest + 1.0)
+        canvas.rect("nwell", x0 - 1.0, y0 - 0.5, right_edge + 1.0, well_top)
 
     # substrate or well tap along the bottom, on met1 out to the right
     tap_kind = "p" if row.kind == "n" else "n"
     canvas.tap_strip(tap_kind, x0, tap_y, right_edge, tap_y + 0.6)
     tap_net = "VSS" if row.kind == "n" else "VDDA"
     buses.append((tap_net, tap_y + 0.3, x0, right_edge, "met1"))
+    if row.top_tap:
+        canvas.tap_strip(tap_kind, x0, top_tap_y, right_edge, top_tap_y + 0.6)
+        buses.append((tap_net, top_tap_y + 0.3, x0, right_edge, "met1"))
+
 
     for (net, track), columns in reach.items():
         buses.append((net, track, min(columns), max(columns), "met2"))
@@ -258,55 +268,60 @@ def ota_ptat(library):
     ncasc_w, ncasc_l = OTA["nmos_cascode"]
     pcasc_w, pcasc_l = OTA["pmos_cascode"]
 
-    # input pair split in two halves each, ABBA between dummies
-    half = pair_w / 2
-    pair = Row("n", True, [
-        (half, pair_l, "VSS", "VSS", "VSS"),
-        (half, pair_l, "TAIL", "INP", "FOLDL"),
-        (half, pair_l, "TAIL", "INN", "FOLDR"),
-        (half, pair_l, "TAIL", "INN", "FOLDR"),
-        (half, pair_l, "TAIL", "INP", "FOLDL"),
-        (half, pair_l, "VSS", "VSS", "VSS"),
-    ])
+    # input pair in eighths, common-centroid over two rows between dummies
+    eighth = pair_w / 8
+    drain = {"INP": "FOLDL", "INN": "FOLDR"}
+    pair_rows = []
+    for first, second in (("INP", "INN"), ("INN", "INP")):
+        order = [first, second, second, first, first, second, second, first]
+        units = [(eighth, pair_l, "TAIL", gate, drain[gate]) for gate in order]
+        dummy = (eighth, pair_l, "VSS", "VSS", "VSS")
+        pair_rows.append(Row("n", False, [dummy] + units + [dummy]))
 
-    # folding mirror ABBA between dummies, then cascodes and tail
-    mirror_half = mirror_w / 2
+    # folding mirror, two in series a side, ABBA between dummies, then cascodes and tail
     lower = Row("n", False, [
-        (mirror_half, mirror_l, "VSS", "VSS", "VSS"),
-        (mirror_half, mirror_l, "VSS", "MIR", "NL"),
-        (mirror_half, mirror_l, "VSS", "MIR", "NR"),
-        (mirror_half, mirror_l, "VSS", "MIR", "NR"),
-        (mirror_half, mirror_l, "VSS", "MIR", "NL"),
-        (mirror_half, mirror_l, "VSS", "VSS", "VSS"),
+        (mirror_w, mirror_l, "VSS", "VSS", "VSS"),
+        (mirror_w, mirror_l, "VSS", "MIR", "NLM"),
+        (mirror_w, mirror_l, "VSS", "MIR", "NRM"),
+        (mirror_w, mirror_l, "NRM", "MIR", "NR"),
+        (mirror_w, mirror_l, "NLM", "MIR", "NL"),
+        (mirror_w, mirror_l, "VSS", "VSS", "VSS"),
         (ncasc_w, ncasc_l, "NL", "VCN", "MIR"),
         (ncasc_w, ncasc_l, "NR", "VCN", "OUT"),
         (tail_w, tail_l, "VSS", "VBN", "TAIL"),
     ])
 
-    # folding sources whole, since half-width units fall in another model bin
-    upper = Row("p", True, [
-        (fold_w, fold_l, "VDDA", "VDDA", "VDDA"),
-        (fold_w, fold_l, "VDDA", "VBP", "FOLDL"),
-        (fold_w, fold_l, "VDDA", "VBP", "FOLDR"),
-        (fold_w, fold_l, "VDDA", "VDDA", "VDDA"),
-        (pcasc_w, pcasc_l, "FOLDL", "VCP", "MIR"),
-        (pcasc_w, pcasc_l, "FOLDR", "VCP", "OUT"),
-    ])
+    # folding sources, two in series a side, in halves, common-centroid over two rows
+    # Halving keeps every diffusion within the taps' 15 um latch-up reach, together with a
+    # second well tap above each pmos row's tracks.
+    half = fold_w / 2
+    dummy = (half, fold_l, "VDDA", "VDDA", "VDDA")
+    left = [(half, fold_l, "VDDA", "VBP", "FL"), (half, fold_l, "FL", "VBP", "FOLDL")]
+    right = [(half, fold_l, "VDDA", "VBP", "FR"), (half, fold_l, "FR", "VBP", "FOLDR")]
+    upper_rows = [
+        Row("p", True, [dummy, left[0], right[0], right[1], left[1], dummy], top_tap=True),
+        Row("p", True, [dummy, right[0], left[0], left[1], right[1], dummy,
+                        (pcasc_w / 2, pcasc_l, "FOLDL", "VCP", "MIR"),
+                        (pcasc_w / 2, pcasc_l, "FOLDR", "VCP", "OUT"),
+                        (pcasc_w / 2, pcasc_l, "FOLDR", "VCP", "OUT"),
+                        (pcasc_w / 2, pcasc_l, "FOLDL", "VCP", "MIR")], top_tap=True),
+    ]
 
-    rows = [pair, lower, upper]
+    rows = pair_rows + [lower] + upper_rows
     right_edge = max(r.width() for r in rows)
     buses = []
     y = 0.0
     for row in rows:
+        if row is upper_rows[0]:
+            upper_bottom = y
         y = draw_row(canvas, row, 0.0, y, right_edge, buses)
 
-    # one met3 spine a net for nets that leave a row; vdda last, next to the capacitor
+    # one met3 spine a net for nets that leave a row; vdda first, next to the capacitor
     ports = ["VSS", "INP", "INN", "OUT", "VBN", "VBP", "VCP", "VCN", "VDDA"]
     rows_of = {}
     for net, track, _, _, _ in buses:
         rows_of.setdefault(net, set()).add(track)
-    spined = [n for n in rows_of if (len(rows_of[n]) > 1 or n in ports) and n != "VDDA"]
-    spined.append("VDDA")
+    spined = ["VDDA"] + [n for n in rows_of if (len(rows_of[n]) > 1 or n in ports) and n != "VDDA"]
     spine_x = {net: right_edge + 2.0 + i * 1.5 for i, net in enumerate(spined)}
 
     for net, track, xmin, xmax, metal in buses:
@@ -326,23 +341,23 @@ def ota_ptat(library):
             low, high = spans.get(net, (track, track))
             spans[net] = (min(low, track), max(high, track))
 
-    # capacitor beside the spines, bottom plate in met3 joined to the vdda spine
-    cap_x = spine_x["VDDA"] + 3.0
-    cap_y = 2.0
+    # capacitor over the pmos rows, which hold no met3, bottom plate in met3 joined to the vdda spine
+    cap_x = 1.0
+    cap_y = upper_bottom + 2.0
     plate = 1.0
     canvas.rect("met3", cap_x - plate, cap_y - plate, cap_x + CAP_SIDE + plate, cap_y + CAP_SIDE + plate)
     canvas.rect("capm", cap_x, cap_y, cap_x + CAP_SIDE, cap_y + CAP_SIDE)
     canvas.cuts("via3", cap_x + 0.6, cap_y + 0.6, cap_x + CAP_SIDE - 0.6, cap_y + CAP_SIDE - 0.6)
     canvas.rect("met4", cap_x + 0.3, cap_y + 0.3, cap_x + CAP_SIDE - 0.3, cap_y + CAP_SIDE - 0.3)
     vdda_x = spine_x["VDDA"]
-    canvas.rect("met3", vdda_x - 0.3, cap_y, cap_x, cap_y + 3.0)
+    canvas.rect("met3", cap_x + CAP_SIDE, cap_y, vdda_x + 0.3, cap_y + 3.0)
     low, high = spans["VDDA"]
     spans["VDDA"] = (min(low, cap_y + 1.5), max(high, cap_y + 1.5))
 
     # top plate over to the out spine in met4
     out_x = spine_x["OUT"]
     strap_y = cap_y + CAP_SIDE / 2
-    canvas.rect("met4", out_x - 0.5, strap_y - 0.5, cap_x + 1.0, strap_y + 0.5)
+    canvas.rect("met4", cap_x + CAP_SIDE - 1.0, strap_y - 0.5, out_x + 0.5, strap_y + 0.5)
     canvas.via3(out_x, strap_y)
     low, high = spans["OUT"]
     spans["OUT"] = (min(low, strap_y), max(high, strap_y))
