@@ -40,3 +40,13 @@ Cause
    The load diodes' bodies were on VSS, so the low pair's forward-biased body lowered its threshold.
 Fix
    Each bench diode's body sits on its own source.
+
+Pre-charge ties open at ss_cold
+-------------------------------
+
+Symptom
+   ready_enable_settle read 34.7% and ready_ramp_settle 44.3% at ss_cold. core_ok rose 14.5 µs after EN, and VGP, VGC and the output gate were still moving when READY rose.
+Cause
+   The ties from VGC, the output gate and VBP to VGP were nfet_01v8 and pfet_01v8 pairs. With the lines near 0.7 V at VDDA 1.62 V and −40 °C, neither device had enough gate drive, so VGC and the output gate sat 0.1 to 0.2 V above VGP through the pre-charge. Their charge held VGP up against A1, and IC, and with it core_ok, came late.
+Fix
+   The ties are nfet_01v8_lvt (W = 2 µm) and pfet_01v8_lvt (W = 4 µm) pairs. At ss_cold core_ok now rises 7 µs after EN and the settle error at READY is 0.21%.

@@ -25,16 +25,19 @@ XK VGP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42
 XKC VCP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pre-charge ties of vgc and the output mirror gate to vgp
-XTCN VGC ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTCP VGC ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XTON VGO ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTOP VGO ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The ties are lvt. At ss_cold the lines sit near 0.7 V, where an nfet_01v8 with vdda on its gate
+* and a pfet_01v8 with vss on its gate hardly conduct, and the lines hung 0.1 to 0.2 V apart past READY.
+* nfet_01v8_lvt L=0.5 ss: vgs 0.82 to 0.89 V at 20 to 33 uA/um; pfet_01v8_lvt L=0.5 ss: vsg 0.87 V at 4.5 uA/um
+XTCN VGC ACTIVE VGP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTCP VGC ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTON VGO ACTIVE VGP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTOP VGO ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pre-charge of the folding source gate
 * vbp comes from the core mirror's unit at 1 uA like vgp, and its own 1 uA sink would take
 * about 2 us to pull it from vdda once the kick has ended
-XTBN VBP ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTBP VBP ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTBN VBP ACTIVE VGP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTBP VBP ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends startup
 
