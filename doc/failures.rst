@@ -50,3 +50,13 @@ Cause
    The ties from VGC, the output gate and VBP to VGP were nfet_01v8 and pfet_01v8 pairs. With the lines near 0.7 V at VDDA 1.62 V and −40 °C, neither device had enough gate drive, so VGC and the output gate sat 0.1 to 0.2 V above VGP through the pre-charge. Their charge held VGP up against A1, and IC, and with it core_ok, came late.
 Fix
    The ties are nfet_01v8_lvt (W = 2 µm) and pfet_01v8_lvt (W = 4 µm) pairs. At ss_cold core_ok now rises 7 µs after EN and the settle error at READY is 0.21%.
+
+Wake-up slowed by gate capacitance on the lines
+-----------------------------------------------
+
+Symptom
+   With capacitors to VDDA standing in for four times today's gate area on VGP, VGC and the output gate (6.7, 1.8 and 3.7 pF), the wakeup bench read a settle error of 8% at ss_cold. A 10 pF output-gate capacitor alone gave 3.1%.
+Cause
+   The 6 µA kick took about 5 µs to bring the tied lines down, so core_ok came late and A1, A2 and the ITRIM diode had too little of the window left before READY. The output gate settles through the ITRIM diode alone, with a time constant of its capacitance over about 6 µS.
+Fix
+   The kick is three times stronger (about 18 µA). With the same stand-in capacitors the settle error at ss_cold is 0.19% with a 5 pF output-gate capacitor and 0.40% with 7 pF, which is the value kept. A larger output-gate capacitor would buy ripple only at the cost of this settling.
