@@ -60,3 +60,13 @@ Cause
    The 6 µA kick took about 5 µs to bring the tied lines down, so core_ok came late and A1, A2 and the ITRIM diode had too little of the window left before READY. The output gate settles through the ITRIM diode alone, with a time constant of its capacitance over about 6 µS.
 Fix
    The kick is three times stronger (about 18 µA). With the same stand-in capacitors the settle error at ss_cold is 0.19% with a 5 pF output-gate capacitor and 0.40% with 7 pF, which is the value kept. A larger output-gate capacitor would buy ripple only at the cost of this settling.
+
+READY held high through a VDDA dip
+----------------------------------
+
+Symptom
+   In the vdda_dip bench (VDDA from the corner supply down to 1.05 V for 10 µs, with READY high and the outputs settled), READY stayed high at every corner while the outputs at 1.1 V fell by about 80%. Neither avdd_ok nor core_ok fell. When VDDA was back, the outputs were still 1.6 to 2.9% off.
+Cause
+   avdd_ok only says that VDDA is present. core_ok weighed each sense copy against a sink of half its current with the copy's drain free to rise close to VDDA. The gate lines follow VDDA through their decoupling, so at 1.05 V every copy still carried its current.
+Fix
+   The ITRIM sense copy feeds 1.5 MΩ over an NMOS diode, and its mirrored current is weighed against ISUM/4 from quarter units on VGP and VGC. core_ok then needs the copy to carry half its current with its drain near 1.2 V. A second comparator with 1 pF holds core_ok low for a few microseconds after the check passes again, and the pre-charge ties follow the current checks alone, so a dip does not tie the lines again. READY now falls 2.5 to 3.4 µs after VDDA leaves its supply and rises 2.5 to 8.6 µs after VDDA is back, with the outputs within 0.6% of their final current.

@@ -15,6 +15,8 @@ VOLTAGES = ["v(out0)", "v(out1)", "v(out2)", "v(out3)"]
 LINES = {"vgp": "v(xdut.xanalog.vgp)", "vgc": "v(xdut.xanalog.vgc)", "vgo": "v(xdut.xanalog.vgo)"}
 FINAL_WINDOW = 5e-6
 LINE_BAND = 2e-3
+SUPPLY_BAND = 0.02
+DIP_GUARD = 1e-6
 
 
 def emit(name, value):
@@ -124,8 +126,73 @@ def slowramp(folder, vddd, vdd):
     emit("ready_vdda_v", measure.value_at(times, data["v(vdda)"], ready))
 
 
+def low_time(times, values, level, start):
+    """Time after start that values spend below level, by linear interpolation between points."""
+    total = 0.0
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+        if t1 <= start:
+            continue
+        if t0 < start:
+            v0 = v0 + (v1 - v0) * (start - t0) / (t1 - t0)
+            t0 = start
+        if v0 < level and v1 < level:
+            total += t1 - t0
+        elif (v0 < level) != (v1 < level):
+            share = (level - v0) / (v1 - v0)
+            total += share * (t1 - t0) if v0 < level else (1 - share) * (t1 - t0)
+    return total
+
+
+def vdda_dip(folder, vddd, vdd):
+    flags = ["v(xdut.avdd_ok)", "v(xdut.core_ok)"]
+    data = measure.read_wrdata(folder / "vdda_dip.txt", ["v(vdda)", "v(ready)", *OUTPUTS, *flags])
+    times = data["time"]
+    stop = times[-1]
+    leave = measure.crossing(times, data["v(vdda)"], vdd - SUPPLY_BAND, False)
+    back = measure.crossing(times, data["v(vdda)"], vdd - SUPPLY_BAND, True, leave)
+    before = [measure.average(times, data[name], leave - DIP_GUARD - FINAL_WINDOW, leave - DIP_GUARD) for name in OUTPUTS]
+    if measure.value_at(times, data["v(ready)"], leave) < vddd / 2:
+        raise MeasureError("READY is low before the supply dips")
+
+    def error_at(time):
+        return abs(measure.worst([(measure.value_at(times, data[name], time) / end - 1) * 100
+                                  for name, end in zip(OUTPUTS, before)]))
+
+    emit("vdda_min_v", min(value for time, value in zip(times, data["v(vdda)"]) if time >= leave))
+    emit("ready_low_us", low_time(times, data["v(ready)"], vddd / 2, leave) * 1e6)
+    for short, name in zip(("avdd_ok", "core_ok"), flags):
+        emit(f"{short}_low_us", low_time(times, data[name], vddd / 2, leave) * 1e6)
+
+    # worst output error while READY claims the outputs
+    claimed = [index for index, time in enumerate(times) if time >= leave and data["v(ready)"][index] >= vddd / 2]
+    errors = [abs(measure.worst([(data[name][index] / end - 1) * 100 for name, end in zip(OUTPUTS, before)]))
+              for index in claimed]
+    emit("ready_err_pct", max(errors) if errors else None)
+
+    try:
+        fall = measure.crossing(times, data["v(ready)"], vddd / 2, False, leave)
+    except MeasureError:
+        emit("ready_fall_us", None)
+        emit("ready_back_us", None)
+        emit("return_err_pct", error_at(back))
+        emit("end_err_pct", error_at(stop))
+        return
+    emit("ready_fall_us", (fall - leave) * 1e6)
+    try:
+        rise = measure.crossing(times, data["v(ready)"], vddd / 2, True, fall)
+    except MeasureError:
+        emit("ready_back_us", None)
+        emit("return_err_pct", None)
+        emit("end_err_pct", error_at(stop))
+        return
+    emit("ready_back_us", (rise - back) * 1e6)
+    emit("return_err_pct", error_at(rise))
+    emit("end_err_pct", error_at(stop))
+
+
 BENCHES = {name: function for name, function in globals().items() if name in
-           ("wakeup", "rampup", "ripple", "startup", "powerdown", "supply", "stability", "slowramp")}
+           ("wakeup", "rampup", "ripple", "startup", "powerdown", "supply", "stability", "slowramp",
+            "vdda_dip")}
 
 
 def main(argv):

@@ -2,15 +2,44 @@
 .subckt startup VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK
 
 * current detectors
-* each sense copy of ip, ic or itrim pulls its node up against a sink of about half its final value
+* each sense copy of ip or ic pulls its node up against a sink of about half its final value
 XDP ISTP ST_EN ST_EN_B VSS startup_sink
 XDC ISTC ST_EN ST_EN_B VSS startup_sink
-XDO ISTO ST_EN ST_EN_B VSS startup_sink
+
+* itrim headroom check
+* The itrim sense copy feeds 1.5 Mohm over an nmos diode, so that it must carry half its current
+* with its drain near 1.2 V, as an output at the top of its range does. Its mirrored current is
+* weighed against isum/4, twice: DETF rises within about 1 us once the copy loses,
+* and 1 pF on DETS makes its fall take 2 to 4 us, so that after a supply dip core_ok returns only
+* once the gate lines have recovered.
+XRH1 ISTO RH1 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRH2 RH1 RH2 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRH3 RH2 RH3 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRH4 RH3 RH4 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRH5 RH4 OD VSS sky130_fd_pr__res_high_po w=0.35 l=300
+* weak inversion, 0.3 uA/um at 0.6 uA (nfet_01v8_lvt L=2): vgs 0.56 V ss, 0.47 V tt, 0.42 V ff.
+* With the drop of isum/4 in 1.5 Mohm (0.75 V, fixed by the resistor ratio), the drain at the trip
+* point lies near 1.3 V at ss_cold and 1.2 V at ff_hot.
+XOD OD OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOMF DETF OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOMS DETS OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter unit on vgp and one on vgc, isum/4 or about half of itrim, flat over temperature
+XORFP DETF VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XORFC DETF VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XORSP DETS VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XORSC DETS VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XCH DETS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* both held high while the start-up is off
+XOPF DETF ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOPS DETS ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * core_ok and the active window
+* The ties follow the currents alone. A supply dip that takes core_ok down must not tie the
+* lines again, or they would have to settle once more after it.
 XNA ISTP ISTC ISTO NOT_OK VDDA VSS startup_nand3
-XIO NOT_OK CORE_OK VDDA VSS startup_inv
-XNR ST_EN_B CORE_OK ACTIVE VDDA VSS startup_nor2
+XIO NOT_OK PRESENT VDDA VSS startup_inv
+XNO NOT_OK DETF DETS CORE_OK VDDA VSS startup_nor3
+XNR ST_EN_B PRESENT ACTIVE VDDA VSS startup_nor2
 XIA ACTIVE ACTIVE_B VDDA VSS startup_inv
 XNK ST_EN_B ISTP KICK VDDA VSS startup_nor2
 
@@ -85,3 +114,12 @@ XPB Y B N1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends startup_nor2
+
+.subckt startup_nor3 A B C Y VDDA VSS
+XPA N1 A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPB N2 B N1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPC Y C N2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends startup_nor3
