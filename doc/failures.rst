@@ -69,4 +69,14 @@ Symptom
 Cause
    avdd_ok only says that VDDA is present. core_ok weighed each sense copy against a sink of half its current with the copy's drain free to rise close to VDDA. The gate lines follow VDDA through their decoupling, so at 1.05 V every copy still carried its current.
 Fix
-   The ITRIM sense copy feeds 1.5 MΩ over an NMOS diode, and its mirrored current is weighed against ISUM/4 from quarter units on VGP and VGC. core_ok then needs the copy to carry half its current with its drain near 1.2 V. A second comparator with 1 pF holds core_ok low for a few microseconds after the check passes again, and the pre-charge ties follow the current checks alone, so a dip does not tie the lines again. READY now falls 2.5 to 3.4 µs after VDDA leaves its supply and rises 2.5 to 8.6 µs after VDDA is back, with the outputs within 0.6% of their final current.
+   The ITRIM sense copy feeds 1.2 MΩ over an NMOS diode, and its mirrored current is weighed against ISUM/4 from quarter units on VGP and VGC. core_ok then needs the copy to carry half its current with its drain near 1.2 V. A second comparator with 1.5 pF holds core_ok low for a few microseconds after the check passes again, and the pre-charge ties follow the current checks alone, so a dip does not tie the lines again. READY now falls 3.4 to 4.5 µs after VDDA leaves its supply and rises 2.5 to 5.6 µs after VDDA is back, with the outputs within 0.6% of their final current.
+
+Headroom check tripping near the supply
+---------------------------------------
+
+Symptom
+   With the ITRIM headroom check weighed against half an IP unit, READY never rose at ff_hot with VDDA at 1.62 V. With ISUM/4 as the reference and 1.5 MΩ, core_ok tripped at about 1.44 V and came back at about 1.54 V on the dip's 2 µs edges at ss_cold, close to the 1.57 V ripple trough.
+Cause
+   IP is PTAT and runs about 50% high at ff_hot, so half of it exceeded what the copy could deliver at its raised drain. The copy also keeps most of its current with only 0.1 V across it, because its gate line follows VDDA, so the check trips at about 0.1 to 0.15 V above the drain voltage of its trip point.
+Fix
+   The reference is ISUM/4, flat over temperature, and the resistor is 1.2 MΩ, which moves the trip point about 0.15 V lower.

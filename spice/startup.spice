@@ -7,19 +7,19 @@ XDP ISTP ST_EN ST_EN_B VSS startup_sink
 XDC ISTC ST_EN ST_EN_B VSS startup_sink
 
 * itrim headroom check
-* The itrim sense copy feeds 1.5 Mohm over an nmos diode, so that it must carry half its current
-* with its drain near 1.2 V, as an output at the top of its range does. Its mirrored current is
-* weighed against isum/4, twice: DETF rises within about 1 us once the copy loses,
-* and 1 pF on DETS makes its fall take 2 to 4 us, so that after a supply dip core_ok returns only
-* once the gate lines have recovered.
+* The itrim sense copy feeds 1.2 Mohm over an nmos diode, so it must carry half its current with
+* its drain near 1.2 V, as an output at the top of its range does. Its mirrored current is weighed
+* against isum/4 twice. DETF rises within about a microsecond once the copy loses. DETS carries
+* 1.5 pF and falls a few microseconds after the copy wins again, so that after a supply dip core_ok
+* returns only once the gate lines have recovered.
+* four 300 kohm segments (res_high_po w=0.35)
 XRH1 ISTO RH1 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRH2 RH1 RH2 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRH3 RH2 RH3 VSS sky130_fd_pr__res_high_po w=0.35 l=300
-XRH4 RH3 RH4 VSS sky130_fd_pr__res_high_po w=0.35 l=300
-XRH5 RH4 OD VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRH4 RH3 OD VSS sky130_fd_pr__res_high_po w=0.35 l=300
 * weak inversion, 0.3 uA/um at 0.6 uA (nfet_01v8_lvt L=2): vgs 0.56 V ss, 0.47 V tt, 0.42 V ff.
-* With the drop of isum/4 in 1.5 Mohm (0.75 V, fixed by the resistor ratio), the drain at the trip
-* point lies near 1.3 V at ss_cold and 1.2 V at ff_hot.
+* With the drop of isum/4 in 1.2 Mohm (about 0.6 V, set by a resistor ratio), the trip point
+* sits near 1.2 V, a little higher when cold.
 XOD OD OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOMF DETF OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOMS DETS OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,13 +28,14 @@ XORFP DETF VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.21
 XORFC DETF VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
 XORSP DETS VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
 XORSC DETS VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XCH DETS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCH DETS VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * both held high while the start-up is off
 XOPF DETF ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XOPS DETS ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * core_ok and the active window
-* The ties follow the currents alone. A supply dip that takes core_ok down must not tie the
+* ISTO itself, high once the copy drives the resistor, stands for itrim in the nand. The ties
+* follow the currents alone. A supply dip that takes core_ok down must not tie the
 * lines again, or they would have to settle once more after it.
 XNA ISTP ISTC ISTO NOT_OK VDDA VSS startup_nand3
 XIO NOT_OK PRESENT VDDA VSS startup_inv
