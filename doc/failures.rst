@@ -75,8 +75,8 @@ Headroom check tripping near the supply
 ---------------------------------------
 
 Symptom
-   With the ITRIM headroom check weighed against half an IP unit, READY never rose at ff_hot with VDDA at 1.62 V. With ISUM/4 as the reference and 1.5 MΩ, core_ok tripped at about 1.44 V and came back at about 1.54 V on the dip's 2 µs edges at ss_cold, close to the 1.57 V ripple trough.
+   With the ITRIM headroom check weighed against half an IP unit, READY never rose at ff_hot with VDDA at 1.62 V. With ISUM/4 as the reference and 1.5 MΩ, the check tripped at 1.39 to 1.44 V on the dip's falling edge and passed again at 1.53 to 1.55 V on its rising edge, close to the 1.57 V ripple trough.
 Cause
    IP is PTAT and runs about 50% high at ff_hot, so half of it exceeded what the copy could deliver at its raised drain. The copy also keeps most of its current with only 0.1 V across it, because its gate line follows VDDA, so the check trips at about 0.1 to 0.15 V above the drain voltage of its trip point.
 Fix
-   The reference is ISUM/4, flat over temperature, and the resistor is 1.2 MΩ, which moves the trip point about 0.15 V lower.
+   The reference is ISUM/4, flat over temperature, and the resistor is 1.2 MΩ. The check now trips at 1.25 to 1.29 V and passes again at 1.36 to 1.39 V on the same edges, with the copy's drain at 1.14 to 1.28 V, and in the ripple bench at ss_cold both comparator nodes stay below 0.07 V.
