@@ -59,7 +59,7 @@ Symptom
 Cause
    The 6 µA kick took about 5 µs to bring the tied lines down, so core_ok came late and A1, A2 and the ITRIM diode had too little of the window left before READY. The output gate settles through the ITRIM diode alone, with a time constant of its capacitance over about 6 µS.
 Fix
-   The kick is three times stronger (about 18 µA). With the same stand-in capacitors the settle error at ss_cold is 0.19% with a 5 pF output-gate capacitor and 0.40% with 7 pF, which is the value kept. A larger output-gate capacitor would buy ripple only at the cost of this settling.
+   The kick is three times stronger (about 18 µA). With the same stand-in capacitors the settle error at ss_cold is 0.19% with a 5 pF output-gate capacitor, 0.40% with 7 pF and 0.57% with 8 pF (0.73% at ff_hot). 8 pF is kept, as it brings supply_ripple at ss_cold to 0.39%. A larger output-gate capacitor would buy ripple only at the cost of this settling.
 
 READY held high through a VDDA dip
 ----------------------------------
