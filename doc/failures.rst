@@ -69,7 +69,7 @@ Symptom
 Cause
    avdd_ok only says that VDDA is present. core_ok weighed each sense copy against a sink of half its current with the copy's drain free to rise close to VDDA. The gate lines follow VDDA through their decoupling, so at 1.05 V every copy still carried its current.
 Fix
-   The ITRIM sense copy feeds 1.2 MΩ over an NMOS diode, and its mirrored current is weighed against ISUM/4 from quarter units on VGP and VGC. core_ok then needs the copy to carry half its current with its drain near 1.2 V. A second comparator with 1.5 pF holds core_ok low for a few microseconds after the check passes again, and the pre-charge ties follow the current checks alone, so a dip does not tie the lines again. READY now falls 3.4 to 4.5 µs after VDDA leaves its supply and rises 2.5 to 5.6 µs after VDDA is back, with the outputs within 0.6% of their final current.
+   The ITRIM sense copy feeds 1.2 MΩ over an NMOS diode, and its mirrored current is weighed against ISUM/4 from quarter units on VGP and VGC. core_ok then needs the copy to carry half its current with its drain near 1.2 V. A second comparator with 1.5 pF holds core_ok low for a few microseconds after the check passes again, and the pre-charge ties follow the current checks alone, so a dip does not tie the lines again. READY now falls 2.4 to 4.5 µs after VDDA leaves its supply and rises 2.5 to 4.6 µs after VDDA is back, with the outputs within 0.72% of their final current.
 
 Headroom check tripping near the supply
 ---------------------------------------
