@@ -2,22 +2,54 @@
 .subckt startup VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK
 
 * current detectors
-* each sense copy of ip, ic or itrim pulls its node up against a sink of about half its final value
+* each sense copy of ip or ic pulls its node up against a sink of about half its final value
 XDP ISTP ST_EN ST_EN_B VSS startup_sink
 XDC ISTC ST_EN ST_EN_B VSS startup_sink
-XDO ISTO ST_EN ST_EN_B VSS startup_sink
+
+* itrim headroom check
+* The itrim sense copy feeds 1.2 Mohm over an nmos diode, so it must carry half its current with
+* its drain near 1.2 V, as an output at the top of its range does. Its mirrored current is weighed
+* against isum/4 twice. DETF rises within about a microsecond once the copy loses. DETS carries
+* 1.5 pF and falls a few microseconds after the copy wins again, so that after a supply dip core_ok
+* returns only once the gate lines have recovered.
+* four 300 kohm segments (res_high_po w=0.35)
+XRH1 ISTO RH1 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRH2 RH1 RH2 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRH3 RH2 RH3 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRH4 RH3 OD VSS sky130_fd_pr__res_high_po w=0.35 l=300
+* weak inversion, 0.3 uA/um at 0.6 uA (nfet_01v8_lvt L=2): vgs 0.56 V ss, 0.47 V tt, 0.42 V ff.
+* With the drop of isum/4 in 1.2 Mohm (about 0.6 V, set by a resistor ratio), the trip point
+* sits near 1.2 V, a little higher when cold.
+XOD OD OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOMF DETF OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOMS DETS OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter unit on vgp and one on vgc, isum/4 or about half of itrim, flat over temperature
+XORFP DETF VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XORFC DETF VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XORSP DETS VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XORSC DETS VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XCH DETS VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* both held high while the start-up is off
+XOPF DETF ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOPS DETS ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * core_ok and the active window
+* ISTO itself, high once the copy drives the resistor, stands for itrim in the nand. The ties
+* follow the currents alone. A supply dip that takes core_ok down must not tie the
+* lines again, or they would have to settle once more after it.
 XNA ISTP ISTC ISTO NOT_OK VDDA VSS startup_nand3
-XIO NOT_OK CORE_OK VDDA VSS startup_inv
-XNR ST_EN_B CORE_OK ACTIVE VDDA VSS startup_nor2
+XIO NOT_OK PRESENT VDDA VSS startup_inv
+XNO NOT_OK DETF DETS CORE_OK VDDA VSS startup_nor3
+XNR ST_EN_B PRESENT ACTIVE VDDA VSS startup_nor2
 XIA ACTIVE ACTIVE_B VDDA VSS startup_inv
 XNK ST_EN_B ISTP KICK VDDA VSS startup_nor2
 
 * vgp kick
-* about 6 uA while the ip copy is below half its value. The kick ends on ip alone, because
+* about 18 uA while the ip copy is below half its value. The kick ends on ip alone, because
 * a1 can't hold vgp against it and would leave vgp, vgc and the output gate near vss.
-XK VGP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* It moves the tied lines, some 20 pF with the gates, most of the way to their final values within
+* 2 us, so that gate lines with several times today's gate area still settle before READY.
+XK VGP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=8 ad=0.365 as=0.365 pd=2.5 ps=2.5
 
 * pmos cascode line to its far rail while the kick runs
 * When the enables are already high on a slow vdda ramp, nothing parks vcp and its decoupling
@@ -25,16 +57,19 @@ XK VGP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42
 XKC VCP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pre-charge ties of vgc and the output mirror gate to vgp
-XTCN VGC ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTCP VGC ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XTON VGO ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTOP VGO ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The ties are lvt. At ss_cold the lines sit near 0.7 V, where an nfet_01v8 with vdda on its gate
+* and a pfet_01v8 with vss on its gate hardly conduct, and the lines hung 0.1 to 0.2 V apart past READY.
+* nfet_01v8_lvt L=0.5 ss: vgs 0.82 to 0.89 V at 20 to 33 uA/um; pfet_01v8_lvt L=0.5 ss: vsg 0.87 V at 4.5 uA/um
+XTCN VGC ACTIVE VGP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTCP VGC ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTON VGO ACTIVE VGP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTOP VGO ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pre-charge of the folding source gate
 * vbp comes from the core mirror's unit at 1 uA like vgp, and its own 1 uA sink would take
 * about 2 us to pull it from vdda once the kick has ended
-XTBN VBP ACTIVE VGP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTBP VBP ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTBN VBP ACTIVE VGP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTBP VBP ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends startup
 
@@ -80,3 +115,12 @@ XPB Y B N1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends startup_nor2
+
+.subckt startup_nor3 A B C Y VDDA VSS
+XPA N1 A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPB N2 B N1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPC Y C N2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends startup_nor3
