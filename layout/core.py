@@ -12,13 +12,13 @@ import gdstk
 # ota_ptat sizes (um), each device as in spice/ota_ptat.spice
 OTA = {
     "tail": (4.0, 8.0),
-    "pair": (64.0, 8.0),
+    "pair": (48.0, 16.0),
     "folding_source": (15.5, 13.3),
     "pmos_cascode": (20.0, 2.0),
     "nmos_cascode": (8.0, 2.0),
     "mirror": (4.0, 12.0),
 }
-CAP_SIDE = 50.0
+CAP_SIDE = 60.0
 
 # res_r1r2 unit and counts
 RES_WIDTH = 1.41
@@ -276,7 +276,7 @@ def ota_ptat(library):
         order = [first, second, second, first, first, second, second, first]
         units = [(eighth, pair_l, "TAIL", gate, drain[gate]) for gate in order]
         dummy = (eighth, pair_l, "VSS", "VSS", "VSS")
-        pair_rows.append(Row("n", False, [dummy] + units + [dummy]))
+        pair_rows.append(Row("n", True, [dummy] + units + [dummy]))
 
     # folding mirror, two in series a side, ABBA between dummies, then cascodes and tail
     lower = Row("n", False, [

@@ -3,15 +3,13 @@
 
 * tail, 2 ua
 * gm/ID 10, 0.5 uA/um, VDSsat 0.18 V (nfet_01v8 L=8 tt)
-* At ff_hot the 0.61 V common mode leaves it 0.14 V, in triode, and it carries 1.8 uA there.
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, 1 ua a side
-* gm/ID 23, 0.02 uA/um (nfet_01v8 L=8 tt); 512 um2 a side, about 0.25 mV of the offset sigma
-* The standard-threshold pair matches 1.6 times better than lvt for the same gate area, and the
-* gate area loads R1's top, where every picofarad costs the ptat loop phase margin.
-XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* gm/ID 24, 0.02 uA/um (nfet_01v8_lvt L=16 tt); 768 um2 a side, about 0.2 mV of the offset sigma
+* The low threshold leaves the tail in saturation at ff_hot, where the common mode is 0.61 V.
+XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * folding sources, 1.4 ua, two in series for an effective 15.5/26.6
 * 0.58 squares against the bias diode's 0.375 at 1 ua; the longer model bin gives 1.42 ua at tt, gm/ID 6
@@ -42,7 +40,8 @@ XMBR2 NR MIR NRM VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps
 
 * compensation and vgp decoupling
 * dominant pole at the output, taken to vdda so that the gate line follows the supply
-* 6 pF with the gates is 400 times the line's 15 fF to vss
-XCC OUT VDDA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 7.2 pF holds the crossover near 125 kHz at tt against the pair's gate capacitance on r1's top,
+* and is well over 400 times the line's capacitance to vss
+XCC OUT VDDA sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 .ends ota_ptat
