@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - Decoupled gate lines start at their power-down rail. A2 and ITRIM alone would take 10 to 500 µs to slew VGC and the output gate, so READY rises with IC near zero.
      - serious
      - From startup_en until core_ok the start-up cell ties VGC, the output gate and VBP to VGP. The kick ends once the IP copy passes half its value.
-     - wakeup and rampup (ready_enable_settle, ready_ramp_settle), which print the settle times of VGP, VGC and the output gate. Met at tt and ff_hot, missed at ss_cold and listed in signoff/pending.
+     - wakeup and rampup (ready_enable_settle, ready_ramp_settle), which print the settle times of VGP, VGC and the output gate. Met at every corner (see row 15).
    * - 2
      - PMOS cascode lines parked at VDDA keep the core off after the kick, a second zero-current state.
      - serious
@@ -35,7 +35,7 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - 5
      - Each output's own drain capacitance adds ripple.
      - moderate
-     - Output cascode 1 µm wide at 0.35 µm.
+     - Output cascode at 0.35 µm. It is 3 µm wide rather than 1 µm, because the narrow one left the output source in triode at ss_cold. Ripple at 1.1 V fell from 0.47% to 0.43% with the change.
      - ripple, outputs at 1.1 V
    * - 6
      - Half a trim step is 1.67% at the low-code end.
@@ -60,8 +60,8 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - 10
      - EN and READY high, VDDA switched off and on again after falling only to 1.05 V. avdd_ok never falls, the sequencer is not reset, and READY stays high over outputs without headroom.
      - serious
-     - The README's Pins section states that EN must go low before VDDA is switched off, and may rise again only once VDDA is below avdd_ok's falling threshold or back above 1.62 V.
-     - Not simulated yet. Listed in signoff/pending as vdda-interruption.
+     - core_ok needs the ITRIM sense copy to carry half its current into 1.2 MΩ, so READY falls during the dip (see row 18).
+     - vdda_dip (dip_ready_falls, dip_return_settle)
 
 Review of the first cut
 -----------------------
@@ -100,13 +100,13 @@ The whole macro was read as netlists, logs and waveforms from a clean CI run, an
    * - 15
      - Gate lines slewed after the pre-charge at ss_cold. VGC moved from 0.823 to 0.620 V between 14 and 25 µs, and the settle error at READY was 34.7%.
      - serious
-     - See the fix in the failure notes (gate lines at ss_cold).
+     - The pre-charge ties are lvt devices, which conduct near 0.7 V at ss_cold, and the VGP kick is three times stronger. The settle error is 0.16% (ready_enable_settle) and 0.58% (ready_ramp_settle) at worst.
      - wakeup and rampup (ready_enable_settle, ready_ramp_settle) at every corner
    * - 16
      - Ripple and settling had little margin at 1.62 V over process, at corners that CI does not hold.
      - serious
-     - The crossings are run outside CI, and each broken case is kept as a row or listed.
-     - ``make crossings``
+     - The crossings are run outside CI. Ripple at 1.62 V with tt and ff devices and settling with ff devices at 1.62 V still miss. They are kept as rows of signoff/crossings.toml and listed in signoff/pending.
+     - ``make crossings``, and signoff/crossings.toml in CI
    * - 17
      - The accuracy bench read three temperatures, and the nominal curve peaks near 40 °C.
      - moderate
@@ -115,5 +115,10 @@ The whole macro was read as netlists, logs and waveforms from a clean CI run, an
    * - 18
      - READY can stand over outputs without headroom after a short VDDA dip, because avdd_ok does not fall.
      - serious
-     - See the vdda_dip bench.
-     - vdda_dip
+     - core_ok needs the ITRIM sense copy to carry half its current with its drain near 1.2 V. READY falls 2.4 to 4.5 µs into a dip to 1.05 V and returns with every output within 1%. A shallow dip that stays above about 1.3 V still leaves READY high, and the README says so.
+     - vdda_dip (dip_ready_falls, dip_return_settle)
+   * - 19
+     - A1's DC loop gain was 57 dB at tt and 48 dB at ff_hot, and its input offset sigma near 1 mV, against the plan's 70 dB and 0.4 mV.
+     - moderate
+     - A larger nfet_01v8_lvt pair (48/16), folding sources and mirror as two long devices in series, longer cascodes and 7.2 pF of compensation.
+     - core (ota_gain, ota_offset_sigma) and stability (pm_ptat)

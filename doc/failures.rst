@@ -200,3 +200,25 @@ Cause
    IP is PTAT and runs about 50% high at ff_hot, so half of it exceeded what the copy could deliver at its raised drain. The copy also keeps most of its current with only 0.1 V across it, because its gate line follows VDDA, so the check trips at about 0.1 to 0.15 V above the drain voltage of its trip point.
 Fix
    The reference is ISUM/4, flat over temperature, and the resistor is 1.2 MΩ. The check now trips at 1.25 to 1.29 V and passes again at 1.36 to 1.39 V on the same edges, with the copy's drain at 1.14 to 1.28 V, and in the ripple bench at ss_cold both comparator nodes stay below 0.07 V.
+
+A1 input pair off the specified device
+--------------------------------------
+
+Symptom
+   The nfet_01v8 pair of 64/8 left A1's tail 0.14 V at ff_hot, in triode, and it is not the low-threshold pair that the specification asks for.
+Cause
+   With the common mode at 0.61 V, the standard threshold takes most of the room above the tail.
+Fix
+   The pair is nfet_01v8_lvt 48/16 again. Its larger gate on R1's top took pm_ptat to 49.8° at tt and ss_cold with 5 pF, so the compensation capacitor is 7.2 pF (60 × 60 µm). pm_ptat is then 61.7° at tt, 61.9° at ss_cold and 65.2° at ff_hot, and the extracted cell reads 0.398 mV of offset sigma over the row's 30 samples.
+
+Ripple at 1.62 V with typical and fast devices
+----------------------------------------------
+
+Symptom
+   ``make crossings`` gave supply_ripple of 1.22% at ff, 85 °C, VDDA 1.62 V, 0.83% with high resistors and 0.55% at tt, 1.62 V, against the limit of 0.5%. Only the outputs at 1.1 V are affected (0.16 to 0.18% at 0.3 V).
+Cause
+   VCP comes from a long pfet_01v8_lvt diode, whose VSG moves by 0.4 V over the corners, while the short output cascode's moves much less. At ff, 1.62 V the output source takes 0.41 to 0.45 V and leaves the cascode 0.05 to 0.11 V over a ripple period, so the cascode drops into triode at the trough.
+Attempts
+   A larger output gate decoupler helped only the outputs at 0.3 V. Larger VCP and VBP decouplers and 1.5 times the compensation capacitors made no difference. A VCP diode of L = 1 µm wrecked ss_cold (ripple 1.2 to 2.3%). A VCP diode of 0.42/2 gave 1.17% at ff, 1.62 V and raised ss_cold from 0.31 to 0.44%. Diodes two and four times wider gave 1.17% and 1.22% at ff, and the wider one lost the ss_cold run. A short 0.42/0.5 diode starved the cascodes everywhere (ripple near 30%).
+Status
+   Not met. The cases stand as rows in signoff/crossings.toml and are listed in signoff/pending. A cascode bias for the outputs alone, from a replica of the output unit, is the likely fix.

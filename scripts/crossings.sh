@@ -21,7 +21,7 @@ run_one() {
     {
         grep -E "^($bench $corner|row )" "$folder.txt" | sed "s/^/$corner $bench: /"
         if [ "$status" != 0 ]; then
-            echo "$corner $bench: run failed (exit $status), see $folder.txt"
+            echo "$corner $bench: signoff sim exited $status (a missed row or a failed run), see $folder.txt"
             tail -n 5 "$folder.txt" | sed "s/^/$corner $bench:   /"
         fi
     } > "$folder.result"

@@ -48,7 +48,7 @@ XNK ST_EN_B ISTP KICK VDDA VSS startup_nor2
 * about 18 uA while the ip copy is below half its value. The kick ends on ip alone, because
 * a1 can't hold vgp against it and would leave vgp, vgc and the output gate near vss.
 * It moves the tied lines, some 20 pF with the gates, most of the way to their final values within
-* 2 us, so that gate lines with several times today's gate area still settle before READY.
+* 2 us, so that gate lines with several times their present gate area still settle before READY.
 XK VGP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=8 ad=0.365 as=0.365 pd=2.5 ps=2.5
 
 * pmos cascode line to its far rail while the kick runs
