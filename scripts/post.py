@@ -169,26 +169,21 @@ def vdda_dip(folder, vddd, vdd):
               for index in claimed]
     emit("ready_err_pct", max(errors) if errors else None)
 
+    fall = rise = None
     try:
         fall = measure.crossing(times, data["v(ready)"], vddd / 2, False, leave)
-    except MeasureError:
-        emit("ready_fall_us", None)
-        emit("ready_back_us", None)
-        emit("return_err_pct", error_at(back))
-        emit("end_err_pct", error_at(stop))
-        return
-    emit("ready_fall_us", (fall - leave) * 1e6)
-    try:
         rise = measure.crossing(times, data["v(ready)"], vddd / 2, True, fall)
     except MeasureError:
-        emit("ready_back_us", None)
-        emit("return_err_pct", None)
-        emit("end_err_pct", error_at(stop))
-        return
-    emit("ready_back_us", (rise - back) * 1e6)
-    emit("return_err_pct", error_at(rise))
-    emit("end_err_pct", error_at(stop))
+        pass
 
+    # with READY never low, the error is read when the supply is back
+    emit("ready_fall_us", None if fall is None else (fall - leave) * 1e6)
+    emit("ready_back_us", None if rise is None else (rise - back) * 1e6)
+    if fall is None:
+        emit("return_err_pct", error_at(back))
+    else:
+        emit("return_err_pct", None if rise is None else error_at(rise))
+    emit("end_err_pct", error_at(stop))
 
 BENCHES = {name: function for name, function in globals().items() if name in
            ("wakeup", "rampup", "ripple", "startup", "powerdown", "supply", "stability", "slowramp",
