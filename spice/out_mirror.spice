@@ -18,8 +18,9 @@ XK2 OUT2 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 XK3 OUT3 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate line decoupling to vdda
-* 8 pF and the gates against about 15 fF to vss (the dac cascode's drain and the wiring)
-XCD VGO VDDA sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* 7 pF and the gates against about 15 fF to vss (the dac cascode's drain and the wiring)
+* 8 pF left the line settling after READY with ff devices at 1.62 V
+XCD VGO VDDA sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 
 .ends out_mirror
 
