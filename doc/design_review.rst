@@ -100,12 +100,12 @@ The whole macro was read as netlists, logs and waveforms from a clean CI run, an
    * - 15
      - Gate lines slewed after the pre-charge at ss_cold. VGC moved from 0.823 to 0.620 V between 14 and 25 µs, and the settle error at READY was 34.7%.
      - serious
-     - The pre-charge ties are lvt devices, which conduct near 0.7 V at ss_cold, and the VGP kick is three times stronger. The settle error is 0.16% (ready_enable_settle) and 0.58% (ready_ramp_settle) at worst.
+     - The pre-charge ties are lvt devices, which conduct near 0.7 V at ss_cold, and the VGP kick is three times stronger. The settle error is 0.10% (ready_enable_settle) and 0.45% (ready_ramp_settle) at worst.
      - wakeup and rampup (ready_enable_settle, ready_ramp_settle) at every corner
    * - 16
      - Ripple and settling had little margin at 1.62 V over process, at corners that CI does not hold.
      - serious
-     - The crossings are run outside CI. Ripple at 1.62 V with tt and ff devices and settling with ff devices at 1.62 V still miss. They are kept as rows of signoff/crossings.toml and listed in signoff/pending.
+     - The crossings are run outside CI. Ripple at 1.62 V with tt and ff devices, and settling from EN with ff devices and high resistors at 1.62 V, still miss. They are kept as rows of signoff/crossings.toml and listed in signoff/pending.
      - ``make crossings``, and signoff/crossings.toml in CI
    * - 17
      - The accuracy bench read three temperatures, and the nominal curve peaks near 40 °C.

@@ -222,3 +222,13 @@ Attempts
    A larger output gate decoupler helped only the outputs at 0.3 V. Larger VCP and VBP decouplers and 1.5 times the compensation capacitors made no difference. A VCP diode of L = 1 µm wrecked ss_cold (ripple 1.2 to 2.3%). A VCP diode of 0.42/2 gave 1.17% at ff, 1.62 V and raised ss_cold from 0.31 to 0.44%. Diodes two and four times wider gave 1.17% and 1.22% at ff, and the wider one lost the ss_cold run. A short 0.42/0.5 diode starved the cascodes everywhere (ripple near 30%).
 Status
    Not met. The cases stand as rows in signoff/crossings.toml and are listed in signoff/pending. A cascode bias for the outputs alone, from a replica of the output unit, is the likely fix.
+
+Output gate line settling after READY at 1.62 V with ff devices
+---------------------------------------------------------------
+
+Symptom
+   ``make crossings`` gave ready_enable_settle of 2.35% with ff devices and high resistors at 85 °C and 1.62 V, 1.24% with low resistors, and ready_ramp_settle of 1.19% with high resistors. The output gate line settled 17.3 µs after EN, after READY at 15.5 µs.
+Cause
+   ITRIM alone pulls the output gate line, and its decoupler had grown to 8 pF for margin against larger gates. With the 7.2 pF that A1 needs for its phase margin, VGP itself settles near 13 µs at these corners, so the output gate line starts late.
+Fix
+   The decoupler is 7 pF again. ready_enable_settle is then 0.84% with low resistors and ready_ramp_settle 0.79% with high resistors. With high resistors ready_enable_settle is still 1.67%, and that case stays listed. Ripple at ss_cold rose from 0.31% to 0.33%.
