@@ -154,9 +154,11 @@ def vdda_dip(folder, vddd, vdd):
     if measure.value_at(times, data["v(ready)"], leave) < vddd / 2:
         raise MeasureError("READY is low before the supply dips")
 
+    def error_of(currents):
+        return abs(measure.worst([(current / end - 1) * 100 for current, end in zip(currents, before)]))
+
     def error_at(time):
-        return abs(measure.worst([(measure.value_at(times, data[name], time) / end - 1) * 100
-                                  for name, end in zip(OUTPUTS, before)]))
+        return error_of([measure.value_at(times, data[name], time) for name in OUTPUTS])
 
     emit("vdda_min_v", min(value for time, value in zip(times, data["v(vdda)"]) if time >= leave))
     emit("ready_low_us", low_time(times, data["v(ready)"], vddd / 2, leave) * 1e6)
@@ -165,8 +167,7 @@ def vdda_dip(folder, vddd, vdd):
 
     # worst output error while READY claims the outputs
     claimed = [index for index, time in enumerate(times) if time >= leave and data["v(ready)"][index] >= vddd / 2]
-    errors = [abs(measure.worst([(data[name][index] / end - 1) * 100 for name, end in zip(OUTPUTS, before)]))
-              for index in claimed]
+    errors = [error_of([data[name][index] for name in OUTPUTS]) for index in claimed]
     emit("ready_err_pct", max(errors) if errors else None)
 
     fall = rise = None
@@ -184,6 +185,7 @@ def vdda_dip(folder, vddd, vdd):
     else:
         emit("return_err_pct", None if rise is None else error_at(rise))
     emit("end_err_pct", error_at(stop))
+
 
 BENCHES = {name: function for name, function in globals().items() if name in
            ("wakeup", "rampup", "ripple", "startup", "powerdown", "supply", "stability", "slowramp",
