@@ -46,7 +46,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - READY can rise before VDDA gives the outputs headroom under a slow ramp.
      - serious
      - avdd_ok and core_ok enter VDDD through Schmitt inputs. No circuit fix. The README states the ramp condition.
-     - ``make slowramp`` (outside CI) records the VDDA at which READY rises: 1.05 V at tt, 1.14 V at ss, 1.00 V at ff
+     - ``make slowramp`` (outside CI, schematic) records the VDDA at which READY rises: 1.32 V at tt, 1.31 V at ss, 1.36 V at ff (run at commit 0b6fca1)
    * - 8
      - The level shifters can pass a random sequencer state while VDDD ramps.
      - moderate
@@ -56,7 +56,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A raised diode load can't hold an output at 0.3 V.
      - moderate
      - The low pair's diode sources sit on bench sources below VSS, set for each corner, with each diode's body on its source.
-     - wakeup, rampup and ripple print the settled output voltages (0.300 and 1.100 V at tt)
+     - wakeup, rampup and ripple print the settled output voltages (0.301 and 1.101 V at tt in the sign-off run at commit 8d255af)
    * - 10
      - EN and READY high, VDDA switched off and on again after falling only to 1.05 V. avdd_ok never falls, the sequencer is not reset, and READY stays high over outputs without headroom.
      - serious
