@@ -4,6 +4,7 @@ export PDK_ROOT
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/flow.mk
 
 .PHONY: all gmid models test sim slowramp crossings clean
 

@@ -20,6 +20,7 @@ FIRST_STAGES = ("enable_meta", "core_meta")
 ROUTER_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 ANTENNA_COUNT = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$")
 UNCONSTRAINED = re.compile(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.$")
+DERATE = 0.05
 
 
 class ReportError(Exception):
@@ -82,6 +83,14 @@ def parse_timing(text):
     return worst["setup"], worst["hold"]
 
 
+def check_derate(sdc):
+    for edge, factor in (("early", 1 - DERATE), ("late", 1 + DERATE)):
+        pattern = rf"^set_timing_derate -{edge} ([\d.]+)$"
+        found = [float(value) for value in re.findall(pattern, sdc, re.MULTILINE)]
+        if len(found) != 1 or abs(found[0] - factor) > 1e-6:
+            raise ReportError(f"the final constraints lack the {edge} derate of {factor:g}")
+
+
 # routing and layout reports
 
 def parse_route_log(text):
@@ -120,12 +129,13 @@ def parse_klayout_drc(text):
     return len(items.findall("item"))
 
 
-def figures(reports, logs):
+def figures(results, reports, logs):
     def read(path):
         if not path.is_file():
             raise ReportError(f"missing {path.name}")
         return path.read_text()
 
+    check_derate(read(results / "6_final.sdc"))
     setup, hold = parse_timing(read(reports / "seqflow_sta.rpt"))
     router, antenna = parse_route_log(read(logs / "5_2_route.log"))
     if parse_router_drc(read(reports / "5_route_drc.rpt")) != router:
@@ -173,15 +183,16 @@ def main():
     try:
         if not arguments.reports_only:
             run_flow(work, arguments.threads)
-        results = figures(work / "reports" / base, work / "logs" / base)
+        measured = figures(work / "results" / base, work / "reports" / base, work / "logs" / base)
     except ReportError as error:
         print(f"seqflow: {error}", file=sys.stderr)
         return 1
 
-    children = os.times()
-    print(f"seqflow: {time.monotonic() - start:.0f} s, {children.children_user + children.children_system:.0f} s CPU",
-          file=sys.stderr)
-    for name, value in results.items():
+    if not arguments.reports_only:
+        children = os.times()
+        cpu = children.children_user + children.children_system
+        print(f"seqflow: {time.monotonic() - start:.0f} s, {cpu:.0f} s CPU", file=sys.stderr)
+    for name, value in measured.items():
         print(f"{name} = {value:g}")
     return 0
 

@@ -13,8 +13,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.28 54.4
+export DIE_AREA  = 0 0 46 46
+export CORE_AREA = 5.52 5.44 40.48 40.80
 export PLACE_DENSITY = 0.5
 
 export OR_SEED = 7
