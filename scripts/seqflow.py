@@ -152,8 +152,11 @@ def run_flow(work, threads):
         shutil.rmtree(work / folder, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
 
-    # the platform's deck asks for four threads
-    deck = (flow_home / "platforms" / "sky130hd" / "drc" / "sky130hd.lydrc").read_text()
+    # the platform's DRC deck asks for four threads, so a copy with one is run instead
+    platform_deck = flow_home / "platforms" / "sky130hd" / "drc" / "sky130hd.lydrc"
+    if not platform_deck.is_file():
+        raise ReportError(f"no DRC deck at {platform_deck}")
+    deck = platform_deck.read_text()
     deck, count = re.subn(r"\bthreads\(\d+\)", "threads(1)", deck)
     if count != 1:
         raise ReportError("the DRC deck's thread setting was not found")
