@@ -267,8 +267,8 @@ def fit(temp_points, supply_points, vdda):
     # supply term from the chain of block runs at 27 C
     supplies = sorted(supply_points)
     chain = [chain_current(block_values(supply_points[supply]), params, NOMINAL_TEMP) for supply in supplies]
-    slope, _ = numpy.polyfit(numpy.array(supplies) - NOMINAL_VDDA, numpy.log(numpy.array(chain)), 1)
-    params["supply_slope"] = float(slope)
+    slope, intercept = numpy.polyfit(numpy.array(supplies) - NOMINAL_VDDA, numpy.array(chain), 1)
+    params["supply_slope"] = float(slope / intercept)
     params["out_ratio"] /= 1 + params["supply_slope"] * (vdda - NOMINAL_VDDA)
     params["out_ratio_tc"] /= 1 + params["supply_slope"] * (vdda - NOMINAL_VDDA)
     return params
