@@ -4,6 +4,7 @@ export PDK_ROOT
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/model.mk
 
 .PHONY: all gmid models test sim slowramp crossings clean
 

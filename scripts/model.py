@@ -27,7 +27,7 @@ TEMPS = [-40, -30, -20, -10, 0, 10, 20, 27, 35, 45, 55, 65, 75, 85]
 SUPPLIES = [1.62, 1.8, 1.98]
 PAIR_CURRENTS = [0.6e-6, 1.0e-6, 1.6e-6]
 REFERENCE_EMITTER = 7e-6
-TRIM_CODES = [0, 8, 15]
+TRIM_CODES = [0, 1, 2, 4, 8, 15]
 OUT_LOW, OUT_HIGH = accuracy.OUT_LOW, accuracy.OUT_HIGH
 OUT_REFERENCE = (OUT_LOW + OUT_HIGH) / 2
 MARK = re.compile(r"^point (\S+)$")
@@ -165,9 +165,12 @@ def block_values(point):
 
 
 def fit_vbe(temps, currents, voltages, reference_current=REFERENCE_EMITTER):
-    """VBE = VG0 (1 - T/T0) + VBE0 T/T0 - eta VT ln(T/T0) + n VT ln(IE/I0), linear in its four unknowns."""
-    if not (len(temps) == len(currents) == len(voltages)) or len(temps) < 4:
-        raise MeasureError("the VBE fit needs four or more points")
+    """The saturation-current law with a series resistance, linear in its six unknowns.
+
+    VBE = VG0 (1 - T/T0) + VBE0 T/T0 - eta VT ln(T/T0) + n VT ln(IE/I0) + IE rs (1 + rs_tc dT)
+    """
+    if not (len(temps) == len(currents) == len(voltages)) or len(temps) < 6:
+        raise MeasureError("the VBE fit needs six or more points")
     nominal = NOMINAL_TEMP + KELVIN
     rows = []
     for temp, current in zip(temps, currents):
@@ -175,19 +178,35 @@ def fit_vbe(temps, currents, voltages, reference_current=REFERENCE_EMITTER):
             raise MeasureError("an emitter current of zero or below")
         ratio = (temp + KELVIN) / nominal
         vt = thermal_voltage(temp)
-        rows.append([1 - ratio, ratio, -vt * math.log(ratio), vt * math.log(current / reference_current)])
+        rows.append([1 - ratio, ratio, -vt * math.log(ratio), vt * math.log(current / reference_current),
+                     current, current * (temp - NOMINAL_TEMP)])
     matrix = numpy.array(rows)
-    if numpy.linalg.matrix_rank(matrix) < 4:
-        raise MeasureError("the VBE fit needs two or more temperatures and two or more currents")
+    if numpy.linalg.matrix_rank(matrix) < 6:
+        raise MeasureError("the VBE fit needs three or more temperatures and two or more currents")
     solution, *_ = numpy.linalg.lstsq(matrix, numpy.array(voltages, dtype=float), rcond=None)
-    return dict(zip(("vg0", "vbe0", "eta", "emission"), (float(value) for value in solution)))
+    vg0, vbe0, eta, emission, resistance, slope = (float(value) for value in solution)
+    if resistance == 0:
+        raise MeasureError("the VBE fit found no series resistance")
+    return {"vg0": vg0, "vbe0": vbe0, "eta": eta, "emission": emission,
+            "emitter_resistance": resistance, "emitter_resistance_tc": slope / resistance}
+
+
+def emitter_resistance(params, temp):
+    return params["emitter_resistance"] * (1 + params["emitter_resistance_tc"] * (temp - NOMINAL_TEMP))
 
 
 def vbe_law(params, temp, current, reference_current=REFERENCE_EMITTER):
     ratio = (temp + KELVIN) / (NOMINAL_TEMP + KELVIN)
     vt = thermal_voltage(temp)
     return (params["vg0"] * (1 - ratio) + params["vbe0"] * ratio - params["eta"] * vt * math.log(ratio)
-            + params["emission"] * vt * math.log(current / reference_current))
+            + params["emission"] * vt * math.log(current / reference_current)
+            + current * emitter_resistance(params, temp))
+
+
+def ptat_current(params, temp, ratio, offset, r1):
+    """IP from IP R1 = VBE1(7 ratio IP) - VBE2(IP) + offset, solved for IP."""
+    series = (7 * ratio - 1) * emitter_resistance(params, temp)
+    return (params["emission"] * thermal_voltage(temp) * math.log(7 * ratio) + offset) / (r1 - series)
 
 
 def fit_polynomial(temps, values, name):
@@ -212,14 +231,24 @@ def fit_line(temps, values, name):
 
 
 def fit_dac(ratios):
-    """ITRIM/ISUM = (base + code)/units from {code: ratio}; returns base and units."""
+    """ITRIM/ISUM = (base + sum of the set bits' weights)/units from {code: ratio}.
+
+    The weights are scaled to add up to 15, so units is the diode's size in the same measure.
+    Returns base, units and the four weights.
+    """
     codes = sorted(ratios)
-    if len(codes) < 2:
-        raise MeasureError("the trim fit needs two or more codes")
-    slope, intercept = numpy.polyfit(numpy.array(codes, dtype=float), numpy.array([ratios[c] for c in codes]), 1)
-    if slope <= 0:
-        raise MeasureError("the trim current does not rise with the code")
-    return float(intercept / slope), float(1 / slope)
+    matrix = numpy.array([[1.0] + [float(code >> bit & 1) for bit in range(4)] for code in codes])
+    if len(codes) < 5 or numpy.linalg.matrix_rank(matrix) < 5:
+        raise MeasureError("the trim fit needs code 0 and every bit set alone")
+    solution, *_ = numpy.linalg.lstsq(matrix, numpy.array([ratios[code] for code in codes]), rcond=None)
+    if min(solution[1:]) <= 0:
+        raise MeasureError("a trim bit does not raise the current")
+    units = 15 / float(sum(solution[1:]))
+    return float(solution[0] * units), units, [float(weight * units) for weight in solution[1:]]
+
+
+def dac_code(weights, code):
+    return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
 
 
 def fit(temp_points, supply_points, vdda):
@@ -251,10 +280,12 @@ def fit(temp_points, supply_points, vdda):
         params[name] = value0
         params[f"{name}_tc"] = slope
 
-    # trim dac
-    bases, units = zip(*(fit_dac(blocks[t]["trim"]) for t in temps))
+    # trim dac, with its bit weights averaged over temperature
+    bases, units, weights = zip(*(fit_dac(blocks[t]["trim"]) for t in temps))
     params["dac_base"], params["dac_base_tc"] = fit_line(temps, list(bases), "dac_base")
     params["dac_units"], params["dac_units_tc"] = fit_line(temps, list(units), "dac_units")
+    for bit in range(4):
+        params[f"dac_bit{bit}"] = float(numpy.mean([weight[bit] for weight in weights]))
 
     # output mirror ratio and its output-voltage term
     middles = [(blocks[t]["out_low"] + blocks[t]["out_high"]) / 2 for t in temps]
@@ -276,37 +307,36 @@ def fit(temp_points, supply_points, vdda):
 
 def chain_current(block, params, temp):
     """Output current at code 8 and the middle output voltage, from the quantities of one block run."""
-    vt = thermal_voltage(temp)
-    ip = (params["emission"] * vt * math.log(7 * block["mirror_ratio"]) + block["offset_ptat"]) / block["r1"]
+    ip = ptat_current(params, temp, block["mirror_ratio"], block["offset_ptat"], block["r1"])
     vbe1 = vbe_law(params, temp, 7 * block["mirror_ratio"] * ip)
     ic = (vbe1 + block["offset_ctat"]) / block["r2"]
     isum = block["ptat_copy"] * ip + block["ctat_copy"] * ic
-    base, units = fit_dac(block["trim"])
-    return isum * (base + 8) / units * (block["out_low"] + block["out_high"]) / 2
+    base, units, weights = fit_dac(block["trim"])
+    return isum * (base + dac_code(weights, 8)) / units * (block["out_low"] + block["out_high"]) / 2
 
 
 def model_current(params, temp, vdda, code, vout):
     """The equations of model/cotbias.va, for tests and checks without a simulator."""
     delta = temp - NOMINAL_TEMP
-    vt = thermal_voltage(temp)
 
     def line(name):
         return params[name] + params[f"{name}_tc"] * delta
 
     r1 = params["r1_0"] * (1 + params["r1_tc1"] * delta + params["r1_tc2"] * delta ** 2)
     r2 = params["r2_0"] * (1 + params["r2_tc1"] * delta + params["r2_tc2"] * delta ** 2)
-    ip = (params["emission"] * vt * math.log(7 * line("mirror_ratio")) + line("offset_ptat")) / r1
+    ip = ptat_current(params, temp, line("mirror_ratio"), line("offset_ptat"), r1)
     vbe1 = vbe_law(params, temp, 7 * line("mirror_ratio") * ip, params["ie0"])
     ic = (vbe1 + line("offset_ctat")) / r2
     isum = line("ptat_copy") * ip + line("ctat_copy") * ic
-    itrim = (line("dac_base") + code) / line("dac_units") * isum
+    weighted = dac_code([params[f"dac_bit{bit}"] for bit in range(4)], code)
+    itrim = (line("dac_base") + weighted) / line("dac_units") * isum
     return (itrim * line("out_ratio") * (1 + params["supply_slope"] * (vdda - NOMINAL_VDDA))
             * (1 + line("out_slope") * (vout - params["out_reference"])))
 
 
 def compile_model(folder):
     """The model compiled into folder; a missing or failing openvaf stops the bench."""
-    target = folder / "cotbias.osdi"
+    target = pathlib.Path(folder).resolve() / "cotbias.osdi"
     try:
         run = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
     except FileNotFoundError:

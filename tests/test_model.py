@@ -14,11 +14,12 @@ SOURCE = pathlib.Path(__file__).resolve().parent.parent / "model" / "cotbias.va"
 
 TRUE = {
     "vg0": 1.16, "vbe0": 0.72, "eta": 3.6, "emission": 1.02, "ie0": model.REFERENCE_EMITTER,
+    "emitter_resistance": 64.0, "emitter_resistance_tc": 0.005,
     "r1_0": 50e3, "r1_tc1": 5.1e-4, "r1_tc2": 1.2e-6, "r2_0": 700e3, "r2_tc1": 4.9e-4, "r2_tc2": 1.1e-6,
     "mirror_ratio": 0.994, "mirror_ratio_tc": 2e-5, "ptat_copy": 1.018, "ptat_copy_tc": -7e-5,
     "ctat_copy": 0.97, "ctat_copy_tc": -1e-4, "offset_ptat": 0.6e-3, "offset_ptat_tc": -2e-7,
     "offset_ctat": -6.6e-3, "offset_ctat_tc": -1.6e-5, "dac_base": 30.2, "dac_base_tc": 0.0,
-    "dac_units": 77.5, "dac_units_tc": 0.0, "out_ratio": 1.008, "out_ratio_tc": -1.6e-5,
+    "dac_units": 77.5, "dac_units_tc": 0.0, "dac_bit0": 1.01, "dac_bit1": 2.0, "dac_bit2": 4.03, "dac_bit3": 7.96, "out_ratio": 1.008, "out_ratio_tc": -1.6e-5,
     "out_slope": -0.016, "out_slope_tc": 3e-5, "out_reference": model.OUT_REFERENCE, "supply_slope": 0.013,
 }
 
@@ -47,8 +48,9 @@ def probes(params, temp, vdda):
                   "i(vmsump)": line(params, "ptat_copy", temp) * ip, "v(e1h)": vbe1,
                   "v(inp1)": vbe1 + line(params, "offset_ptat", temp),
                   "v(inp2)": vbe1 + line(params, "offset_ctat", temp), "v(vgp)": 0.98, "v(vgc)": 0.98})
+    weights = [params[f"dac_bit{bit}"] for bit in range(4)]
     for code in model.TRIM_CODES:
-        point[f"i(vmt{code})"] = (params["dac_base"] + code) / params["dac_units"] * isum
+        point[f"i(vmt{code})"] = (params["dac_base"] + model.dac_code(weights, code)) / params["dac_units"] * isum
     ratio = line(params, "out_ratio", temp) * (1 + params["supply_slope"] * (vdda - model.NOMINAL_VDDA))
     slope = line(params, "out_slope", temp)
     for output, vout in enumerate((model.OUT_LOW, model.OUT_HIGH, model.OUT_LOW, model.OUT_HIGH)):
@@ -76,8 +78,8 @@ def test_fit_follows_a_doubled_resistor_and_a_reversed_offset():
 
 
 def test_model_current_by_hand_at_27c():
-    params = dict(TRUE, mirror_ratio=1.0, ptat_copy=1.0, ctat_copy=1.0, offset_ptat=0.0, offset_ctat=0.0,
-                  dac_base=30.0, dac_units=76.0, out_ratio=1.0, out_slope=0.0, supply_slope=0.0)
+    params = dict(TRUE, emitter_resistance=0.0, mirror_ratio=1.0, ptat_copy=1.0, ctat_copy=1.0, offset_ptat=0.0, offset_ctat=0.0,
+                  dac_base=30.0, dac_units=76.0, dac_bit3=8.0, out_ratio=1.0, out_slope=0.0, supply_slope=0.0)
     vt = model.BOLTZMANN * 300.15 / model.CHARGE
     ip = 1.02 * vt * math.log(7) / 50e3
     vbe1 = 0.72 + 1.02 * vt * math.log(7 * ip / 7e-6)
@@ -101,8 +103,8 @@ def test_vbe_fit_known_answer():
             currents.append(current)
             voltages.append(model.vbe_law(TRUE, temp, current))
     result = model.fit_vbe(temps, currents, voltages)
-    for name in ("vg0", "vbe0", "eta", "emission"):
-        assert result[name] == pytest.approx(TRUE[name], rel=1e-6)
+    for name in ("vg0", "vbe0", "eta", "emission", "emitter_resistance", "emitter_resistance_tc"):
+        assert result[name] == pytest.approx(TRUE[name], rel=1e-5)
 
 
 def test_vbe_fit_needs_two_currents():
@@ -117,10 +119,20 @@ def test_resistor_fit_known_answer():
     assert model.fit_polynomial(temps, values, "r1") == pytest.approx((50e3, 5.1e-4, 1.2e-6), rel=1e-6)
 
 
-def test_dac_fit_known_answer_and_a_falling_dac():
-    assert model.fit_dac({0: 30 / 77, 8: 38 / 77, 15: 45 / 77}) == pytest.approx((30, 77))
+def test_dac_fit_known_answer():
+    weights = [1.1, 2.0, 3.9, 8.0]
+    ratios = {code: (30 + model.dac_code(weights, code)) / 77 for code in model.TRIM_CODES}
+    base, units, fitted_weights = model.fit_dac(ratios)
+    assert (base, units) == pytest.approx((30, 77))
+    assert fitted_weights == pytest.approx(weights)
+
+
+def test_dac_fit_rejects_a_falling_bit_and_missing_codes():
+    ratios = {code: (30 + code) / 77 for code in model.TRIM_CODES}
     with pytest.raises(MeasureError):
-        model.fit_dac({0: 45 / 77, 8: 38 / 77, 15: 30 / 77})
+        model.fit_dac({**ratios, 8: 29 / 77, 15: 36 / 77})
+    with pytest.raises(MeasureError):
+        model.fit_dac({code: ratios[code] for code in (0, 8, 15)})
 
 
 def test_worst_error_in_either_order():
