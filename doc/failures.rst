@@ -232,3 +232,33 @@ Cause
    ITRIM alone pulls the output gate line, and its decoupler had grown to 8 pF for margin against larger gates. With the 7.2 pF that A1 needs for its phase margin, VGP itself settles near 13 µs at these corners, so the output gate line starts late.
 Fix
    The decoupler is 7 pF again. ready_enable_settle is then 0.84% with low resistors and ready_ramp_settle 0.79% with high resistors. With high resistors ready_enable_settle is still 1.67%, and that case stays listed. Ripple at ss_cold rose from 0.31% to 0.33%.
+
+Model block runs settling at zero current
+-----------------------------------------
+
+Symptom
+   The first block runs of the model bench gave mirror ratios near 0.05 and gate voltages of some -6e8 V at six of fourteen temperatures.
+Cause
+   The bias block took its reference from the core mirror, whose gates were set by unbounded ideal loops. With the cascodes off, the whole fixture had a zero-current solution, and the loops ran their gates far outside the rails.
+Fix
+   The bias block is fed by an ideal copy of the R1 current, and each ideal loop is bounded to the rails by a tanh.
+
+Model off by 0.24% with curvature over temperature
+--------------------------------------------------
+
+Symptom
+   With the PNP law VBE = VG0 − (VG0 − VBE0)·T/T0 − η·VT·ln(T/T0) + n·VT·ln(IE/I0), the model read 0.10% high at −40 °C and 0.24% low at 85 °C against the transistors at tt, with IP 0.41% high at −40 °C.
+Cause
+   The kit's PNP carries a series resistance of about 66 Ω at 27 °C, rising by 0.67%/K. ΔVBE over VT·ln 7 rose from 1.013 at 0.6 µA to 1.020 at 1.6 µA, so one emission coefficient fitted over all currents could not give ΔVBE at each temperature's IP.
+Fix
+   The law has a series term IE·rs(T), fitted with the rest, and IP is solved from IP·R1 = VBE1(7·IP) − VBE2(IP) + offset. model.err_pct fell to 0.11% at tt.
+
+Box drift at ff_hot above the stretch goal
+------------------------------------------
+
+Symptom
+   model.drift_ppm reads 114.7 ppm/°C at ff_hot against the specification's stretch goal of 100 ppm/°C (81.3 at tt, 58.9 at ss_cold).
+Cause
+   At ff_hot the model's current at its trim code (2) rises by 1.4% from −40 °C to a peak near 55 °C. This is a first-order slope left by the fixed R2/R1 of 14, which centres the curve near 27 °C at tt and ss_cold but not with fast devices.
+Status
+   Not met, and not attempted, since the row is a stretch goal and gates nothing.

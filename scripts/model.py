@@ -133,7 +133,10 @@ def parse_points(text, names, probes):
 def run_ngspice(folder, stem, text):
     path = folder / f"{stem}.sp"
     path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    try:
+        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not installed") from None
     log = run.stdout + run.stderr
     (folder / f"{stem}.log").write_text(log)
     if run.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", log):
@@ -406,6 +409,7 @@ def main():
         values = parse_points(log, [name for name, *_ in block_points], PROBES)
         params = fit({temp: values[f"temp{index}"] for index, temp in enumerate(TEMPS)},
                      {supply: values[f"supply{index}"] for index, supply in enumerate(SUPPLIES)}, vdda)
+        params["trim_threshold"] = vddd / 2
         (folder / "model_params.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
         osdi = compile_model(folder)
 
