@@ -34,8 +34,8 @@ MARK = re.compile(r"^point (\S+)$")
 VALUE = re.compile(r"^\s*([a-z]\([\w.#]+\))\s*=\s*(\S+)\s*$")
 
 # probes of the block runs, in the order they are printed
-PROBES = (["v(e1s_{0})".format(level) for level in range(len(PAIR_CURRENTS))]
-          + ["v(e2_{0})".format(level) for level in range(len(PAIR_CURRENTS))]
+PROBES = ([f"v(e1s_{level})" for level in range(len(PAIR_CURRENTS))]
+          + [f"v(e2_{level})" for level in range(len(PAIR_CURRENTS))]
           + ["v(r1top)", "v(r1bot)", "v(r2top)", "i(vmr1)", "i(vmr2)",
              "i(vme1)", "i(vmsum)", "i(vmsump)", "v(e1h)", "v(inp1)", "v(inp2)", "v(vgp)", "v(vgc)"]
           + [f"i(vmt{code})" for code in TRIM_CODES]
@@ -83,7 +83,7 @@ def block_deck(header, netlist, vdda, vddd, points):
     lines += ["xa1 VDDA 0 INP1 E1H A1OUT VBN VBP VCP VCN ota_ptat", "ea1 INP1 E1H A1OUT VGP -1",
               "xa2 VDDA 0 INP2 E1H A2OUT VBN VBP VCP VCN ota_ctat", "ea2 INP2 E1H A2OUT VGC -1"]
 
-    # trim dac at three codes, each fed with the core's isum into the output diode's voltage
+    # trim dac at code 0, each bit alone and code 15, each fed with the core's isum at the output diode's voltage
     for code in TRIM_CODES:
         bits = " ".join(f"{vddd if code >> bit & 1 else 0}" for bit in range(4))
         nodes = " ".join(f"TB{code}_{bit}" for bit in range(4))
@@ -144,13 +144,18 @@ def run_ngspice(folder, stem, text):
     return log
 
 
-def block_values(point):
+def block_values(point, vdda=NOMINAL_VDDA):
     """Quantities of one block run, each as the model names it."""
+    for gate in ("v(vgp)", "v(vgc)"):
+        if not 0.05 < point[gate] < vdda - 0.05:
+            raise MeasureError(f"{gate} of the block runs sits at a rail ({point[gate]:.3g} V)")
     currents = [abs(point[f"i(vo{output})"]) for output in range(4)]
     trims = {code: abs(point[f"i(vmt{code})"]) for code in TRIM_CODES}
     isum = abs(point["i(vmsum)"])
     ip, ic = abs(point["i(vmr1)"]), abs(point["i(vmr2)"])
-    return {
+    if min(ip, ic, isum, *trims.values()) <= 0:
+        raise MeasureError("a block run carries no current")
+    values = {
         "r1": (point["v(r1top)"] - point["v(r1bot)"]) / ip,
         "r2": point["v(r2top)"] / ic,
         "ip": ip,
@@ -165,6 +170,13 @@ def block_values(point):
         "out_low": (currents[0] + currents[2]) / 2 / trims[8],
         "out_high": (currents[1] + currents[3]) / 2 / trims[8],
     }
+    for name in ("mirror_ratio", "ptat_copy", "ctat_copy", "out_low", "out_high"):
+        if not 0.5 < values[name] < 1.5:
+            raise MeasureError(f"{name} of the block runs is {values[name]:.3g}, no working mirror")
+    for name in ("offset_ptat", "offset_ctat"):
+        if abs(values[name]) > 0.05:
+            raise MeasureError(f"{name} of the block runs is {values[name]:.3g} V, no working amplifier")
+    return values
 
 
 def fit_vbe(temps, currents, voltages, reference_current=REFERENCE_EMITTER):
@@ -257,7 +269,7 @@ def dac_code(weights, code):
 def fit(temp_points, supply_points, vdda):
     """Model parameters from the block runs over temperature (at vdda) and over supply (at 27 C)."""
     temps = sorted(temp_points)
-    blocks = {temp: block_values(temp_points[temp]) for temp in temps}
+    blocks = {temp: block_values(temp_points[temp], vdda) for temp in temps}
     params = {}
 
     # vbe law over both devices and three currents
@@ -300,7 +312,7 @@ def fit(temp_points, supply_points, vdda):
 
     # supply term from the chain of block runs at 27 C
     supplies = sorted(supply_points)
-    chain = [chain_current(block_values(supply_points[supply]), params, NOMINAL_TEMP) for supply in supplies]
+    chain = [chain_current(block_values(supply_points[supply], supply), params, NOMINAL_TEMP) for supply in supplies]
     slope, intercept = numpy.polyfit(numpy.array(supplies) - NOMINAL_VDDA, numpy.array(chain), 1)
     params["supply_slope"] = float(slope / intercept)
     params["out_ratio"] /= 1 + params["supply_slope"] * (vdda - NOMINAL_VDDA)

@@ -159,6 +159,15 @@ def test_compiled_model_must_match_its_equations():
         model.check_equations(TRUE, {"a": [2 * value for value in right]}, points, 1.8)
 
 
+def test_block_values_reject_a_dead_mirror_and_a_railed_gate():
+    point = probes(TRUE, 27, 1.8)
+    model.block_values(point)
+    with pytest.raises(MeasureError):
+        model.block_values({**point, "i(vme1)": 0.05 * point["i(vme1)"]})
+    with pytest.raises(MeasureError):
+        model.block_values({**point, "v(vgc)": -6e8})
+
+
 def test_parse_points_known_log():
     text = (CASES / "model_points_known.log").read_text()
     points = model.parse_points(text, ["cold", "hot"], ["v(e1h)", "i(vmr1)"])
