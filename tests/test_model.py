@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import model  # noqa: E402
+import model_sweep  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -184,3 +185,29 @@ def test_parse_points_rejects_bad_logs(name):
 def test_every_fitted_parameter_is_a_model_parameter():
     declared = set(re.findall(r"parameter real (\w+)", SOURCE.read_text()))
     assert set(fitted()) <= declared
+
+
+def known_grid(slope=1e-4):
+    grid = {}
+    for code in range(16):
+        for temp in model.TEMPS:
+            for supply in model.SUPPLIES:
+                current = (30 + code) / 77 * 1e-6 * (1 + slope * (temp - 27)) * (1 + 0.01 * (supply - 1.8))
+                grid[code, temp, supply] = [current * 1.002, current, current, current * 0.997]
+    return grid
+
+
+def test_trim_transfer_known_answer():
+    rows = model_sweep.transfer(known_grid())
+    assert rows[8]["iout_ua"] == pytest.approx(38 / 77 * (1.002 + 1 + 1 + 0.997) / 4)
+    assert rows[0]["step_pct"] == ""
+    assert rows[1]["step_pct"] == pytest.approx(100 / 30)
+    mean = sum(1 + 1e-4 * (temp - 27) for temp in model.TEMPS) / len(model.TEMPS)
+    assert rows[5]["drift_ppm"] == pytest.approx(1e-4 * 125 / (mean * 125) * 1e6, rel=1e-6)
+    assert rows[15]["max_ua"] == pytest.approx(45 / 77 * (1 + 1e-4 * 58) * (1 + 0.01 * 0.18) * 1.002)
+    assert rows[15]["min_ua"] == pytest.approx(45 / 77 * (1 - 1e-4 * 67) * (1 - 0.01 * 0.18) * 0.997)
+
+
+def test_trim_transfer_drift_of_a_falling_curve():
+    rising, falling = model_sweep.transfer(known_grid(1e-4)), model_sweep.transfer(known_grid(-1e-4))
+    assert falling[3]["drift_ppm"] == pytest.approx(rising[3]["drift_ppm"], rel=0.02)
