@@ -7,7 +7,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 
-.PHONY: all gmid models test sim slowramp crossings clean
+.PHONY: all gmid models test sim slowramp crossings plots clean
 
 all: seq gmid models layout
 
@@ -49,6 +49,10 @@ slowramp: seq models
 # every macro bench once at the crossings of the specification's ranges, outside ci
 crossings: seq
 	scripts/crossings.sh
+
+# datasheet plots from the last sign-off run and the model sweep, outside ci
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build
