@@ -5,22 +5,25 @@ module seq_tb;
     localparam time PERIOD = 1000;
     localparam time SETTLE = 100;
     localparam time CLEAR  = 20;
+    localparam time GLITCH = 10;
 
-    logic CLK = 1'b0;
-    logic EN;
-    logic AVDD_OK;
-    logic CORE_OK;
-    wire  BIAS_EN;
-    wire  STARTUP_EN;
-    wire  CLAMP_N;
-    wire  READY;
+    localparam int BIAS_EDGE    = 2;
+    localparam int STARTUP_EDGE = 3;
+    localparam int CLAMP_EDGE   = 12;
+    localparam int READY_EDGE   = 16;
 
-    int passed = 0;
-    int failed = 0;
-    int rise_bias;
-    int rise_startup;
-    int rise_clamp;
-    int rise_ready;
+    logic    CLK = 1'b0;
+    logic    EN = 1'b0;
+    logic    vdda = 1'b0;
+    logic    core_fault = 1'b0;
+    realtime avdd_delay = 3000;
+    realtime core_delay = 4500;
+    wire     AVDD_OK;
+    wire     CORE_OK;
+    wire     BIAS_EN;
+    wire     STARTUP_EN;
+    wire     CLAMP_N;
+    wire     READY;
 
     seq dut (
         .CLK       (CLK),
@@ -33,170 +36,283 @@ module seq_tb;
         .READY     (READY)
     );
 
+    seq_flags flags (
+        .vdda      (vdda),
+        .bias_en   (BIAS_EN),
+        .startup_en(STARTUP_EN),
+        .core_fault(core_fault),
+        .avdd_delay(avdd_delay),
+        .core_delay(core_delay),
+        .avdd_ok   (AVDD_OK),
+        .core_ok   (CORE_OK)
+    );
+
     always #(PERIOD / 2) CLK = ~CLK;
 
+    // check bookkeeping
+    int    checks = 0;
+    int    failures = 0;
+    int    scenario_checks = 0;
+    int    scenarios = 0;
+    string scenario = "power-up";
+
     task automatic check(input bit condition, input string message);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL at %0t: %s", $realtime, message);
+        checks++;
+        scenario_checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0t (%s): %s", $realtime, scenario, message);
         end
+    endtask
+
+    task automatic begin_scenario(input string name);
+        end_scenario();
+        scenario = name;
+    endtask
+
+    // a scenario that made no check counts as failed
+    task automatic end_scenario();
+        if (scenario_checks == 0) begin
+            failures++;
+            $display("FAIL: scenario '%s' made no check", scenario);
+        end
+        scenarios++;
+        scenario_checks = 0;
     endtask
 
     function automatic logic [3:0] outputs();
         return {BIAS_EN, STARTUP_EN, CLAMP_N, READY};
     endfunction
 
-    task automatic check_idle(input string when);
-        check(outputs() === 4'b0000,
-              $sformatf("BIAS_EN STARTUP_EN CLAMP_N READY = %b %s", outputs(), when));
+    // reference
+    // edge_number counts the rising edges since the reset was released, edge 1 being the first at
+    // which EN and AVDD_OK are both sampled high. core_ok_at holds CORE_OK as sampled at
+    // the last three edges, newest first.
+    int       edge_number = 0;
+    logic [2:0] core_ok_at = '0;
+    int       rise_bias, rise_startup, rise_clamp, rise_ready;
+    logic [3:0] expected;
+
+    always @(negedge EN or negedge AVDD_OK) begin
+        edge_number = 0;
+        core_ok_at = '0;
+        #CLEAR;
+        check(outputs() === 4'b0000, $sformatf("outputs %b %0d ns after the reset", outputs(), CLEAR));
+    end
+
+    always @(posedge CLK) begin
+        if (EN === 1'b1 && AVDD_OK === 1'b1) begin
+            edge_number++;
+            core_ok_at = {core_ok_at[1:0], CORE_OK === 1'b1};
+        end else begin
+            edge_number = 0;
+            core_ok_at = '0;
+        end
+        expected = {edge_number >= BIAS_EDGE, edge_number >= STARTUP_EDGE, edge_number >= CLAMP_EDGE,
+                    edge_number >= READY_EDGE && core_ok_at[2]};
+        #SETTLE;
+        check(outputs() === expected,
+              $sformatf("edge %0d: BIAS_EN STARTUP_EN CLAMP_N READY = %b, expected %b",
+                        edge_number, outputs(), expected));
+        if (BIAS_EN === 1'b1 && rise_bias == 0)       rise_bias    = edge_number;
+        if (STARTUP_EN === 1'b1 && rise_startup == 0) rise_startup = edge_number;
+        if (CLAMP_N === 1'b1 && rise_clamp == 0)      rise_clamp   = edge_number;
+        if (READY === 1'b1 && rise_ready == 0)        rise_ready   = edge_number;
+    end
+
+    // outputs are never released while READY is high and the clamp is on
+    always @(posedge READY) begin
+        #GLITCH;
+        check(!(READY === 1'b1 && CLAMP_N !== 1'b1), "READY rose with CLAMP_N low");
+    end
+
+    always @(negedge CLAMP_N) begin
+        #GLITCH;
+        check(!(READY === 1'b1 && CLAMP_N !== 1'b1), "CLAMP_N fell with READY left high");
+    end
+
+    // stimulus helpers
+    // edges() returns just after the checks of the last edge, where inputs may change
+    task automatic edges(input int count);
+        repeat (count) @(posedge CLK);
+        #(SETTLE + 1);
     endtask
 
-    // release and edge log
-    // The release lands on a falling clock edge, so the next rising edge is edge 1.
-    // core_after > 0 raises CORE_OK half a period after that edge.
-    task automatic release_and_record(input bit by_avdd, input int edges, input int core_after,
-                                      input string scenario);
-        logic [3:0] sample;
-        bit         clean;
+    task automatic after_edge();
+        @(posedge CLK);
+        #(PERIOD / 4);
+    endtask
 
-        @(negedge CLK);
-        if (by_avdd)
-            AVDD_OK = 1'b1;
-        else
-            EN = 1'b1;
-
+    task automatic clear_rises();
         rise_bias    = 0;
         rise_startup = 0;
         rise_clamp   = 0;
         rise_ready   = 0;
-        clean        = 1'b1;
-        for (int edge_number = 1; edge_number <= edges; edge_number++) begin
-            @(posedge CLK);
-            #SETTLE;
-            sample = outputs();
-            if ($isunknown(sample)) begin
-                clean = 1'b0;
-                $display("edge %0d: unknown output %b", edge_number, sample);
-            end
-            if (BIAS_EN === 1'b1 && rise_bias == 0)       rise_bias    = edge_number;
-            if (STARTUP_EN === 1'b1 && rise_startup == 0) rise_startup = edge_number;
-            if (CLAMP_N === 1'b1 && rise_clamp == 0)      rise_clamp   = edge_number;
-            if (READY === 1'b1 && rise_ready == 0)        rise_ready   = edge_number;
-            if ((rise_bias && BIAS_EN !== 1'b1) || (rise_startup && STARTUP_EN !== 1'b1)
-                    || (rise_clamp && CLAMP_N !== 1'b1) || (rise_ready && READY !== 1'b1)) begin
-                clean = 1'b0;
-                $display("edge %0d: an output fell back, %b", edge_number, sample);
-            end
-            if (edge_number == core_after) begin
-                @(negedge CLK);
-                CORE_OK = 1'b1;
-            end
-        end
-        check(clean, {scenario, ": outputs stay known and never fall back"});
     endtask
 
-    task automatic check_edges(input int bias, input int startup, input int clamp, input int ready,
-                               input string scenario);
-        check(rise_bias == bias, $sformatf("%s: BIAS_EN rose at edge %0d, expected %0d",
-                                           scenario, rise_bias, bias));
-        check(rise_startup == startup, $sformatf("%s: STARTUP_EN rose at edge %0d, expected %0d",
-                                                 scenario, rise_startup, startup));
-        check(rise_clamp == clamp, $sformatf("%s: CLAMP_N rose at edge %0d, expected %0d",
-                                             scenario, rise_clamp, clamp));
-        check(rise_ready == ready, $sformatf("%s: READY rose at edge %0d, expected %0d",
-                                             scenario, rise_ready, ready));
+    task automatic check_rises(input int bias, input int startup, input int clamp, input int ready);
+        check(rise_bias == bias, $sformatf("BIAS_EN rose at edge %0d, expected %0d", rise_bias, bias));
+        check(rise_startup == startup,
+              $sformatf("STARTUP_EN rose at edge %0d, expected %0d", rise_startup, startup));
+        check(rise_clamp == clamp, $sformatf("CLAMP_N rose at edge %0d, expected %0d", rise_clamp, clamp));
+        check(rise_ready == ready, $sformatf("READY rose at edge %0d, expected %0d", rise_ready, ready));
     endtask
 
-    // mid-period drop, checked well before the next clock edge
-    task automatic drop_and_check(input bit by_avdd, input string scenario);
-        @(posedge CLK);
-        #(PERIOD / 4);
-        if (by_avdd)
-            AVDD_OK = 1'b0;
-        else
-            EN = 1'b0;
-        #CLEAR;
-        check_idle({"right after ", scenario});
-        repeat (3) @(posedge CLK);
-        #SETTLE;
-        check_idle({"three edges after ", scenario});
+    // CORE_OK rises between edges n and n + 1 of the wake-up
+    function automatic realtime core_between(input int n);
+        return (n - STARTUP_EDGE + 0.5) * PERIOD;
+    endfunction
+
+    task automatic enable(input int count);
+        clear_rises();
+        EN = 1'b1;
+        edges(count);
+    endtask
+
+    task automatic disable_and_wait();
+        EN = 1'b0;
+        edges(3);
+        check(CORE_OK === 1'b0, "CORE_OK still high with the core in power-down");
     endtask
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
 
-        // reset with no unknown output
-        // The inputs start unknown and are driven low after time zero, so that the
-        // asynchronous reset sees an edge.
-        #1;
-        EN      = 1'b0;
-        AVDD_OK = 1'b0;
-        CORE_OK = 1'b0;
-        #SETTLE;
-        check_idle("with EN and AVDD_OK low");
-        AVDD_OK = 1'b1;
-        repeat (3) @(posedge CLK);
-        #SETTLE;
-        check_idle("with EN low and AVDD_OK high");
+        // power-up with EN low
+        edges(3);
+        vdda = 1'b1;
+        edges(6);
+        check(AVDD_OK === 1'b1, "AVDD_OK did not rise");
 
-        // normal wake-up
-        CORE_OK = 1'b1;
-        release_and_record(1'b0, 20, 0, "wake-up");
-        check_edges(2, 3, 12, 16, "wake-up");
-        drop_and_check(1'b0, "EN low after READY");
+        begin_scenario("wake-up");
+        core_delay = core_between(7);
+        enable(20);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        disable_and_wait();
 
-        // EN low mid-sequence, then a fresh count
-        release_and_record(1'b0, 13, 0, "interrupted wake-up");
-        check_edges(2, 3, 12, 0, "interrupted wake-up");
-        drop_and_check(1'b0, "EN low mid-sequence");
-        release_and_record(1'b0, 20, 0, "wake-up after interruption");
-        check_edges(2, 3, 12, 16, "wake-up after interruption");
-        drop_and_check(1'b0, "EN low after the second wake-up");
+        begin_scenario("EN low after edge 5");
+        enable(5);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, 0, 0);
+        disable_and_wait();
+        enable(20);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        disable_and_wait();
 
-        // late CORE_OK
-        CORE_OK = 1'b0;
-        release_and_record(1'b0, 30, 25, "CORE_OK after edge 25");
-        check_edges(2, 3, 12, 28, "CORE_OK after edge 25");
-        drop_and_check(1'b0, "EN low after late READY");
-        CORE_OK = 1'b0;
-        release_and_record(1'b0, 20, 13, "CORE_OK after edge 13");
-        check_edges(2, 3, 12, 16, "CORE_OK after edge 13");
-        drop_and_check(1'b0, "EN low");
-        CORE_OK = 1'b0;
-        release_and_record(1'b0, 20, 14, "CORE_OK after edge 14");
-        check_edges(2, 3, 12, 17, "CORE_OK after edge 14");
+        begin_scenario("EN low after edge 13");
+        enable(13);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, 0);
+        disable_and_wait();
+        enable(20);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
 
-        // CORE_OK loss takes READY down through the synchroniser
-        @(negedge CLK);
-        CORE_OK = 1'b0;
-        repeat (2) @(posedge CLK);
-        #SETTLE;
-        check(outputs() === 4'b1111, $sformatf("outputs %b two edges after CORE_OK fell", outputs()));
-        @(posedge CLK);
-        #SETTLE;
+        begin_scenario("EN low between two edges");
+        after_edge();
+        EN = 1'b0;
+        #(PERIOD / 4);
+        enable(20);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        disable_and_wait();
+
+        begin_scenario("EN high between two edges");
+        after_edge();
+        clear_rises();
+        EN = 1'b1;
+        #(PERIOD / 4);
+        EN = 1'b0;
+        edges(4);
+        check_rises(0, 0, 0, 0);
+
+        begin_scenario("AVDD_OK low after READY");
+        enable(20);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        vdda = 1'b0;
+        edges(2);
+        check(CORE_OK === 1'b0, "CORE_OK still high with VDDA off");
+        clear_rises();
+        vdda = 1'b1;
+        edges(22);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+
+        begin_scenario("AVDD_OK low after edge 8");
+        vdda = 1'b0;
+        edges(2);
+        clear_rises();
+        vdda = 1'b1;
+        edges(11);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, 0, 0);
+        vdda = 1'b0;
+        edges(2);
+        clear_rises();
+        vdda = 1'b1;
+        edges(22);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        disable_and_wait();
+
+        begin_scenario("VDDA after EN");
+        vdda = 1'b0;
+        edges(3);
+        EN = 1'b1;
+        edges(3);
+        clear_rises();
+        vdda = 1'b1;
+        edges(22);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        disable_and_wait();
+
+        begin_scenario("CORE_OK after edge 13");
+        core_delay = core_between(13);
+        enable(20);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        disable_and_wait();
+
+        begin_scenario("CORE_OK after edge 14");
+        core_delay = core_between(14);
+        enable(20);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE + 1);
+        disable_and_wait();
+
+        begin_scenario("CORE_OK after edge 25");
+        core_delay = core_between(25);
+        enable(30);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, 28);
+        disable_and_wait();
+
+        begin_scenario("CORE_OK lost after READY");
+        core_delay = core_between(7);
+        enable(20);
+        core_fault = 1'b1;
+        edges(2);
+        check(READY === 1'b1, "READY fell before the loss of CORE_OK was synchronised");
+        edges(1);
         check(outputs() === 4'b1110, $sformatf("outputs %b three edges after CORE_OK fell", outputs()));
-        CORE_OK = 1'b1;
+        edges(10);
+        core_fault = 1'b0;
+        edges(12);
+        check(READY === 1'b1, "READY did not return with CORE_OK");
+        disable_and_wait();
 
-        // AVDD_OK low restarts the sequence
-        repeat (3) @(posedge CLK);
-        drop_and_check(1'b1, "AVDD_OK low with EN high");
-        release_and_record(1'b1, 20, 0, "wake-up from AVDD_OK");
-        check_edges(2, 3, 12, 16, "wake-up from AVDD_OK");
-        drop_and_check(1'b1, "AVDD_OK low after READY");
-        AVDD_OK = 1'b1;
-        drop_and_check(1'b0, "EN low at the end");
+        begin_scenario("CORE_OK lost before READY");
+        enable(10);
+        core_fault = 1'b1;
+        edges(20);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, 0);
+        disable_and_wait();
+        core_fault = 1'b0;
 
-        $display("%0d passed, %0d failed", passed, failed);
+        begin_scenario("wake-up at the end");
+        enable(20);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        disable_and_wait();
+        end_scenario();
+
+        $display("%0d scenarios, %0d checks, %0d failed", scenarios, checks, failures);
         $finish(0);
     end
 
-    // watchdog, counted in clock periods
+    // watchdog, counted in clock periods, leaves the bench with no summary
     initial begin
-        #(PERIOD * 400);
-        $display("FAIL: bench did not finish in 400 periods");
-        $display("%0d passed, %0d failed", passed, failed + 1);
+        #(PERIOD * 1000);
+        $display("FAIL: the bench did not finish in 1000 periods");
         $finish(0);
     end
 

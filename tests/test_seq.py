@@ -9,31 +9,36 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "seq"
-CONVERTER = ROOT / "scripts" / "seq2spice.py"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
 CELLS = KIT / "spice" / "sky130_fd_sc_hd.spice"
 PORTS = "CLK EN AVDD_OK CORE_OK BIAS_EN STARTUP_EN CLAMP_N READY"
-SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
+TINY_PORTS = "CK A B RN Q S"
+RAILS = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDDD", "VPWR": "VDDD"}
 
 
 def run(command, **options):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, **options)
 
 
-def convert(netlist, out, *extra):
-    return run([sys.executable, str(CONVERTER), str(netlist), "--out", str(out), "--cells", str(CELLS), *extra])
+def convert(netlist, out, top="tiny", ports=TINY_PORTS):
+    stubs = out.with_suffix(".cells.v")
+    made = run([sys.executable, "scripts/seq_cells.py", str(netlist), "--cells", str(CELLS), "--out", str(stubs)])
+    if made.returncode != 0:
+        return made
+    return run(["yosys", "-q", "-c", "scripts/seq_spice.tcl", "--", str(netlist), str(stubs), str(out), top,
+                *ports.split()], timeout=120)
 
 
-def bench(name, sources, defines=()):
-    image = BUILD / f"seq_tb_{name}.vvp"
-    compiled = run(["iverilog", "-g2012", *defines, "-o", str(image), *map(str, sources)])
-    assert compiled.returncode == 0, compiled.stderr
-    result = run(["vvp", "-n", str(image)], timeout=600)
-    lines = result.stdout.strip().splitlines()
-    assert lines, result.stderr
-    summary = SUMMARY.match(lines[-1])
-    assert summary, result.stdout
-    assert int(summary[1]) > 0 and int(summary[2]) == 0, result.stdout
+def subcircuit(text):
+    lines = [line for line in text.splitlines() if line and not line.startswith("*")]
+    assert lines[0].lower().startswith(".subckt ") and lines[-1].lower().startswith(".ends")
+    return lines
+
+
+def kit_ports():
+    text = re.sub(r"\n\+", " ", CELLS.read_text())
+    return {fields[1]: fields[2:] for fields in map(str.split, text.splitlines())
+            if fields and fields[0].lower() == ".subckt"}
 
 
 @pytest.fixture(scope="module")
@@ -43,51 +48,80 @@ def netlist():
     return BUILD / "seq.v"
 
 
-def test_rtl_bench():
-    BUILD.mkdir(parents=True, exist_ok=True)
-    bench("rtl", [ROOT / "tests" / "seq_tb.sv", ROOT / "rtl" / "seq.sv"])
+@pytest.fixture(scope="module")
+def bench(netlist):
+    result = run([sys.executable, "scripts/seqbench.py", "--dir", str(BUILD / "bench")], timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
 
 
-def test_gate_bench(netlist):
-    models = [KIT / "verilog" / "primitives.v", KIT / "verilog" / "sky130_fd_sc_hd.v"]
-    bench("gate", [*models, netlist, ROOT / "tests" / "seq_tb.sv"], ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
+def test_bench_passes(bench):
+    assert re.search(r"^failures = 0$", bench, re.M), bench
+    assert re.search(r"^unknown_outputs = 0$", bench, re.M), bench
+
+
+def test_bench_checks_both_views(bench):
+    for view in ("rtl", "gate"):
+        checks = re.search(rf"^{view}: (\d+) checks, (\d+) failed$", bench, re.M)
+        assert checks and int(checks[1]) > 100 and checks[2] == "0", bench
+
+
+def test_bench_without_simulator_gives_no_figure(netlist, tmp_path):
+    environment = dict(os.environ, PATH=str(tmp_path))
+    result = run([sys.executable, str(ROOT / "scripts" / "seqbench.py"), "--dir", str(tmp_path / "bench")],
+                 env=environment, timeout=60)
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout and "unknown_outputs =" not in result.stdout
 
 
 def test_spice_netlist(netlist):
-    lines = (BUILD / "seq.spice").read_text().splitlines()
-    assert lines[0].startswith("*")
-    assert lines[1] == f".subckt seq {PORTS} VDDD VSS"
-    assert lines[-1] == ".ends"
+    lines = subcircuit((BUILD / "seq.spice").read_text())
+    assert lines[0].split()[1:] == ["seq", *PORTS.split(), "VDDD", "VSS"]
     assert not any(line.lower().startswith((".include", ".lib")) for line in lines)
-    assert sum(line.startswith("X") for line in lines) == len(re.findall(r"^\s*sky130_fd_sc_hd__\w+ ", netlist.read_text(), re.M))
+    instances = [line for line in lines if line.startswith("X")]
+    assert len(instances) == len(re.findall(r"^\s*sky130_fd_sc_hd__\w+ ", netlist.read_text(), re.M))
+
+
+def test_kit_pin_order(netlist):
+    kit = kit_ports()
+    for line in subcircuit((BUILD / "seq.spice").read_text()):
+        if line.startswith("X"):
+            *nodes, cell = line.split()[1:]
+            assert len(nodes) == len(kit[cell]), line
+            for pin, node in zip(kit[cell], nodes):
+                assert RAILS.get(pin, node) == node, line
+                assert pin in RAILS or node not in ("VDDD", "VSS"), line
 
 
 def test_known_answer(tmp_path):
     out = tmp_path / "known.spice"
     result = convert(CASES / "seq_known.v", out)
     assert result.returncode == 0, result.stderr
-    expected = (CASES / "seq_known.spice").read_text().splitlines()
-    # the title names the source path, which differs
-    assert out.read_text().splitlines()[1:] == expected[1:]
+    assert subcircuit(out.read_text()) == subcircuit((CASES / "seq_known.spice").read_text())
 
 
 def test_port_order_is_enforced(tmp_path):
-    result = convert(CASES / "seq_known.v", tmp_path / "known.spice", "--ports", "A B CK RN Q S")
+    out = tmp_path / "known.spice"
+    result = convert(CASES / "seq_known.v", out, ports="A B CK RN Q S")
     assert result.returncode != 0
-    assert "differ" in result.stderr
+    assert "differ" in result.stdout + result.stderr
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("case, message", [
-    ("seq_garbled.v", "cannot read"),
-    ("seq_truncated.v", "line 4: unexpected ';'"),
+    ("seq_garbled.v", "selection is not empty"),
+    ("seq_truncated.v", "syntax error"),
     ("seq_unknown_cell.v", "not in the kit"),
-    ("seq_bad_pin.v", "has no pin Z"),
-    ("seq_missing_pin.v", "pin B of _0_"),
-    ("seq_constant.v", "tie cell"),
+    ("seq_foreign_cell.v", "is not part of the design"),
+    ("seq_bad_pin.v", "does not have a port named 'Z'"),
+    ("seq_missing_pin.v", "unconnected pin"),
+    ("seq_tie_cell.v", "selection is not empty"),
+    ("seq_joined_ports.v", "jumper"),
 ])
 def test_bad_netlist_fails(tmp_path, case, message):
     out = tmp_path / "bad.spice"
-    result = convert(CASES / case, out)
+    result = convert(CASES / case, out, ports=re.search(r"module tiny\((.*)\);", (CASES / case).read_text())[1]
+                     .replace(",", ""))
     assert result.returncode != 0
-    assert message in result.stderr
+    assert message in result.stdout + result.stderr
     assert not out.exists()

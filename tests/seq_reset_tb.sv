@@ -1,0 +1,66 @@
+`timescale 1ns/1ps
+
+// Every flop starts unknown. Each copy of the sequencer is held in reset by its own
+// input levels, and an output counts once if it is x or z at any look after the reset.
+module seq_reset_tb;
+
+    localparam time PERIOD = 1000;
+    localparam time SETTLE = 50;
+    localparam int  COPIES = 4;
+
+    logic             clock = 1'b0;
+    logic [COPIES-1:0] clk;
+    logic [COPIES-1:0] en;
+    logic [COPIES-1:0] avdd_ok;
+    logic [COPIES-1:0] core_ok;
+    wire  [4*COPIES-1:0] outputs;
+    logic [4*COPIES-1:0] unknown = '0;
+    int               looks = 0;
+
+    // per copy: clock, EN, AVDD_OK, CORE_OK
+    assign clk     = {clock, clock, 1'b0, clock};
+    assign en      = {1'b0,  1'b0,  1'b0, 1'b1};
+    assign avdd_ok = {1'b1,  1'b0,  1'b0, 1'b0};
+    assign core_ok = {1'bx,  1'b0,  1'b0, 1'bx};
+
+    for (genvar copy = 0; copy < COPIES; copy++) begin : copies
+        seq dut (
+            .CLK       (clk[copy]),
+            .EN        (en[copy]),
+            .AVDD_OK   (avdd_ok[copy]),
+            .CORE_OK   (core_ok[copy]),
+            .BIAS_EN   (outputs[4*copy+3]),
+            .STARTUP_EN(outputs[4*copy+2]),
+            .CLAMP_N   (outputs[4*copy+1]),
+            .READY     (outputs[4*copy+0])
+        );
+    end
+
+    always #(PERIOD / 2) clock = ~clock;
+
+    task automatic look();
+        looks++;
+        for (int index = 0; index < 4 * COPIES; index++)
+            if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
+                unknown[index] = 1'b1;
+    endtask
+
+    initial begin
+        #SETTLE;
+        look();
+        repeat (5) begin
+            @(posedge clock);
+            #SETTLE;
+            look();
+        end
+
+        for (int copy = 0; copy < COPIES; copy++) begin
+            $display("copy %0d (EN %b, AVDD_OK %b, CORE_OK %b, clock %s): BIAS_EN STARTUP_EN CLAMP_N READY = %b",
+                     copy, en[copy], avdd_ok[copy], core_ok[copy], copy == 1 ? "stopped" : "running",
+                     outputs[4*copy +: 4]);
+        end
+        $display("%0d outputs after %0d looks, %0d unknown", 4 * COPIES, looks, $countones(unknown));
+        $finish(0);
+    end
+
+endmodule
