@@ -232,3 +232,13 @@ Cause
    ITRIM alone pulls the output gate line, and its decoupler had grown to 8 pF for margin against larger gates. With the 7.2 pF that A1 needs for its phase margin, VGP itself settles near 13 µs at these corners, so the output gate line starts late.
 Fix
    The decoupler is 7 pF again. ready_enable_settle is then 0.84% with low resistors and ready_ramp_settle 0.79% with high resistors. With high resistors ready_enable_settle is still 1.67%, and that case stays listed. Ripple at ss_cold rose from 0.31% to 0.33%.
+
+Sequencer netlist written without its subcircuit
+------------------------------------------------
+
+Symptom
+   The first netlist that write_spice gave for the sequencer had no .subckt line. Its cells stood at the top level, where spice/cotbias.spice can't instantiate them.
+Cause
+   write_spice writes the design's top module as the main circuit, and hierarchy -top had marked seq as the top.
+Fix
+   scripts/seq_spice.tcl removes the top attribute before write_spice, which then writes seq as a subcircuit.

@@ -37,10 +37,11 @@ foreach cell [yosys tee -q -s result.string select -list t:*] {
 }
 yosys cd ..
 
+# write_spice puts a module marked top at the top level, with no .subckt around it
 setattr -mod -unset top $top
 write_spice -pos VDDD -neg VSS $spice
 
-# write_spice names a pin left open _NC1, _NC2 and so on
+# write_spice names a pin left open _NC0, _NC1 and so on
 set handle [open $spice]
 set written [read $handle]
 close $handle

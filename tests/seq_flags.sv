@@ -1,8 +1,5 @@
 `timescale 1ns/1ps
 
-// Behavioural stand-in for the analog side of the sequencer. avdd_ok follows VDDA
-// after a delay, core_ok follows startup_en after a delay and falls with bias_en.
-// core_fault pulls core_ok low, as a core that loses its current would.
 module seq_flags (
     input  logic    vdda,
     input  logic    bias_en,
@@ -45,6 +42,7 @@ module seq_flags (
             join_none
     end
 
+    // core_fault pulls core_ok low, as a core that loses its current would
     always @(bias_en, startup_en, core_fault) begin
         if (bias_en !== 1'b1 || core_fault !== 1'b0) begin
             core_epoch++;

@@ -1,23 +1,22 @@
 `timescale 1ns/1ps
 
-// Every flop starts unknown. Each copy of the sequencer is held in reset by its own
-// input levels, and an output counts once if it is x or z at any look after the reset.
 module seq_reset_tb;
 
     localparam time PERIOD = 1000;
     localparam time SETTLE = 50;
     localparam int  COPIES = 4;
 
-    logic             clock = 1'b0;
-    logic [COPIES-1:0] clk;
-    logic [COPIES-1:0] en;
-    logic [COPIES-1:0] avdd_ok;
-    logic [COPIES-1:0] core_ok;
+    logic                clock = 1'b0;
+    logic [COPIES-1:0]   clk;
+    logic [COPIES-1:0]   en;
+    logic [COPIES-1:0]   avdd_ok;
+    logic [COPIES-1:0]   core_ok;
     wire  [4*COPIES-1:0] outputs;
     logic [4*COPIES-1:0] unknown = '0;
-    int               looks = 0;
+    int                  looks = 0;
 
-    // per copy: clock, EN, AVDD_OK, CORE_OK
+    // Every flop starts unknown, and each copy is held in reset by its own inputs.
+    // The bits are copies 3 to 0.
     assign clk     = {clock, clock, 1'b0, clock};
     assign en      = {1'b0,  1'b0,  1'b0, 1'b1};
     assign avdd_ok = {1'b1,  1'b0,  1'b0, 1'b0};
@@ -38,6 +37,7 @@ module seq_reset_tb;
 
     always #(PERIOD / 2) clock = ~clock;
 
+    // an output counts once if it is x or z at any look
     task automatic look();
         looks++;
         for (int index = 0; index < 4 * COPIES; index++)

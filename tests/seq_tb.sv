@@ -85,13 +85,12 @@ module seq_tb;
     endfunction
 
     // reference
-    // edge_number counts the rising edges since the reset was released, edge 1 being the first at
-    // which EN and AVDD_OK are both sampled high. core_ok_at holds CORE_OK as sampled at
-    // the last three edges, newest first.
-    int       edge_number = 0;
+    // Edge 1 is the first rising edge at which EN and AVDD_OK are both sampled high.
+    // Bit n of core_ok_at holds CORE_OK as sampled n edges ago.
+    int         edge_number = 0;
     logic [2:0] core_ok_at = '0;
-    int       rise_bias, rise_startup, rise_clamp, rise_ready;
     logic [3:0] expected;
+    int         rise_bias, rise_startup, rise_clamp, rise_ready;
 
     always @(negedge EN or negedge AVDD_OK) begin
         edge_number = 0;
@@ -120,7 +119,7 @@ module seq_tb;
         if (READY === 1'b1 && rise_ready == 0)        rise_ready   = edge_number;
     end
 
-    // outputs are never released while READY is high and the clamp is on
+    // READY is never high while the clamp holds the outputs
     always @(posedge READY) begin
         #GLITCH;
         check(!(READY === 1'b1 && CLAMP_N !== 1'b1), "READY rose with CLAMP_N low");

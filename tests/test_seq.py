@@ -1,6 +1,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -66,9 +67,23 @@ def test_bench_checks_both_views(bench):
         assert checks and int(checks[1]) > 100 and checks[2] == "0", bench
 
 
-def test_bench_without_simulator_gives_no_figure(netlist, tmp_path):
-    environment = dict(os.environ, PATH=str(tmp_path))
-    result = run([sys.executable, str(ROOT / "scripts" / "seqbench.py"), "--dir", str(tmp_path / "bench")],
+# a missing simulator, a failed compile and a run with no summary
+@pytest.mark.parametrize("tools", [
+    {},
+    {"iverilog": "#!/bin/sh\nexit 1\n", "vvp": None},
+    {"iverilog": None, "vvp": "#!/bin/sh\necho 'VCD info: dumpfile'\n"},
+])
+def test_broken_bench_gives_no_figure(netlist, tmp_path, tools):
+    tools_dir = tmp_path / "bin"
+    tools_dir.mkdir()
+    for tool, script in tools.items():
+        if script is None:
+            (tools_dir / tool).symlink_to(shutil.which(tool))
+        else:
+            (tools_dir / tool).write_text(script)
+            (tools_dir / tool).chmod(0o755)
+    environment = dict(os.environ, PATH=str(tools_dir))
+    result = run([sys.executable, "scripts/seqbench.py", "--dir", str(tmp_path / "bench")],
                  env=environment, timeout=60)
     assert result.returncode != 0
     assert "failures =" not in result.stdout and "unknown_outputs =" not in result.stdout
