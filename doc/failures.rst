@@ -262,3 +262,13 @@ Cause
    At ff_hot the model's current at its trim code (2) rises by 1.4% from −40 °C to a peak near 55 °C. This is a first-order slope left by the fixed R2/R1 of 14, which centres the curve near 27 °C at tt and ss_cold but not with fast devices.
 Status
    Not met, and not attempted, since the row is a stretch goal and gates nothing.
+
+Sequencer netlist written without its subcircuit
+------------------------------------------------
+
+Symptom
+   The first netlist that write_spice gave for the sequencer had no .subckt line. Its cells stood at the top level, where spice/cotbias.spice can't instantiate them.
+Cause
+   write_spice writes the design's top module as the main circuit, and hierarchy -top had marked seq as the top.
+Fix
+   scripts/seq_spice.tcl removes the top attribute before write_spice, which then writes seq as a subcircuit.
