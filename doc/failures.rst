@@ -259,9 +259,9 @@ Box drift at ff_hot above the stretch goal
 Symptom
    model.drift_ppm reads 114.7 ppm/°C at ff_hot against the specification's stretch goal of 100 ppm/°C (81.3 at tt, 58.9 at ss_cold).
 Cause
-   At ff_hot the model's current at its trim code (2) rises by 1.4% from −40 °C to a peak near 55 °C. This is a first-order slope left by the fixed R2/R1 of 14, which centres the curve near 27 °C at tt and ss_cold but not with fast devices.
+   At ff_hot the model's current at its trim code (2) rises by 1.4% from −40 °C to a peak near 55 °C. Part of the slope is the trim DAC's own. The fit at ff_hot gives 31.65 + code effective units over 80.32, growing by 0.0067 and 0.0122 units/K, so the ratio rises by about 48 ppm/K at code 2 and 11 ppm/K at code 8. The rest is the slope of ISUM with fast devices, since R2/R1 is fixed at 14 for the flat point at tt. The model sweep at tt shows the same trend, 104 ppm/°C at code 0 and 66 ppm/°C at code 15.
 Status
-   Not met, and not attempted, since the row is a stretch goal and gates nothing.
+   Not met, and not attempted, since the row is a stretch goal and gates nothing. Signoff prints it as a missed stretch row. Matching the drain voltage of the ISUM diode units to that of the DAC units is the first thing to try.
 
 Sequencer netlist written without its subcircuit
 ------------------------------------------------
