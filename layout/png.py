@@ -13,6 +13,25 @@ SHOWN = [
 ]
 
 
+def save_picture(layout, name, shown, out, width, margin=0):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.create_layout(False)
+    view.cellview(index).layout().assign(layout)
+    view.cellview(index).cell_name = name
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view.load_layer_props(lyp)
+    for node in view.each_layer():
+        node.visible = (node.source_layer, node.source_datatype) in shown
+    view.max_hier()
+    view.zoom_fit()
+    box = layout.top_cell().dbbox()
+    height = int(width * box.height() / box.width()) + margin
+    view.save_image(out, width, height)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default="build/layout")
@@ -34,23 +53,7 @@ def main():
         top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, -box.bottom)))
         x += box.width() + 10.0
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.create_layout(False)
-    view.cellview(index).layout().assign(layout)
-    view.cellview(index).cell_name = "core"
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    view.load_layer_props(lyp)
-    for node in view.each_layer():
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
-    view.max_hier()
-    view.zoom_fit()
-    box = layout.top_cell().dbbox()
-    height = int(args.width * box.height() / box.width()) + 20
-    view.save_image(args.out, args.width, height)
-
+    save_picture(layout, "core", SHOWN, args.out, args.width, margin=20)
 
 if __name__ == "__main__":
     main()

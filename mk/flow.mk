@@ -17,5 +17,5 @@ $(FLOW_BUILD)/seq.gds: $(FLOW_SOURCES)
 	mv $(FLOW_BUILD)/figures.tmp $(FLOW_BUILD)/figures.txt
 	cp $(FLOW_BUILD)/results/sky130hd/seq/base/6_final.gds $@
 
-doc/seqflow.png: flow/seq/png.py $(FLOW_BUILD)/seq.gds
-	$(PYTHON_EXE) flow/seq/png.py $(FLOW_BUILD)/seq.gds --out $@
+doc/seqflow.png: flow/seq/picture.py layout/png.py $(FLOW_BUILD)/seq.gds
+	$(PYTHON_EXE) flow/seq/picture.py $(FLOW_BUILD)/seq.gds --out $@
