@@ -259,7 +259,7 @@ Box drift at ff_hot above the stretch goal
 Symptom
    model.drift_ppm reads 114.7 ppm/°C at ff_hot against the specification's stretch goal of 100 ppm/°C (81.3 at tt, 58.9 at ss_cold).
 Cause
-   At ff_hot the model's current at its trim code (2) rises by 1.4% from −40 °C to a peak near 55 °C. Part of the slope is the trim DAC's own. In the model bench's block runs at ff_hot, ITRIM/ISUM at code 0 rises from 30.21/77 to 30.43/77 between −40 and 85 °C (30.15 to 30.32 at tt), about 56 ppm/K, while the eight units of bit 3 fall from 7.72 to 7.60 unit currents, because every bit has the same 0.42 µm switch and the drop across it grows with temperature. ff_hot parts trim to low codes, where the rising fixed units dominate. The rest is the slope of ISUM with fast devices, since R2/R1 is fixed at 14 for the flat point at tt. The model sweep at tt shows the same trend, 104 ppm/°C at code 0 and 66 ppm/°C at code 15.
+   At ff_hot the model's current at its trim code (2) rises by 1.4% from −40 °C to a peak near 55 °C. Part of the slope is the trim DAC's own. In the model bench's block runs at ff_hot, ITRIM/ISUM at code 0 rises from 30.21/77 to 30.43/77 between −40 and 85 °C (30.15 to 30.32 at tt), about 56 ppm/K, while the eight units of bit 3 fall from 7.72 to 7.60 unit currents. Every bit has the same 0.42 µm switch, so bit 3's switch carries eight units' current, and at 27 °C its units give 0.96 of a unit current each against 0.99 for bit 0's. ff_hot parts trim to low codes, where the rising fixed units dominate. The rest is the slope of ISUM with fast devices, since R2/R1 is fixed at 14 for the flat point at tt. The model sweep at tt shows the same trend, 104 ppm/°C at code 0 and 66 ppm/°C at code 15.
 Status
    Not met, and not attempted, since the row is a stretch goal and gates nothing. Signoff prints it as a missed stretch row. Untried remedies are switches sized with their bit's weight for the falling part, and more drain voltage on the DAC and diode units for the rising part.
 
