@@ -81,11 +81,15 @@ XTMC boost_timer VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 a
 XTMR boost_timer ST_EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTMC1 boost_timer VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
-* trip inverters, long for little crowbar current while the timer ramps
+* trip inverter, long for little crowbar current while the timer ramps
 XTIP1 boost_on boost_timer VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTIN1 boost_on boost_timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTIP2 boost_off boost_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTIN2 boost_off boost_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* switch gate, also off in power-down, where the ic copy would otherwise leak into the parked VBN
+XTPA boost_off boost_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTPB boost_off ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNA boost_off boost_on boost_nand VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNB boost_nand ST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ic copy, a core mirror unit (gm/ID 6, 0.33 uA/um, pfet_01v8_lvt L=8 tt), switched at its source
 XBSW boost_src boost_off VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
