@@ -72,10 +72,10 @@ Xcore_ok VDDD VSS CORE_OK CORE_OK_D pwr_schmitt
 
 * amplifier bias boost during wake-up
 * A1's tail and every bias line are copies of IP, which the kick leaves at a third to a half of
-* its value at ff, so the starved ptat loop took until about 11 us to settle. A copy of IC also
-* feeds VBN until a timer charged by ISUM/4 trips, some 4 us after the kick. It must end well
+* its value at ff, so the starved ptat loop took until about 13 us to settle. A copy of IC also
+* feeds VBN until a timer charged by ISUM/4 trips, about 5 us after the kick. It must end well
 * before the clamp release, because the bias lines take 3 us to recover when it stops.
-* timer, isum/4 from a quarter unit on each line into 3.5 pF, reset while the start-up is off
+* timer, isum/4 from a quarter unit on each line into 3.6 pF, reset while the start-up is off
 XTMP boost_timer VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
 XTMC boost_timer VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
 XTMR boost_timer ST_EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
