@@ -272,5 +272,7 @@ Cause
    A1's tail, VBP and VCN are all set through VBN, a copy of IP. The kick ends when the IP copy passes about 0.5 µA, which is a third to a half of IP at these corners, so VGP was still 155 mV high when the ties opened, with VBN 80 mV and VCN 100 mV low and VBP 110 mV high. A1's input pair was fully steered, and the starved folding sources cut the current it could sink to about half, so VGP took another 6 µs and the output gate line only moved after it. In a copy of the bench deck, an ideal 1 µA into VBN brought the settle error to 0.09%, while an ideal 0.5 µA drawn from VBP for the first 8 µs, which leaves the tail starved, gave 0.96%.
 Attempts
    A half core unit on VGC fed VBN until the clamp release. It gave 0.65% at ff_res_high and 0.06% at ff_hot_low, but 0.66% at ss_cold and 0.08% at tt. When the boost stops, VBP and VCP move back by 120 to 160 mV and disturb VGP by about 13 mV, and the 4 µs left before READY are too few for that to settle. Not kept.
+
+   With the timer below, a 2.6 pF timer capacitor, which ends the boost earlier, gave 0.32% at ff_res_high, and a unit two thirds as wide gave 0.34%, with 0.48% from the VDDA ramp at tt, 1.62 V. Neither was kept.
 Fix
-   A whole core unit on VGC (about 1 µA) feeds VBN until a timer trips. Quarter units on VGP and VGC charge 3.6 pF with ISUM/4, and a long inverter ends the boost about 5 µs after the kick (8.8 µs after EN at ff_res_high and 9.7 µs at ss_cold). The timer is reset, and the boost held off, while the start-up is off, and a supply dip leaves the timer high. crossing_enable_settle is 0.18% at ff_res_high and 0.09% at ff_hot_low, ready_enable_settle is 0.020% at tt, 0.086% at ss_cold and 0.007% at ff_hot, and crossing_ramp_settle at ff_res_high fell from 0.79% to 0.06%. Ripple, phase margins and READY timing are unchanged or slightly better. The power-down current at ff_hot rose from 7.28 to 7.55 nA.
+   A whole core unit on VGC (about 1 µA) feeds VBN until a timer trips. Quarter units on VGP and VGC charge 3.6 pF with ISUM/4, and a long inverter ends the boost about 5 µs after the kick (8.8 µs after EN at ff_res_high and 9.7 µs at ss_cold). The timer is reset, and the boost held off, while the start-up is off, and a supply dip leaves the timer high. crossing_enable_settle is 0.18% at ff_res_high and 0.09% at ff_hot_low, ready_enable_settle is 0.020% at tt, 0.086% at ss_cold and 0.007% at ff_hot, and crossing_ramp_settle at ff_res_high fell from 0.79% to 0.06%. Ripple, phase margins and READY timing are unchanged or slightly better. Two figures got worse without reaching a limit. The settle error from the VDDA ramp at tt, 1.62 V rose from 0.15% to 0.36%, because VGP swings by up to 100 mV about its final value while the boost runs. The power-down current at ff_hot rose from 7.28 to 7.55 nA.

@@ -75,7 +75,10 @@ Xcore_ok VDDD VSS CORE_OK CORE_OK_D pwr_schmitt
 * its value at ff, so the starved ptat loop took until about 13 us to settle. A copy of IC also
 * feeds VBN until a timer charged by ISUM/4 trips, about 5 us after the kick. It must end well
 * before the clamp release, because the bias lines take 3 us to recover when it stops.
-* timer, isum/4 from a quarter unit on each line into 3.6 pF, reset while the start-up is off
+
+* timer, reset while the start-up is off
+* A quarter unit on each line gives ISUM/4, about 0.5 uA, so 3.6 pF reaches the inverter's 0.6 V
+* some 5 us after the kick. A VDDA dip leaves it charged, so the boost does not return after one.
 XTMP boost_timer VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
 XTMC boost_timer VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
 XTMR boost_timer ST_EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -92,6 +95,7 @@ XTNA boost_off boost_on boost_nand VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0
 XTNB boost_nand ST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ic copy, a core mirror unit (gm/ID 6, 0.33 uA/um, pfet_01v8_lvt L=8 tt), switched at its source
+* the switch sees the full supply on its gate and drops a few millivolts at 1 uA
 XBSW boost_src boost_off VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBU VBN VGC boost_src VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends pwr
