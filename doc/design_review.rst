@@ -45,7 +45,7 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - 7
      - READY can rise before VDDA gives the outputs headroom under a slow ramp.
      - serious
-     - avdd_ok and core_ok enter VDDD through Schmitt inputs. No circuit fix. The README states the ramp condition.
+     - avdd_ok and core_ok enter VDDD through Schmitt inputs. No circuit fix. The datasheet and the README state the ramp condition.
      - ``make slowramp`` (outside CI, schematic) records the VDDA at which READY rises: 1.32 V at tt, 1.31 V at ss, 1.36 V at ff (run at commit 0b6fca1)
    * - 8
      - The level shifters can pass a random sequencer state while VDDD ramps.
@@ -105,7 +105,7 @@ The whole macro was read as netlists, logs and waveforms from a clean CI run, an
    * - 16
      - Ripple and settling had little margin at 1.62 V over process, at corners that CI does not hold.
      - serious
-     - The crossings are run outside CI. Ripple at 1.62 V with tt and ff devices, and settling from EN with ff devices and high resistors at 1.62 V, still miss. They are kept as rows of signoff/crossings.toml and listed in signoff/pending.
+     - The crossings are run outside CI, and each case that missed is kept as a row of signoff/crossings.toml. Settling from EN with ff devices at 1.62 V is met since a copy of IC boosts the amplifiers' bias during wake-up (0.18% with high resistors). Ripple at 1.62 V with tt and ff devices still misses and is listed in signoff/pending.
      - ``make crossings``, and signoff/crossings.toml in CI
    * - 17
      - The accuracy bench read three temperatures, and the nominal curve peaks near 40 °C.
@@ -115,7 +115,7 @@ The whole macro was read as netlists, logs and waveforms from a clean CI run, an
    * - 18
      - READY can stand over outputs without headroom after a short VDDA dip, because avdd_ok does not fall.
      - serious
-     - core_ok needs the ITRIM sense copy to carry half its current with its drain near 1.2 V. READY falls 2.4 to 4.5 µs into a dip to 1.05 V and returns with every output within 1%. A shallow dip that stays above about 1.3 V still leaves READY high, and the README says so.
+     - core_ok needs the ITRIM sense copy to carry half its current with its drain near 1.2 V. READY falls 2.4 to 4.5 µs into a dip to 1.05 V and returns with every output within 1%. A shallow dip that stays above about 1.3 V still leaves READY high, and the datasheet says so.
      - vdda_dip (dip_ready_falls, dip_return_settle)
    * - 19
      - A1's DC loop gain was 57 dB at tt and 48 dB at ff_hot, and its input offset sigma near 1 mV, against the plan's 70 dB and 0.4 mV.

@@ -1,0 +1,398 @@
+Cotbias datasheet
+=================
+
+Cotbias is a power-gated bias macro for a SKY130 microcontroller. It sources four cascoded 1 µA currents into diode loads held between 0.3 and 1.1 V. After a trim at 27 °C each output stays within ±5% of 1 µA from −40 to 85 °C, over a 1.62 to 1.98 V analog supply and over the output voltage range. The outputs stay quiet beside a switching CPU, and READY rises within 20 µs of enable.
+
+Design
+------
+
+Two identical pnp_05v5 transistors run at a 7:1 current ratio with Kelvin-sensed emitters. A folded-cascode amplifier (A1) forces their ΔVBE, about 50 mV at 27 °C, across R1 to make a PTAT current IP. A second folded-cascode amplifier (A2) forces the VBE of the larger-current transistor across R2 to make a CTAT current IC. Both amplifiers have nfet_01v8_lvt input pairs, because their common mode is one VBE, between 0.61 and 0.83 V over temperature. R1 and R2 are one interleaved res_high_po array with R2 = 14·R1, where the sum IP + IC is flattest with the kit's devices.
+
+A cascoded pfet_01v8_lvt mirror sums IP and IC into ISUM (about 2 µA). The trim DAC mirrors ISUM from a 77-unit NMOS diode into 30 + code units, and a cascoded PMOS mirror copies the result into the four outputs. A self-biased start-up cell, the power-down switches, level shifters and Schmitt inputs complete the analog blocks. A SystemVerilog sequencer on the digital supply, clocked at 1 MHz, wakes the analog blocks, keeps the outputs clamped while they settle and raises READY.
+
+::
+
+    VDDD domain                         VDDA domain
+    EN, CLK --> seq -- bias_en -------> pwr (level shifters, parking switches)
+                seq -- startup_en ----> pwr --> startup -- kick --> VGP
+                seq -- clamp_n -------> pwr --> out_mirror clamps
+    READY <---- seq <-- avdd_ok ------- pwr (VDDA present)
+                seq <-- core_ok ------- startup (IP, IC and ITRIM present)
+
+    pnp_pair  Q1 <- 7 IP -+           +- IP -> R1 -> Q2
+      E1 (Kelvin) -> ota_ptat (A1) -- VGP --> core_mirror
+      E1 (Kelvin) -> ota_ctat (A2) -- VGC --> core_mirror -- IC --> R2
+    core_mirror -- IP + IC = ISUM --> sum_trim (TRIM[3:0]) -- ITRIM --> out_mirror --> OUT[3:0]
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 64
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VDDA
+     - supply
+     -
+     - Analog supply, 1.62 to 1.98 V
+   * - VDDD
+     - supply
+     -
+     - Digital supply, 1.62 to 1.98 V
+   * - VSS
+     - ground
+     -
+     - Common ground and substrate
+   * - EN
+     - input
+     - VDDD
+     - Enable. Low holds the macro in power-down.
+   * - CLK
+     - input
+     - VDDD
+     - 1 MHz clock
+   * - TRIM[3:0]
+     - input
+     - VDDD
+     - Static trim code. Code 8 is the untrimmed reference.
+   * - READY
+     - output
+     - VDDD
+     - High once every output is within 1% of its final current
+   * - OUT[3:0]
+     - output
+     - VDDA
+     - 1 µA sourced into a diode load at 0.3 to 1.1 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - VDDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - −40
+     - 27
+     - 85
+     - °C
+   * - Output voltage, each output into its diode load
+     - 0.3
+     -
+     - 1.1
+     - V
+   * - CLK frequency
+     -
+     - 1
+     -
+     - MHz
+   * - VDDA ramp rate with EN high, from 0 V
+     - 0.36
+     -
+     -
+     - V/µs
+
+VDDD must be up before VDDA is switched on. With VDDD at 0 V the level shifters resolve to power-down, but while VDDD ramps the sequencer state is undefined.
+
+READY is guaranteed for a VDDA ramp of 0.36 V/µs or faster with EN high, or for EN raised after VDDA has reached 1.62 V. On a slower ramp with EN high, READY can rise before VDDA gives outputs at 1.1 V their headroom (see Supply events).
+
+TRIM is a static input. The READY timing above holds for a code set before EN rises.
+
+Operation
+---------
+
+Wake-up
+~~~~~~~
+
+EN low, or avdd_ok low, holds the sequencer in reset, which parks every analog block in power-down at once. Source gates are parked at their own rail and cascode gates at the far rail, so the core has no second zero-current state to leave. The reset is released through a two-flop synchroniser, and the edges below are counted from the first CLK edge at which EN is sampled high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Edge
+     - Action
+   * - 2
+     - bias_en high. Amplifiers, bias and mirrors leave power-down, with the outputs clamped.
+   * - 3
+     - startup_en high. The start-up cell kicks VGP and ties VGC, the output gate and VBP to VGP until core_ok rises.
+   * - 12
+     - clamp_n high. The outputs are released into their loads.
+   * - 16
+     - READY high, provided the synchronised core_ok is high. Otherwise READY waits for core_ok.
+
+The kick ends once the IP copy passes about 0.5 µA, a third to a half of IP at the fast corners, which leaves the amplifiers' bias, itself a copy of IP, short. From the kick until a timer trips, a copy of IC therefore also feeds VBN, the bias reference of both amplifiers. The timer is a 3.6 pF capacitor charged by ISUM/4, and it trips about 5 µs after the kick (8.8 µs after EN with ff devices at 85 °C and 1.62 V, 9.7 µs at ss_cold), well before the clamp release. It is discharged while startup_en is low, and a VDDA dip with EN high leaves it tripped.
+
+core_ok rises once IP, IC and the ITRIM sense copy each carry more than half their final current. avdd_ok and core_ok enter the VDDD domain through Schmitt inputs. READY falls at once when EN falls, and at the third CLK edge after core_ok falls.
+
+Trim
+~~~~
+
+The output current is proportional to (30 + code)/77 of ISUM. A step is 2.2 to 3.2% of the current at the code below, 2.6% on average, and codes 0 and 15 sit at −20% and +18% of the code 8 current (model sweep at tt, see Typical curves). The trim is chosen at 27 °C and 1.8 V for each part, as the code whose output current lies nearest 1 µA. Over the sign-off corners and mismatch samples the chosen code ranged from 1 to 13, so no part reached the end of the span.
+
+Supply events
+~~~~~~~~~~~~~
+
+core_ok needs the ITRIM sense copy to carry half its current into 1.2 MΩ, as an output near the top of its range does. On a VDDA dip to 1.05 V for 10 µs with EN high, READY falls 2.4 to 4.5 µs after the dip starts and rises again 2.5 to 4.6 µs after VDDA is back, with every output within 1% of its current before the dip. The check trips near 1.25 to 1.29 V on a falling supply and releases near 1.36 to 1.39 V, so READY is no supply monitor. A shallower dip can leave READY high over outputs at 1.1 V without headroom.
+
+On a 1 ms VDDA ramp with EN high, READY rises at VDDA = 1.32 V at tt, 1.31 V at ss and 1.36 V at ff, below the 1.5 V that outputs at 1.1 V need. This is why the ramp condition above applies.
+
+Electrical characteristics
+--------------------------
+
+Figures are from ``signoff run signoff/cotbias.toml`` at commit 6b6537f, the run that CI repeats. Typ is the tt corner (1.8 V, 27 °C). Min and Max are the worst over tt, ss_cold (1.62 V, −40 °C, resistors and capacitors high) and ff_hot (1.98 V, 85 °C, resistors and capacitors low), and over the mismatch samples where a row has them. Conditions not stated are the corner's supply and temperature, trim code 8 and outputs at 0.3 and 1.1 V. "Extracted core" means pnp_pair, res_r1r2 and ota_ptat from their C-only extraction, with the other blocks and the sequencer from their netlists, estimated wire loads included. The specification's limits are in signoff/cotbias.limits.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 8 8 8 8 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Output current error at code 8, untrimmed
+     - tt
+     -
+     - 2.26
+     -
+     - %
+     - extracted core
+   * - Output current error at code 8, untrimmed
+     - every corner
+     -
+     -
+     - 19.2
+     - %
+     - extracted core
+   * - Output current error after a 27 °C trim
+     - −40 to 85 °C, 1.62 to 1.98 V, outputs at 0.3 and 1.1 V, 12 mismatch samples a corner
+     -
+     -
+     - 3.05
+     - %
+     - extracted core
+   * - Untrimmed spread, same conditions
+     - 12 mismatch samples a corner
+     - 1.56
+     -
+     - 22.9
+     - %
+     - extracted core
+   * - Output current ripple, peak-to-peak
+     - 100 mV peak-to-peak, 1 MHz on VDDA
+     -
+     - 0.20
+     - 0.32
+     - %
+     - extracted core
+   * - EN rising to READY rising
+     -
+     -
+     - 15.5
+     - 15.5
+     - µs
+     - extracted core
+   * - Output error at READY, from EN
+     -
+     -
+     - 0.02
+     - 0.09
+     - %
+     - extracted core
+   * - VDDA at 1.62 V to READY rising
+     - 0 to 1.8 V in 5 µs, EN high
+     -
+     - 14.0
+     - 14.0
+     - µs
+     - extracted core
+   * - Output error at READY, from the VDDA ramp
+     -
+     -
+     - 0.09
+     - 0.24
+     - %
+     - extracted core
+   * - Least output current after a 1 ms VDDA ramp
+     - EN high
+     - 0.89
+     - 1.02
+     -
+     - µA
+     - extracted core
+   * - VDDA current, power-down
+     - ff, 85 °C, 1.98 V
+     -
+     -
+     - 7.6
+     - nA
+     - extracted core
+   * - VDDA current, enabled
+     - tt
+     -
+     - 26.5
+     -
+     - µA
+     - extracted core
+   * - Phase margin, PTAT loop (A1)
+     -
+     - 61.8
+     - 61.8
+     -
+     - °
+     - extracted core
+   * - Phase margin, CTAT loop (A2)
+     -
+     - 79.8
+     - 82.2
+     -
+     - °
+     - extracted core
+   * - READY low time, VDDA dip to 1.05 V for 10 µs
+     - EN high
+     - 12
+     - 12
+     -
+     - µs
+     - extracted core
+   * - Output error when READY rises after the dip
+     - against the current before the dip
+     -
+     - 0.40
+     - 0.79
+     - %
+     - extracted core
+   * - Model against the transistors, −40 to 85 °C
+     - tt, code 8
+     -
+     - 0.11
+     -
+     - %
+     - model and extracted core
+   * - Drift after trim, box method, −40 to 85 °C
+     -
+     -
+     - 81
+     - 115
+     - ppm/°C
+     - model
+   * - Trim step, against the code below
+     - tt, 27 °C, 1.8 V, Typ is the mean of 15 steps
+     - 2.2
+     - 2.6
+     - 3.2
+     - %
+     - model
+
+Typical curves
+--------------
+
+The plots are drawn by ``make plots`` (scripts/plots.py) from the run folders of the sign-off run above and from ``make modelsweep``.
+
+.. figure:: temperature.png
+
+   Output current at code 8 against temperature, mean of the four outputs, at the three corners. Circles are the transistors with the extracted core, lines the model fitted at the same corner (model bench).
+
+.. figure:: wakeup.png
+
+   Wake-up from EN at tt (wakeup bench). The outputs are released at edge 12 and READY rises at edge 16.
+
+.. figure:: ripple.png
+
+   Output current under 100 mV peak-to-peak at 1 MHz on VDDA at ss_cold, the worst corner for ripple (ripple bench). The last 6 µs of the run are shown.
+
+.. figure:: trim.png
+
+   Trim transfer at 27 °C and 1.8 V, and the step to each code from the one below, on the model fitted at tt (``make modelsweep``).
+
+Model
+-----
+
+model/cotbias.va is a Verilog-A model of the four output currents against temperature, VDDA, the output voltage and TRIM, for OpenVAF. It is continuous-time and has the ports of cotbias_analog that carry current (VDDA, VSS, TRIM[3:0], OUT[3:0]). With T the temperature, ΔT = T − 300.15 K and VT = kT/q, it computes
+
+.. math::
+
+   R_{1,2}(T) &= R_{1,2}(T_0)\,(1 + tc_1\,\Delta T + tc_2\,\Delta T^2) \\
+   V_{BE}(T, I_E) &= V_{G0} - (V_{G0} - V_{BE0})\,\frac{T}{T_0} - \eta V_T \ln\frac{T}{T_0} + n V_T \ln\frac{I_E}{I_{E0}} + I_E\,r_s(T) \\
+   I_P &= \frac{n V_T \ln(7 r_P) + V_{OS1}}{R_1(T) - (7 r_P - 1)\,r_s(T)} \\
+   I_C &= \frac{V_{BE}(T, 7 r_P I_P) + V_{OS2}}{R_2(T)} \\
+   I_{SUM} &= k_P I_P + k_C I_C \\
+   I_{OUT} &= \frac{d_0 + \sum_i w_i b_i}{d_u}\,I_{SUM}\,k_O\,(1 + k_s (V_{DDA} - 1.8\,\mathrm{V}))\,(1 + k_o (V_{OUT} - 0.7\,\mathrm{V}))
+
+where r_P is the 7:1 mirror's ratio error, V_OS1 and V_OS2 the amplifier offsets, k_P and k_C the copies into ISUM, d_0, d_u and w_i the DAC's base, unit count and bit weights, and k_O, k_s and k_o the output mirror's ratio, supply slope and output-voltage slope. The mirror ratios, offsets and DAC terms carry a linear temperature coefficient each.
+
+The model bench (scripts/model.py) takes every parameter from block simulations at the corner being judged, through the same netlists as the other benches. Each block is held at its operating point by ideal sources: the PNP pair at three currents, R1 and R2 across the pair's voltages, the core mirror with ideal loops in place of A1 and A2, each amplifier in a unity loop, the trim DAC at code 0, at each bit alone and at code 15, and the output mirror. They run at 14 temperatures from −40 to 85 °C and, at 27 °C, at three supplies. Each group of parameters is a linear least-squares fit. The bench then compiles the model, checks that it gives what its equations give, and compares it with cotbias_analog on transistors at code 8 over the same 14 temperatures. At tt the worst difference is 0.11% (model_agreement, limit 1%). Its fitted R2/R1 is 14.00 and V_G0 1.110 V.
+
+The model's trimmed drift is the box drift at the code nearest 1 µA at 27 °C and 1.8 V, at 1.8 V over −40 to 85 °C. It reads 81 ppm/°C at tt, 59 at ss_cold and 115 at ff_hot, which misses the specification's stretch goal of 100 ppm/°C at ff_hot. The trim DAC's ratio rises with temperature at low codes, which ff_hot parts select. ``make modelsweep`` records every code over temperature and supply on the model fitted at tt (build/modelsweep/trim.csv and grid.csv). Drift there falls from 104 ppm/°C at code 0 to 66 ppm/°C at code 15.
+
+Sequencer
+---------
+
+The sequencer (rtl/seq.sv) is synthesised by Yosys to 28 sky130_fd_sc_hd cells, 11 of them flip-flops with asynchronous reset. Yosys writes its SPICE netlist, which every macro bench simulates with the kit's cell models on VDDD.
+
+A self-checking SystemVerilog testbench runs the sequencer against a behavioural model of avdd_ok and core_ok in Icarus, on the RTL and on the gate netlist. Its 15 scenarios cover the wake-up edge by edge, EN falling and rising again mid-sequence, avdd_ok dropping, core_ok late or lost before and after READY, and a monitor that READY is never high while CLAMP_N is low. Each view made 561 checks with no failure (logic_bench). A reset test starts every flip-flop unknown and holds four combinations of EN, AVDD_OK and CLK in reset. No output was unknown (logic_reset).
+
+The stock OpenROAD flow takes the RTL through placement and routing on sky130hd in a 46 µm × 46 µm die, with the ss 100 °C 1.60 V and ff −40 °C 1.95 V libraries repaired together and a 5% derate on every delay (flow/seq, scripts/seqflow.py). EN, AVDD_OK and CORE_OK are asynchronous and enter through synchronisers, so no path from them is timed. After routing, the worst setup slack is 797.5 ns at the slow corner and the worst hold slack 0.16 ns at the fast corner, with no routing, DRC or antenna violation.
+
+.. figure:: seqflow.png
+
+   The routed sequencer (``make seqflow``).
+
+Layout
+------
+
+The PNP pair, R1 and R2 and A1 are drawn by layout/core.py (gdstk). Q1 and Q2 sit side by side with dummies. R1 and R2 are interleaved unit segments of one res_high_po array with dummies at both ends, and A1's input pair is common-centroid. Each cell is clean in Magic's DRC and the kit's KLayout deck and matches its schematic in netgen (``signoff run signoff/core.toml``). The other analog blocks are not drawn.
+
+.. figure:: layout.png
+
+   The drawn core: pnp_pair, res_r1r2 and ota_ptat.
+
+Known limits
+------------
+
+At crossings of the specification's ranges that the sign-off corners leave out (``make crossings``, kept as rows of signoff/crossings.toml), ripple at 1.62 V misses with tt and ff devices (``signoff sim signoff/crossings.toml ripple`` at commit f1c5d95, whose circuit is the one signed off):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 15 20
+
+   * - Corner
+     - Row
+     - Figure
+     - Limit
+   * - ff, 85 °C, 1.62 V, resistors low
+     - supply_ripple
+     - 1.22%
+     - 0.5%
+   * - ff, 85 °C, 1.62 V, resistors high
+     - supply_ripple
+     - 0.82%
+     - 0.5%
+   * - tt, 27 °C, 1.62 V
+     - supply_ripple
+     - 0.56%
+     - 0.5%
+
+Ripple at 1.62 V grows because the output cascode keeps too little drain-source voltage with an output at 1.1 V. Its gate bias does not track the short output cascode. The trimmed drift misses the stretch goal at ff_hot, as the Model section says.
