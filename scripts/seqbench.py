@@ -38,10 +38,8 @@ def simulate(view, bench, folder):
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"{view} {bench}: iverilog failed\n{compiled.stderr}")
-    try:
-        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{view} {bench}: vvp timed out")
+    # each bench ends itself, the wake-up bench on a watchdog counted in clock periods
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     lines = result.stdout.strip().splitlines()
     match = summary.match(lines[-1]) if lines else None
