@@ -122,3 +122,28 @@ The whole macro was read as netlists, logs and waveforms from a clean CI run, an
      - moderate
      - A larger nfet_01v8_lvt pair (48/16), folding sources and mirror as two long devices in series, longer cascodes and 7.2 pF of compensation.
      - core (ota_gain, ota_offset_sigma) and stability (pm_ptat)
+
+Review of the wake-up bias boost
+--------------------------------
+
+A copy of IC feeds VBN from the kick until a timer charged by ISUM/4 trips, so that A1's bias is not starved while VGP settles. The change was reviewed by working cases through it at the worst corner for each, by hand and with short runs of the wakeup, rampup, vdda_dip, powerdown and ripple benches. The timer trips 7.8 to 9.4 µs after EN (2.1 µs or more before the clamp release), the new devices keep 0.77 V or more across them, EN toggled just after the trip restarts it cleanly, a VDDA dip with EN high leaves it tripped, and power-down current at ff_hot is 7.55 nA. The stability bench, mismatch of the trip (estimated by hand at 0.4 µs for 3σ) and the 1 ms ramp were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - ss devices at −40 °C and 1.98 V with high resistors: while the boost runs, VGP swings between 0.91 and 1.11 V with a 2 µs period. The IP copy falls below the kick detector twice, so the kick and the pre-charge ties fire again until the timer trips. VGC settles 13.1 µs after EN against 7.8 µs before the change, and the settle error at READY is 0.14% against 0.021%.
+     - moderate
+     - The case is kept as a corner of crossing_enable_settle. The repeated kick is not cured. A latch that holds the kick off from the first detection until startup_en falls, or a weaker boost at high supply, are the fixes to try.
+     - signoff/crossings.toml (crossing_enable_settle at ss_cold_high)
+   * - 21
+     - Two comments on the boost were wrong. The boost copy's source switch drops 18 to 23 mV at 1 µA, not a few millivolts, and the timer's inverter trips at 0.61 V at 1.62 V but 0.75 V at 1.98 V, so the boost lasts about 23% longer at high supply.
+     - minor
+     - Comments corrected in spice/pwr.spice.
+     - none needed
