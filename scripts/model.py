@@ -312,7 +312,7 @@ def fit(temp_points, supply_points, vdda):
 
     # supply term from the chain of block runs at 27 C
     supplies = sorted(supply_points)
-    chain = [chain_current(block_values(supply_points[supply], supply), params, NOMINAL_TEMP) for supply in supplies]
+    chain = [chain_current(block_values(supply_points[supply], supply), params) for supply in supplies]
     slope, intercept = numpy.polyfit(numpy.array(supplies) - NOMINAL_VDDA, numpy.array(chain), 1)
     params["supply_slope"] = float(slope / intercept)
     params["out_ratio"] /= 1 + params["supply_slope"] * (vdda - NOMINAL_VDDA)
@@ -320,18 +320,21 @@ def fit(temp_points, supply_points, vdda):
     return params
 
 
-def chain_current(block, params, temp):
-    """Output current at code 8 and the middle output voltage, from the quantities of one block run."""
-    ip = ptat_current(params, temp, block["mirror_ratio"], block["offset_ptat"], block["r1"])
-    vbe1 = vbe_law(params, temp, 7 * block["mirror_ratio"] * ip)
-    ic = (vbe1 + block["offset_ctat"]) / block["r2"]
-    isum = block["ptat_copy"] * ip + block["ctat_copy"] * ic
+def chain_current(block, params):
+    """Output current at 27 C, code 8 and the middle output voltage, from the quantities of one block run.
+
+    At 27 C every temperature term of the model drops out, so the block's values stand in for them.
+    """
     base, units, weights = fit_dac(block["trim"])
-    return isum * (base + dac_code(weights, 8)) / units * (block["out_low"] + block["out_high"]) / 2
+    measured = {name: block[name] for name in ("mirror_ratio", "ptat_copy", "ctat_copy", "offset_ptat", "offset_ctat")}
+    measured.update({f"dac_bit{bit}": weight for bit, weight in enumerate(weights)})
+    measured.update(r1_0=block["r1"], r2_0=block["r2"], dac_base=base, dac_units=units,
+                    out_ratio=(block["out_low"] + block["out_high"]) / 2, supply_slope=0)
+    return model_current({**params, **measured}, NOMINAL_TEMP, NOMINAL_VDDA, 8, params["out_reference"])
 
 
 def model_current(params, temp, vdda, code, vout):
-    """The equations of model/cotbias.va, for tests and checks without a simulator."""
+    """The equations of model/cotbias.va, for the supply fit, tests and checks without a simulator."""
     delta = temp - NOMINAL_TEMP
 
     def line(name):

@@ -15,9 +15,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import accuracy  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
+import post  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-OUTPUTS = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"]
 CORNERS = ["ss_cold", "tt", "ff_hot"]
 SIZE = (6.0, 3.6)
 DPI = 100
@@ -43,10 +43,10 @@ def save(fig, path):
 
 
 def wakeup(runs, out):
-    data = measure.read_wrdata(runs / "wakeup" / "tt" / "wakeup.txt", ["v(en)", "v(ready)", *OUTPUTS])
+    data = measure.read_wrdata(runs / "wakeup" / "tt" / "wakeup.txt", ["v(en)", "v(ready)", *post.OUTPUTS])
     times = [time * 1e6 for time in data["time"]]
     fig, axes = figure()
-    for index, name in enumerate(OUTPUTS):
+    for index, name in enumerate(post.OUTPUTS):
         label = "OUT0, OUT2 at 0.3 V" if index == 0 else "OUT1, OUT3 at 1.1 V" if index == 1 else None
         if label:
             axes.plot(times, [abs(value) * 1e6 for value in data[name]], linewidth=1.0, label=label)
@@ -65,13 +65,13 @@ def wakeup(runs, out):
 
 
 def ripple(runs, out, corner):
-    data = measure.read_wrdata(runs / "ripple" / corner / "ripple.txt", OUTPUTS)
+    data = measure.read_wrdata(runs / "ripple" / corner / "ripple.txt", post.OUTPUTS)
     times = data["time"]
     stop = times[-1]
-    start = stop - 4e-6
+    start = stop - post.RIPPLE_WINDOW
     shown_from = start - 2e-6
     fig, axes = figure()
-    for name, label in ((OUTPUTS[0], "OUT0 at 0.3 V"), (OUTPUTS[1], "OUT1 at 1.1 V")):
+    for name, label in ((post.OUTPUTS[0], "OUT0 at 0.3 V"), (post.OUTPUTS[1], "OUT1 at 1.1 V")):
         final = abs(measure.average(times, data[name], start, stop))
         shown = [(time, value) for time, value in zip(times, data[name]) if time >= shown_from]
         axes.plot([(time - shown_from) * 1e6 for time, _ in shown],

@@ -14,6 +14,7 @@ OUTPUTS = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"]
 VOLTAGES = ["v(out0)", "v(out1)", "v(out2)", "v(out3)"]
 LINES = {"vgp": "v(xdut.xanalog.vgp)", "vgc": "v(xdut.xanalog.vgc)", "vgo": "v(xdut.xanalog.vgo)"}
 FINAL_WINDOW = 5e-6
+RIPPLE_WINDOW = 4e-6
 LINE_BAND = 2e-3
 SUPPLY_BAND = 0.02
 DIP_GUARD = 1e-6
@@ -67,7 +68,7 @@ def ripple(folder, vddd, vdd):
     data = measure.read_wrdata(folder / "ripple.txt", ["v(ready)", *OUTPUTS])
     times = data["time"]
     stop = times[-1]
-    start = stop - 4e-6
+    start = stop - RIPPLE_WINDOW
     if measure.value_at(times, data["v(ready)"], start) < vddd / 2:
         emit("ripple_pct", None)
         return
