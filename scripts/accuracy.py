@@ -38,11 +38,17 @@ def deck(header, netlist, vddd, points):
              "xdut VDDA VDDD 0 BIAS_EN STARTUP_EN CLAMP_N AVDD_OK CORE_OK TRIM0 TRIM1 TRIM2 TRIM3 OUT0 OUT1 OUT2 OUT3 cotbias_analog",
              ".nodeset v(xdut.VGP)=1 v(xdut.VGC)=1 v(xdut.VGO)=1 v(xdut.E1F)=0.7 v(xdut.R1F)=0.7 v(xdut.R2F)=0.7",
              ".control", "set num_threads=1"]
+    lines += point_lines(vddd, points) + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def point_lines(vddd, points):
+    """Control lines that set the trim code, VDDA and temperature of each point and print the four outputs."""
+    lines = []
     for name, code, temp, vdda in points:
         lines += [f"alter vtr{bit} dc={vddd if code >> bit & 1 else 0}" for bit in range(4)]
         lines += [f"alter vdda dc={vdda}", f"set temp={temp}", "op", f"echo point {name}", "print i(vo0) i(vo1) i(vo2) i(vo3)"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def parse(text, names):

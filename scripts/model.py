@@ -373,11 +373,7 @@ def model_deck(osdi, params, vddd, points):
              f"vo0 OUT0 0 {OUT_LOW}", f"vo1 OUT1 0 {OUT_HIGH}", f"vo2 OUT2 0 {OUT_LOW}", f"vo3 OUT3 0 {OUT_HIGH}",
              "ndut VDDA 0 TRIM0 TRIM1 TRIM2 TRIM3 OUT0 OUT1 OUT2 OUT3 cotbias_fit",
              ".control", f"pre_osdi {osdi}", "set num_threads=1"]
-    for name, code, temp, vdda in points:
-        lines += [f"alter vtr{bit} dc={vddd if code >> bit & 1 else 0}" for bit in range(4)]
-        lines += [f"alter vdda dc={vdda}", f"set temp={temp}", "op", f"echo point {name}",
-                  "print i(vo0) i(vo1) i(vo2) i(vo3)"]
-    lines += [".endc", ".end", ""]
+    lines += accuracy.point_lines(vddd, points) + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
