@@ -19,13 +19,14 @@ XA1 VDDA 0 R1S E1S A1OUT VBN VBP VCP VCN ota_ptat
 XA2 VDDA 0 R2S E1S A2OUT VBN VBP VCP VCN ota_ctat
 XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM VBN ISTP ISTC core_mirror
 XBIAS VDDA 0 VBN VBP VCP VCN bias
-XSUM ISUM VGO TRIM0 TRIM1 TRIM2 TRIM3 0 sum_trim
-XOUT VDDA 0 VGO VCP CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
+XSUM ISUM VCO TRIM0 TRIM1 TRIM2 TRIM3 0 sum_trim
+XOUT VDDA 0 VGO VCO CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
 XSTART VDDA 0 ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK startup
 XPWR VDDA VDDD 0 BIAS_EN STARTUP_EN CLAMP_N CORE_OK AVDD_OK CORE_OK_D ST_EN ST_EN_B CLAMP VGP VGC VGO ISUM VBP VBN VCP VCN pwr
 CWVGP VGP 0 10f
 CWVGC VGC 0 10f
 CWVGO VGO 0 5f
+CWVCO VCO 0 5f
 CWVCP VCP 0 15f
 CWVCN VCN 0 10f
 CWVBN VBN 0 10f

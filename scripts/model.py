@@ -90,10 +90,10 @@ def block_deck(header, netlist, vdda, vddd, points):
         lines += [f"xsum{code} IS{code} IT{code} {nodes} 0 sum_trim", f"fs{code} 0 IS{code} vmsum 1",
                   f"vmt{code} VGOH IT{code} 0"]
         lines += [f"vtb{code}_{bit} TB{code}_{bit} 0 {level}" for bit, level in enumerate(bits.split())]
-    lines += ["egoh VGOH 0 VGO 0 1"]
+    lines += ["egoh VGOH 0 VCO 0 1"]
 
     # output mirror fed with the code 8 current
-    lines += ["xout VDDA 0 VGO VCP 0 ISTO OUT0 OUT1 OUT2 OUT3 out_mirror", "fot VGO 0 vmt8 1", "vsto ISTO 0 1.2",
+    lines += ["xout VDDA 0 VGO VCO 0 ISTO OUT0 OUT1 OUT2 OUT3 out_mirror", "fot VCO 0 vmt8 1", "vsto ISTO 0 1.2",
               f"vo0 OUT0 0 {OUT_LOW}", f"vo1 OUT1 0 {OUT_HIGH}", f"vo2 OUT2 0 {OUT_LOW}", f"vo3 OUT3 0 {OUT_HIGH}"]
 
     lines += [".nodeset v(VGP)=0.9 v(VGC)=0.9 v(VGPP)=0.9 v(VGO)=0.9 v(A1OUT)=0.9 v(A2OUT)=0.9 v(VBN)=0.6",

@@ -21,8 +21,8 @@ XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM VBN ISTP ISTC core_mirror
 XBIAS VDDA VSS VBN VBP VCP VCN bias
 
 * trim and outputs
-XSUM ISUM VGO TRIM0 TRIM1 TRIM2 TRIM3 VSS sum_trim
-XOUT VDDA VSS VGO VCP CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
+XSUM ISUM VCO TRIM0 TRIM1 TRIM2 TRIM3 VSS sum_trim
+XOUT VDDA VSS VGO VCO CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
 
 * start-up and power control
 XSTART VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK startup
@@ -33,6 +33,7 @@ XPWR VDDA VDDD VSS BIAS_EN STARTUP_EN CLAMP_N CORE_OK AVDD_OK_D CORE_OK_D ST_EN 
 CWVGP VGP VSS 10f
 CWVGC VGC VSS 10f
 CWVGO VGO VSS 5f
+CWVCO VCO VSS 5f
 CWVCP VCP VSS 15f
 CWVCN VCN VSS 10f
 CWVBN VBN VSS 10f

@@ -1,15 +1,21 @@
 * out_mirror
-.subckt out_mirror VDDA VSS VGO VCP CLAMP ISTO OUT0 OUT1 OUT2 OUT3
+.subckt out_mirror VDDA VSS VGO VCO CLAMP ISTO OUT0 OUT1 OUT2 OUT3
 
-* itrim diode
-XD VDDA VGO VCP VGO out_mirror_unit
+* itrim input, a quarter-area copy of the output unit
+* The trim dac sinks itrim from VCO, the cascode gate line. Its drop of itrim times R above VCO
+* gives the source devices their drain voltage, which tracks the cascode's own vsg at every corner.
+XD VDDA VGO VCO VGO out_mirror_copy
+* res_high_po 0.35/130, about 130 kohm: 0.13 V at 1 uA leaves the source devices 40 to 80 mV above VDSsat
+XR VGO VCO VSS sky130_fd_pr__res_high_po w=0.35 l=130
 
-* outputs and the start-up sense copy
-XO0 VDDA VGO VCP OUT0 out_mirror_unit
-XO1 VDDA VGO VCP OUT1 out_mirror_unit
-XO2 VDDA VGO VCP OUT2 out_mirror_unit
-XO3 VDDA VGO VCP OUT3 out_mirror_unit
-XO4 VDDA VGO VCP ISTO out_mirror_unit
+* outputs
+XO0 VDDA VGO VCO OUT0 out_mirror_unit
+XO1 VDDA VGO VCO OUT1 out_mirror_unit
+XO2 VDDA VGO VCO OUT2 out_mirror_unit
+XO3 VDDA VGO VCO OUT3 out_mirror_unit
+
+* start-up sense copy
+XO4 VDDA VGO VCO ISTO out_mirror_copy
 
 * output clamps
 XK0 OUT0 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -17,19 +23,25 @@ XK1 OUT1 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 XK2 OUT2 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XK3 OUT3 CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* gate line decoupling to vdda
-* 7 pF and the gates against about 15 fF to vss (the dac cascode's drain and the wiring)
-* 8 pF left the line settling after READY with ff devices at 1.62 V
-XCD VGO VDDA sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+* cascode gate line follows vdda
+* The gate line VGO needs no capacitor of its own: some 20 pF of source gate area lies between it and VDDA.
+XCV VCO VDDA sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .ends out_mirror
 
-* cascoded unit, 1 ua
-.subckt out_mirror_unit VDDA GATE VCP DRAIN
-* gm/ID 6, VDSsat 0.28 V (pfet_01v8_lvt, the L=8 density of 0.33 uA/um scaled to L=12 tt)
-* 54 um2 gives 1.5 mV sigma VT, about 0.9% a unit. More area would slow the gate line, which only itrim pulls
-XMS MID GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4.5 l=12 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* minimum length, and 3 um wide so that its lower vsg leaves the source device 0.36 V at ss_cold (0.30 V at 1 um)
-* the output impedance gained outweighs the added drain capacitance, and ripple at 1.1 V fell from 0.47% to 0.43% at ss_cold
-XMC DRAIN VCP MID VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascoded output unit, 1 ua
+.subckt out_mirror_unit VDDA GATE VCO DRAIN
+* two 30/16 in series, one 30/32 device of 960 um2 at gm/ID 9 (pfet_01v8_lvt, 0.033 uA/um at L=32 tt)
+* sigma VT 0.35 mV; gm/ID 9 rather than 6 for a VDSsat near 0.2 V, which outputs at 1.1 V need at VDDA 1.57 V
+XMS1 SRC GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=16 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMS2 MID GATE SRC VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=16 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 8/1 in four 2 um fingers, gm/ID 15, VDSsat near 0.1 V; drains on the two inner diffusions
+* L = 1 rather than 0.35 for four times the intrinsic gain, which ripple at VDDA 1.62 V needs
+XMC DRAIN VCO MID VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=0.58 as=0.58 pd=0.58 ps=4.58
 .ends out_mirror_unit
+
+* quarter-area copy: 15/16 has the series pair's W/L
+.subckt out_mirror_copy VDDA GATE VCO DRAIN
+XMS MID GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=15 l=16 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMC DRAIN VCO MID VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=0.58 as=0.58 pd=0.58 ps=4.58
+.ends out_mirror_copy
