@@ -7,7 +7,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 
-.PHONY: all gmid models test sim slowramp crossings plots clean
+.PHONY: all gmid models test sim slowramp crossings montecarlo range plots clean
 
 all: seq gmid models layout
 
@@ -49,6 +49,28 @@ slowramp: seq models
 # every macro bench once at the crossings of the specification's ranges, outside ci
 crossings: seq
 	scripts/crossings.sh
+
+# accuracy bench with mismatch at the locked corners, outside ci
+SAMPLES ?= 100
+SEED ?= 7
+MC_CORNERS ?= tt,ss_cold,ff_hot
+montecarlo: JOBS = 8
+montecarlo: seq layout
+	rm -rf build/montecarlo
+	mkdir -p build/montecarlo
+	signoff sim signoff/cotbias.toml accuracy --corner $(MC_CORNERS) --samples $(SAMPLES) --seed $(SEED) \
+		-j $(JOBS) --out build/montecarlo/run > build/montecarlo/sim.txt 2>&1; \
+		echo "signoff sim exited $$?" | tee -a build/montecarlo/sim.txt
+	$(PYTHON) scripts/montecarlo.py --run build/montecarlo/run --log build/montecarlo/sim.txt \
+		--corners $(MC_CORNERS) --samples $(SAMPLES) --out build/montecarlo
+
+# chosen benches at every corner of the whole range, one run a job, outside ci
+RANGE_BENCHES ?= ripple stability
+RANGE_CORNERS ?=
+range: JOBS = 6
+range: seq layout
+	$(PYTHON) scripts/range.py --config signoff/parts/range.toml --benches "$(RANGE_BENCHES)" \
+		--corners "$(RANGE_CORNERS)" --jobs $(JOBS) --out build/range
 
 # datasheet plots from the last sign-off run and the model sweep, outside ci
 plots:

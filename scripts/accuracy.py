@@ -102,6 +102,7 @@ def main():
         points += [(f"drift_{index}", code, temp, TRIM_VDDA) for index, temp in enumerate(TEMPS)]
         sweep = simulate(folder, "sweep", header, netlist, vddd, points)
         output_spread = measure.spread_pct(search[f"code{code}"])
+        deviations = measure.deviation_pct(search[f"code{code}"])
         drift = measure.worst_drift_ppm(TEMPS, [[sweep[f"drift_{index}"][output] for index in range(len(TEMPS))]
                                                 for output in range(4)])
     except MeasureError as error:
@@ -112,6 +113,9 @@ def main():
     print(f"untrimmed_pct = {spread({k: v for k, v in sweep.items() if k.startswith('ref')}):.6g}")
     print(f"output_spread_pct = {output_spread:.6g}")
     print(f"drift_ppm = {drift:.6g}")
+    for output, deviation in enumerate(deviations):
+        print(f"dev{output}_pct = {deviation:.6g}")
+    print(f"dev_pct = {abs(measure.worst(deviations)):.6g}")
 
 
 if __name__ == "__main__":

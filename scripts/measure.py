@@ -160,6 +160,17 @@ def spread_pct(currents):
     return (max(currents) - min(currents)) / mean * 100.0
 
 
+def deviation_pct(currents):
+    """Each current's deviation from the mean of all, in percent."""
+    currents = _finite(currents, "deviation")
+    if len(currents) < 2:
+        raise MeasureError("a deviation needs two or more currents")
+    mean = sum(currents) / len(currents)
+    if mean <= 0:
+        raise MeasureError("currents with a mean of zero or below")
+    return [(current / mean - 1.0) * 100.0 for current in currents]
+
+
 def box_drift_ppm(temperatures, currents):
     """Drift by the box method, (Imax - Imin) / (Imean * temperature span), in ppm/C."""
     temperatures = _finite(temperatures, "temperatures")
