@@ -1,35 +1,42 @@
 * ota_ctat
 .subckt ota_ctat VDDA VSS INP INN OUT VBN VBP VCP VCN
 
-* tail, 0.5 ua
-* gm/ID 10, 0.5 uA/um (nfet_01v8 L=8 tt)
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail, 0.2 ua
+* gm/ID 10, 0.45 uA/um (nfet_01v8 L=8 tt); a fifth of the vbn diode's width
+* The current is cut so that the weak-inversion pair keeps gm near 2 uS, which with XCC sets the crossover.
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* input pair, 0.25 ua a side
-* gm/ID 9, 0.6 uA/um (nfet_01v8_lvt L=8 tt); narrow and long to keep gm near 2 uS, because the
-* ctat loop factor is about fifteen times the ptat one
-XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* input pair, 0.1 ua a side
+* gm/ID 23, 0.023 uA/um (nfet_01v8_lvt L=8 tt); vgs 0.46 V at tt, 0.41 to 0.45 V at 85 C
+* Weak inversion leaves the tail about 0.2 V at 85 C, where the common mode falls to 0.63 V.
+XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* folding sources, 0.5 ua
-* gm/ID 6, 0.33 uA/um (pfet_01v8_lvt L=8 tt)
-XMFL FOLDL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMFR FOLDR VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* folding sources, 0.25 ua, two in series for an effective 1.5/16
+* gm/ID 6, 0.17 uA/um (pfet_01v8_lvt L=16 tt); 0.25 rather than 0.5 ua for a higher output resistance
+XMFL FL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMFL2 FOLDL VBP FL VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMFR FR VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMFR2 FOLDR VBP FR VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* pmos cascodes, 0.25 ua
-* gm/ID 12, 0.33 uA/um (pfet_01v8_lvt L=1 tt)
-XMCL MIR VCP FOLDL VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XMCR OUT VCP FOLDR VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
+* pmos cascodes, 0.16 ua
+* gm/ID 17, 0.02 uA/um (pfet_01v8_lvt L=4 tt)
+* OUT sits one core-mirror vsg below VDDA, 0.63 V with fs devices at 85 C. The low vsg of this
+* cascode leaves the folding sources their VDSsat there and itself 0.15 V.
+* Its gate area loads vcp, which settles at wake-up with the core mirror. At 12/8 the settle error
+* at READY rose from 0.26% to 0.9% with ff devices, high resistors and 1.62 V.
+XMCL MIR VCP FOLDL VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCR OUT VCP FOLDR VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nmos cascodes
-* gm/ID 16, 0.25 uA/um (nfet_01v8 L=1 tt)
+* gm/ID 21, 0.16 uA/um (nfet_01v8 L=1 tt)
 XMNL MIR VCN NL VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR OUT VCN NR VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * folding mirror
-* gm/ID 10, 0.5 uA/um (nfet_01v8 L=8 tt)
-XMBL NL MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBR NR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* gm/ID 18, 0.08 uA/um, VDSsat 0.08 V (nfet_01v8 L=8 tt); stays saturated below VCN at ff_hot
+XMBL NL MIR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBR NR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation and vgc decoupling
 * 7 pF holds the ctat crossover below 200 kHz, under the pole that r2's own capacitance makes

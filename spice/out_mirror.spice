@@ -1,12 +1,15 @@
 * out_mirror
 .subckt out_mirror VDDA VSS VGO VCO CLAMP ISTO OUT0 OUT1 OUT2 OUT3
 
-* itrim input, a quarter-area copy of the output unit
+* itrim input, two quarter-area copies of the output unit at 2 ua
 * The trim dac sinks itrim from VCO, the cascode gate line. Its drop of itrim times R above VCO
 * gives the source devices their drain voltage, which tracks the cascode's own vsg at every corner.
-XD VDDA VGO VCO VGO out_mirror_copy
-* res_high_po 0.35/130, about 130 kohm: 0.13 V at 1 uA leaves the source devices 40 to 80 mV above VDSsat
-XR VGO VCO VSS sky130_fd_pr__res_high_po w=0.35 l=130
+* Twice the output current doubles the input's gm, which the 20 pF output gate line needs to
+* settle before READY with ff devices at 1.62 V.
+XDA VDDA VGO VCO VGO out_mirror_copy
+XDB VDDA VGO VCO VGO out_mirror_copy
+* res_high_po 0.35/65, about 65 kohm: 0.13 V at 2 uA leaves the source devices 48 to 81 mV above VDSsat
+XR VGO VCO VSS sky130_fd_pr__res_high_po w=0.35 l=65
 
 * outputs
 XO0 VDDA VGO VCO OUT0 out_mirror_unit

@@ -3,8 +3,8 @@
 
 * current detectors
 * each sense copy of ip or ic pulls its node up against a sink of about half its final value
-XDP ISTP ST_EN ST_EN_B VSS startup_sink
-XDC ISTC ST_EN ST_EN_B VSS startup_sink
+XDP ISTP ST_EN ST_EN_B DONE_B VSS startup_sink
+XDC ISTC ST_EN ST_EN_B DONE_B VSS startup_sink
 
 * itrim headroom check
 * The itrim sense copy feeds 1.2 Mohm over an nmos diode, so it must carry half its current with
@@ -35,12 +35,15 @@ XOPS DETS ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122
 
 * core_ok and the active window
 * ISTO itself, high once the copy drives the resistor, stands for itrim in the nand. The ties
-* follow the currents alone. A supply dip that takes core_ok down must not tie the
-* lines again, or they would have to settle once more after it.
+* follow the currents alone, and only until all three are first present. DONE then holds them
+* open until startup_en falls, so a supply dip that takes core_ok down does not tie the lines
+* again, and neither does a copy that sits near its sink.
 XNA ISTP ISTC ISTO NOT_OK VDDA VSS startup_nand3
 XIO NOT_OK PRESENT VDDA VSS startup_inv
 XNO NOT_OK DETF DETS CORE_OK VDDA VSS startup_nor3
-XNR ST_EN_B PRESENT ACTIVE VDDA VSS startup_nor2
+XLB PRESENT DONE DONE_B VDDA VSS startup_nor2
+XLS ST_EN_B DONE_B DONE VDDA VSS startup_nor2
+XNR ST_EN_B DONE ACTIVE VDDA VSS startup_nor2
 XIA ACTIVE ACTIVE_B VDDA VSS startup_inv
 XNK ST_EN_B ISTP KICK VDDA VSS startup_nor2
 
@@ -74,8 +77,11 @@ XTBP VBP ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16
 .ends startup
 
 * reference sink and reset
-* fourteen long devices in series give about 0.5 uA at tt with the gate at vdda (0.42 to 0.55 uA over corners)
-.subckt startup_sink NODE ST_EN ST_EN_B VSS
+* Fourteen long devices in series draw 0.26 to 0.97 uA with the node at vdda/2 over every process
+* corner, -40 to 85 C and 1.62 to 1.98 V, so the kick ends near half of ip. Once the currents are
+* first present, DONE_B opens the bypass of fourteen more and halves the sink, because with fast
+* devices at -40 C and 1.98 V the whole sink comes within a few percent of the ip copy.
+.subckt startup_sink NODE ST_EN ST_EN_B DONE_B VSS
 XS1 NODE ST_EN N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS2 N1 ST_EN N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS3 N2 ST_EN N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -89,7 +95,23 @@ XS10 N9 ST_EN N10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.
 XS11 N10 ST_EN N11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS12 N11 ST_EN N12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS13 N12 ST_EN N13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS14 N13 ST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS14 N13 ST_EN N14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS15 N14 ST_EN N15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS16 N15 ST_EN N16 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS17 N16 ST_EN N17 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS18 N17 ST_EN N18 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS19 N18 ST_EN N19 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS20 N19 ST_EN N20 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS21 N20 ST_EN N21 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS22 N21 ST_EN N22 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS23 N22 ST_EN N23 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS24 N23 ST_EN N24 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS25 N24 ST_EN N25 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS26 N25 ST_EN N26 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS27 N26 ST_EN N27 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS28 N27 ST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* bypass of the lower fourteen until the currents are first present
+XB N14 DONE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR NODE ST_EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends startup_sink
 
