@@ -3,7 +3,7 @@
 set -uo pipefail
 
 config=signoff/parts/crossings.toml
-corners="ss_cold_high ff_hot_low tt_low ff_res_high ss_res_low"
+corners="ss_cold_high ff_hot_low tt_low ff_res_high ss_res_low sf_hot_low fs_hot_low"
 benches="stability supply powerdown startup accuracy wakeup rampup ripple vdda_dip"
 out=build/crossings
 jobs=${JOBS:-6}
