@@ -147,3 +147,88 @@ A copy of IC feeds VBN from the kick until a timer charged by ISUM/4 trips, so t
      - minor
      - Comments corrected in spice/pwr.spice.
      - none needed
+
+Review of the signed-off macro
+------------------------------
+
+The macro signed off at commit ccf1087 was read as netlists, logs and waveforms from a clean CI run, with a 100-sample run of the accuracy bench at each locked corner and runs at process, temperature and supply points that CI does not hold. Rows 22 to 27 are the output stage and its neighbours, rebuilt since. Rows 28 and 29 were found while doing so. Rows 30 to 35 concern the start-up, the wake-up and the VDDA-good mode, and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The output stage had no headroom at VDDA 1.62 V with OUT at 1.1 V. At the 1.57 V ripple trough a gm/ID 6 source device (VDSsat near 0.28 V) and a cascode biased from a diode that did not track it shared 0.47 V. Ripple at 1.1 V read 1.22% (ff, 85 °C, low resistors), 0.82% (ff, high resistors) and 0.56% (tt, 1.62 V).
+     - serious
+     - Source devices of 960 µm² at gm/ID 9. The cascode gate line is the trim DAC's node, one ITRIM·R below the output gate line, so every source device keeps 48 to 82 mV above its VDSsat at every process corner, temperature and supply. pfet_01v8 source devices were rejected, because they leave the output gate line at 0.24 V at ss_cold, below what the trim DAC needs (doc/failures.rst).
+     - ripple (supply_ripple) at the locked corners; signoff/crossings.toml (crossing_ripple, crossing_ripple_margin) at tt, ff and both skewed corners at 1.62 V; ``make range`` with the ripple bench at 60 corners
+   * - 23
+     - Trimmed accuracy missed at three sigma. Over 100 samples a corner the worst error was 5.18% at ff_hot, and each output's deviation from the mean of four had σ 0.57 to 0.66%, against the budget's 0.8% at 3σ.
+     - serious
+     - The output source devices above, whose mismatch the trim can't remove, with the ITRIM input as two quarter-area copies, whose mismatch it can. The error budget is rebooked in the datasheet from the runs.
+     - ``make montecarlo`` (100 samples a corner, seed 7, outside CI); accuracy_mc, 100 samples at ff_hot in CI
+   * - 24
+     - A2's DC loop gain fell to 46 dB at ff_hot and 36 dB with fs devices at 85 °C, 1.98 V and low resistors. Its cascode ran in triode and its tail kept 47 mV.
+     - moderate
+     - A weak-inversion input pair that leaves the tail saturated, stacked folding sources at half the current, 8/4 cascodes and a wider folding mirror.
+     - stability (dc_ctat_db, pm_ctat) at the locked and crossing corners and with ``make range``
+   * - 25
+     - The code-8 error reached 20.16% with fs devices, 85 °C, 1.98 V and low resistors, over function_corners' 20%.
+     - moderate
+     - The ISUM diode's unit count is chosen over every process and resistor corner. The resistors alone move code 8 by +20% and −12%, and the trim span is ±20%, so the count trades the code-8 error at low resistors against the code margin at high resistors. Not closed at every range corner (see the datasheet's Known limits).
+     - accuracy (iout_code8_ua, untrimmed_pct, trim_code) with ``make range``; wakeup (function_corners) with ``make crossings``
+   * - 26
+     - A2's offset was not in the error budget.
+     - minor
+     - Booked in the datasheet's error budget. The new A2 has an offset σ near 3.2 mV (30 samples of a block bench at tt), worth about 0.02% after the 27 °C trim.
+     - the budget line; accuracy with mismatch
+   * - 27
+     - Every trim switch was 0.42/0.5, so bit 3 dropped 1.1 mV at tt (0.96 mV at ss_cold by the first count) and fell 2 to 4% short of its weight.
+     - minor
+     - One 1/0.5 switch for each unit of its bit.
+     - model (drift_ppm, the DAC's fitted bit weights)
+   * - 28
+     - The larger output gate line (about 20 pF) settled after READY with ff devices at 85 °C and 1.62 V (1.21% at READY), because only ITRIM's excess charges it once the pre-charge tie opens.
+     - serious
+     - ITRIM is 2 µA into two input copies, which doubles the input's gm while each output stays at 1 µA.
+     - signoff/crossings.toml (crossing_enable_settle at ff_hot_low and ff_res_high); wakeup and rampup at the locked corners
+   * - 29
+     - With ss devices at −40 °C, 1.98 V and high resistors, READY never rose. The IP and IC copies sat near their sinks, and once the wake-up boost ended the kick and the pre-charge ties fired again and held the lines.
+     - serious
+     - The ties close once a wake-up, until the three currents are first present, and the sinks halve from then on. The detectors' margin over every corner is not yet a factor of two.
+     - signoff/crossings.toml (crossing_enable_settle at ss_cold_high)
+   * - 30
+     - A1's folding sources carry less than its tail, which the wake-up bias boost patches.
+     - serious
+     - Open.
+     - not covered yet
+   * - 31
+     - The output gate line settles after READY with ss devices, high resistors, 85 °C and 1.62 V (1.20% from EN, 0.90% from the ramp, on the old output stage).
+     - serious
+     - Open. Not rerun on the new output stage.
+     - not covered yet
+   * - 32
+     - core_ok's sense copy does not stand for an output at 1.1 V.
+     - moderate
+     - Open.
+     - not covered yet
+   * - 33
+     - The ramp bench's start mark rests on a microvolt overshoot.
+     - moderate
+     - Open.
+     - not covered yet
+   * - 34
+     - READY can rise before VDDA gives the outputs headroom, and a VDDA-good flag now fits.
+     - moderate
+     - Open.
+     - ``make slowramp`` records the VDDA at which READY rises
+   * - 35
+     - The start-up detectors sit near their thresholds with fast NMOS devices, cold, at 1.98 V, and READY chattered. The latch of row 29 stops the chatter in the ripple bench at those corners (0.07% with ff and 0.10% with sf devices), but the factor-of-two margin is not there.
+     - serious
+     - Open, partly mended by row 29.
+     - ``make range`` (ripple at ff_high_m40_198 and sf_high_m40_198)

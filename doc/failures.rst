@@ -220,8 +220,86 @@ Cause
    VCP comes from a long pfet_01v8_lvt diode, whose VSG moves by 0.4 V over the corners, while the short output cascode's moves much less. At ff, 1.62 V the output source takes 0.41 to 0.45 V and leaves the cascode 0.05 to 0.11 V over a ripple period, so the cascode drops into triode at the trough.
 Attempts
    A larger output gate decoupler helped only the outputs at 0.3 V. Larger VCP and VBP decouplers and 1.5 times the compensation capacitors made no difference. A VCP diode of L = 1 µm wrecked ss_cold (ripple 1.2 to 2.3%). A VCP diode of 0.42/2 gave 1.17% at ff, 1.62 V and raised ss_cold from 0.31 to 0.44%. Diodes two and four times wider gave 1.17% and 1.22% at ff, and the wider one lost the ss_cold run. A short 0.42/0.5 diode starved the cascodes everywhere (ripple near 30%).
-Status
-   Not met. The cases stand as rows in signoff/crossings.toml and are listed in signoff/pending. A cascode bias for the outputs alone, from a replica of the output unit, is the likely fix.
+Fix
+   The output stage was rebuilt (see the next note). ripple_pct at ff_hot_low fell to 0.37%.
+
+Output stage without headroom at 1.62 V
+---------------------------------------
+
+Symptom
+   With the outputs at 1.1 V and VDDA at its 1.57 V ripple trough, the source device and the cascode of each output shared 0.47 V, and the gm/ID 6 source device alone needed 0.28 V. The output-to-output spread was also twice its budget line (each output against the mean of four, σ 0.57 to 0.66% over 100 samples a corner).
+Cause
+   The stack spent its headroom in the wrong places, because VCP did not track the output cascode, and the 54 µm² lvt source device could neither match better nor lower its VDSsat without more area.
+Attempts
+   pfet_01v8 source devices, which match about twice as well for the same area, were tried on paper from the gm/ID tables. At ss, −40 °C a pfet_01v8 at gm/ID 8 needs VSG = 1.38 V, which leaves the output gate line at 0.24 V at VDDA 1.62 V and 0.19 V at the trough, below the 0.25 V that the trim DAC's cascode and units need. They were not kept.
+   In a block bench of out_mirror and sum_trim over five process corners, three temperatures and VDDA 1.57 to 1.98 V, the cascode gates were first tied to the output gate line (a 2/0.5 lvt cascode whose lower threshold sets the source's VDS). The source devices got 0.23 to 0.38 V, but the outputs at 1.1 V read 0.8 to 1.5% below those at 0.3 V, because the short cascode has a gm/gds near 12.
+   Cascodes of 1/0.35, 2/0.5, 4/0.5, 8/0.5, 12/1 and 16/2 with the resistor below were also run. Narrow ones left the cascode in triode at 85 °C, and wide ones coupled the cascode gate's ripple into the outputs through their gate-drain overlap (0.13 to 0.17% at 0.3 V). At VDDA 1.62 V, 85 °C and 1.16 µA (code 8 with low resistors), the block's ripple at 1.1 V was 0.40% at ff and 0.46% at fs with 704 µm² source devices. It was 0.33% and 0.36% with 960 µm² devices, and 0.34% and 0.36% with 1,408 µm². The small-signal part is set by the output conductance. A larger cascode gate decoupler or a capacitor on the output gate line left it unchanged in an AC run of the whole analog level.
+Fix
+   Each output has two 30/16 pfet_01v8_lvt in series (960 µm², gm/ID 9, VDSsat near 0.2 V) under an 8/1 cascode in four fingers. The ITRIM input is a quarter-area copy whose cascode sits in its own diode loop. The trim DAC sinks ITRIM from the cascode gate line VCO, and a res_high_po resistor of about 130 kΩ from the output gate line to VCO drops 0.13 V. That drop, with the two cascodes at equal current density, gives every source device VSG + I·R − VSG of the cascode, which stays 48 to 81 mV above its VDSsat at every process corner, −40 to 85 °C and VDDA 1.62 to 1.98 V in the block bench. The output gate line lost its 7 pF capacitor, because the source gates give it some 20 pF to VDDA.
+
+A2 gain lost at 85 °C
+---------------------
+
+Symptom
+   The stability bench gave a CTAT loop gain (dc_ctat_db) of 46.1 dB at ff_hot and 36.0 dB with fs devices, low resistors, 85 °C and 1.98 V, against 62.9 dB at tt and the plan's 60 dB.
+Cause
+   VGC sits one core-mirror VSG below VDDA, only 0.625 V with fs devices at 85 °C. Within that, the 0.75/1 PMOS cascode ran in triode (VDS 0.226 V against a VDSsat of 0.235 V), the folding sources sat at their VDSsat, and the tail, below a 0.42/8 pair in moderate inversion, kept 0.047 V and carried 0.21 µA instead of 0.5 µA. The tail was in triode even at tt.
+Fix
+   The input pair is 4/8 in weak inversion, which lowers its VGS so that the tail stays saturated at 85 °C. The tail is 0.42/8 at 0.2 µA, which keeps the pair's gm near 2 µS and with it the crossover. Each folding source is two 1.5/8 in series at 0.25 µA, the PMOS cascodes are 8/4 with a low VSG, and the folding mirror is 2/8. dc_ctat_db is 83.2 dB at tt, 80.6 dB at ss_cold, 75.2 dB at ff_hot and 63.9 dB at the fs corner above, and pm_ctat is 70.8° or more over every corner of the range that ran.
+
+A2 cascodes loading VCP at wake-up
+----------------------------------
+
+Symptom
+   With A2's PMOS cascodes at 12/8, which gave 67 dB at the fs corner, the settle error at READY rose from 0.26% to 0.91% with ff devices, high resistors and 1.62 V. At 24/8 it was 2.15%.
+Cause
+   The cascodes' gate area loads VCP, which settles at wake-up with the core mirror.
+Fix
+   8/4 cascodes, with a settle error of 0.24% at that corner.
+
+Trim bit 3 short of its weight
+------------------------------
+
+Symptom
+   In a block run of sum_trim at tt, bit 3 gave 7.67 unit currents instead of 8, and code 15 fell by 0.30% from −40 to 85 °C.
+Cause
+   Every bit had the same 0.42/0.5 ground switch, so bit 3's switch carried eight units' current and dropped 1.1 mV (1.8 mV at ss_cold) under its units' sources.
+Fix
+   Each switch is one 1/0.5 device for each unit of its bit (m=2^k mult=2^k), so every switched unit sees the same 0.06 mV drop. Bit 3 gives 7.86 units, and code 15's fall is 0.17%.
+
+Wake-up slowed by the larger output gate line
+---------------------------------------------
+
+Symptom
+   With the new output stage and ITRIM at 1 µA, crossing_enable_settle read 1.21% with ff devices, low resistors, 85 °C and 1.62 V (0.09% before), and the output gate line settled 15.0 µs after EN, against READY at 15.5 µs.
+Cause
+   The output gate line carries some 20 pF of source gate area, about twice the old line with its capacitor. The ITRIM input has gm/ID 9 where VGP's unit has gm/ID 6, so the pre-charge tie leaves the outputs near 1.4 times their current, and only ITRIM's small excess then charges the line, with a time constant near 2 µs.
+Fix
+   ITRIM is 2 µA, from an ISUM diode of 38 units instead of 77, into two quarter-area copies, so that the input's gm doubles while the outputs stay at 1 µA. The resistor is halved to keep its drop. crossing_enable_settle is 0.18% at ff_hot_low and 0.07% at ff_res_high. The supply current rises by 1 µA.
+
+Start-up held in its pre-charge at ss, −40 °C, 1.98 V
+-----------------------------------------------------
+
+Symptom
+   With the new output stage, READY never rose in the wakeup bench with ss devices, high resistors, −40 °C and VDDA 1.98 V (ss_cold_high). From the clamp release on, ISTP and ISTC sat at 0.72 to 0.78 V, the kick toggled and the pre-charge ties stayed closed, with the outputs near 1.44 µA. The ripple bench there read 4.9%. The old output stage passed the same case, but a copy of its ripple deck with the ripple amplitude set to zero and a 10 ns step fell into the same state.
+Cause
+   At this corner the fourteen-device sink draws nearly what the IP and IC copies carry, so ISTP and ISTC settle near the gates' threshold. When the wake-up boost ends, at 11 to 11.5 µs, VBN falls by 80 mV and the IP copy with it. The kick fires, the ties close again, and the tied lines hold both copies near their sinks.
+Attempts
+   A sink of 28 devices, half the current everywhere, let ss_cold_high wake (settle error 0.36%) but ended the kick at a quarter of IP, so the ptat loop starved again at ff, 1.62 V (settle errors 5.6% and 6.9%). A latch on the ties alone left the kick toggling, and the settle error at READY was 21%.
+Fix
+   A latch (DONE) is set when IP, IC and the ITRIM copy are first all present and cleared only when startup_en falls. The ties follow it, so they close once a wake-up. Each sink is 28 devices of which the lower fourteen are bypassed until DONE, so the kick still ends near half of IP, and in steady state the sink is halved. ss_cold_high wakes with a settle error of 0.14%, and the ripple bench now runs with ff and sf devices at −40 °C, 1.98 V and high resistors (0.07% and 0.10%). A real loss of IP still fires the kick. The detectors' margin over every corner is left for the start-up work.
+
+Start-up latch bistable in the accuracy bench's operating point
+---------------------------------------------------------------
+
+Symptom
+   The first 100-sample run of the accuracy bench on the latched start-up gave 4 of 300 samples with a trimmed error of 20 to 48% (samples 70023 and 70025 at tt, 70011 at ss_cold, 70095 at ff_hot). In each, the operating point at 85 °C and 1.62 V had DONE low and the pre-charge ties closed.
+Cause
+   The DONE latch holds its state through its own feedback, and the accuracy bench starts from an operating point with no history, so either state solves it. The old start-up, with no latch, had one state.
+Attempts
+   Node sets on DONE and a reset before each operating point left the outliers in place.
+Fix
+   The latch is also set once the sequencer releases the outputs (CLAMP low), which the sequencer does at the twelfth clock edge of every wake-up, and which holds in the accuracy bench's operating point. The ties therefore close for at most that long, even where the currents are never all seen. The same 25 samples at tt (seed 7) then gave a worst trimmed error of 2.84%.
 
 Output gate line settling after READY at 1.62 V with ff devices
 ---------------------------------------------------------------

@@ -46,7 +46,7 @@ module cotbias(VDDA, VSS, TRIM0, TRIM1, TRIM2, TRIM3, OUT0, OUT1, OUT2, OUT3);
     // trim dac, itrim = (dac_base + weighted code) / dac_units * isum
     parameter real dac_base = 30.0;
     parameter real dac_base_tc = 0.0;
-    parameter real dac_units = 77.0 from (0:inf);
+    parameter real dac_units = 39.0 from (0:inf);
     parameter real dac_units_tc = 0.0;
     parameter real dac_bit0 = 1.0;
     parameter real dac_bit1 = 2.0;

@@ -18,6 +18,7 @@ module seq (
     logic       enable_meta;
     logic       core_meta;
     logic       core_sync;
+    logic [1:0] core_held;
     logic [3:0] count;
 
     // The release of reset_n is not synchronised for the other flops. That is safe because
@@ -48,6 +49,17 @@ module seq (
         end
     end
 
+    // core_ok held: the synchronised core_ok at the two edges before
+    // READY returns after a loss of core_ok only once core_ok has held for two more clock
+    // periods, which the 20 pF output gate line needs to settle after a VDDA dip. At a
+    // wake-up core_ok is high long before the ready edge, so the ready edge does not move.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n)
+            core_held <= '0;
+        else
+            core_held <= {core_held[0], core_sync};
+    end
+
     // edge counter
     // After edge k the count holds k - 2, so a flop that rises at edge k tests k - 3.
     always_ff @(posedge CLK or negedge reset_n) begin
@@ -66,7 +78,7 @@ module seq (
         end else begin
             STARTUP_EN <= BIAS_EN;
             CLAMP_N    <= count >= 4'(CLAMP_EDGE - 3);
-            READY      <= count >= 4'(READY_EDGE - 3) && core_sync;
+            READY      <= count >= 4'(READY_EDGE - 3) && core_sync && &core_held;
         end
     end
 

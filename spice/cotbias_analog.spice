@@ -25,7 +25,7 @@ XSUM ISUM VCO TRIM0 TRIM1 TRIM2 TRIM3 VSS sum_trim
 XOUT VDDA VSS VGO VCO CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
 
 * start-up and power control
-XSTART VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK startup
+XSTART VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK CLAMP startup
 XPWR VDDA VDDD VSS BIAS_EN STARTUP_EN CLAMP_N CORE_OK AVDD_OK_D CORE_OK_D ST_EN ST_EN_B CLAMP VGP VGC VGO ISUM VBP VBN VCP VCN pwr
 
 * estimated wire loads

@@ -8,8 +8,10 @@
 * settle before READY with ff devices at 1.62 V.
 XDA VDDA VGO VCO VGO out_mirror_copy
 XDB VDDA VGO VCO VGO out_mirror_copy
-* res_high_po 0.35/65, about 65 kohm: 0.13 V at 2 uA leaves the source devices 48 to 81 mV above VDSsat
-XR VGO VCO VSS sky130_fd_pr__res_high_po w=0.35 l=65
+* res_high_po 0.35/60, about 60 kohm: 0.12 V at 2 uA splits the stack's headroom at the 1.57 V ripple
+* trough between the source devices and the cascodes (benches/blocks/out_tb.sp over the range);
+* 65 kohm left the cascodes 17 mV with fs devices at 85 C, where the outputs at 1.1 V rippled 0.40%
+XR VGO VCO VSS sky130_fd_pr__res_high_po w=0.35 l=60
 
 * outputs
 XO0 VDDA VGO VCO OUT0 out_mirror_unit

@@ -1,5 +1,5 @@
 * startup
-.subckt startup VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK
+.subckt startup VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK CLAMP
 
 * current detectors
 * each sense copy of ip or ic pulls its node up against a sink of about half its final value
@@ -35,13 +35,15 @@ XOPS DETS ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122
 
 * core_ok and the active window
 * ISTO itself, high once the copy drives the resistor, stands for itrim in the nand. The ties
-* follow the currents alone, and only until all three are first present. DONE then holds them
-* open until startup_en falls, so a supply dip that takes core_ok down does not tie the lines
-* again, and neither does a copy that sits near its sink.
+* follow the currents alone, and only until all three are first present, or at the latest until
+* the outputs are released. DONE then holds them open until startup_en falls, so a supply dip that
+* takes core_ok down does not tie the lines again, and neither does a copy that sits near its sink.
+* The release also settles the latch in an operating point, where it would otherwise be bistable.
 XNA ISTP ISTC ISTO NOT_OK VDDA VSS startup_nand3
 XIO NOT_OK PRESENT VDDA VSS startup_inv
 XNO NOT_OK DETF DETS CORE_OK VDDA VSS startup_nor3
-XLB PRESENT DONE DONE_B VDDA VSS startup_nor2
+XIR CLAMP RELEASED VDDA VSS startup_inv
+XLB PRESENT DONE RELEASED DONE_B VDDA VSS startup_nor3
 XLS ST_EN_B DONE_B DONE VDDA VSS startup_nor2
 XNR ST_EN_B DONE ACTIVE VDDA VSS startup_nor2
 XIA ACTIVE ACTIVE_B VDDA VSS startup_inv

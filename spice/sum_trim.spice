@@ -1,7 +1,7 @@
 * sum_trim
 .subckt sum_trim ISUM ITRIM TRIM0 TRIM1 TRIM2 TRIM3 VSS
 
-* isum diode, 77 units
+* isum diode, 39 units
 * cascode gates sit on the diode line itself; the lvt cascode runs about 0.15 V below the units' vgs and holds their drains there
 * gm/ID above 20, 0.13 uA/um (nfet_01v8_lvt L=1 tt, beyond the table's weak-inversion end)
 XCD ISUM ISUM DIODE VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -86,9 +86,10 @@ module seq_tb;
 
     // reference
     // Edge 1 is the first rising edge at which EN and AVDD_OK are both sampled high.
-    // Bit n of core_ok_at holds CORE_OK as sampled n edges ago.
+    // Bit n of core_ok_at holds CORE_OK as sampled n edges ago. READY at edge n needs CORE_OK
+    // sampled high at edges n - 2, n - 3 and n - 4: two synchroniser stages and two held edges.
     int         edge_number = 0;
-    logic [2:0] core_ok_at = '0;
+    logic [4:0] core_ok_at = '0;
     logic [3:0] expected;
     int         rise_bias, rise_startup, rise_clamp, rise_ready;
 
@@ -102,13 +103,13 @@ module seq_tb;
     always @(posedge CLK) begin
         if (EN === 1'b1 && AVDD_OK === 1'b1) begin
             edge_number++;
-            core_ok_at = {core_ok_at[1:0], CORE_OK === 1'b1};
+            core_ok_at = {core_ok_at[3:0], CORE_OK === 1'b1};
         end else begin
             edge_number = 0;
             core_ok_at = '0;
         end
         expected = {edge_number >= BIAS_EDGE, edge_number >= STARTUP_EDGE, edge_number >= CLAMP_EDGE,
-                    edge_number >= READY_EDGE && core_ok_at[2]};
+                    edge_number >= READY_EDGE && &core_ok_at[4:2]};
         #SETTLE;
         check(outputs() === expected,
               $sformatf("edge %0d: BIAS_EN STARTUP_EN CLAMP_N READY = %b, expected %b",
@@ -258,22 +259,28 @@ module seq_tb;
         check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
         disable_and_wait();
 
-        begin_scenario("CORE_OK after edge 13");
-        core_delay = core_between(13);
+        begin_scenario("CORE_OK after edge 11");
+        core_delay = core_between(11);
         enable(20);
         check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
         disable_and_wait();
 
-        begin_scenario("CORE_OK after edge 14");
-        core_delay = core_between(14);
+        begin_scenario("CORE_OK after edge 12");
+        core_delay = core_between(12);
         enable(20);
         check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE + 1);
         disable_and_wait();
 
+        begin_scenario("CORE_OK after edge 14");
+        core_delay = core_between(14);
+        enable(22);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE + 3);
+        disable_and_wait();
+
         begin_scenario("CORE_OK after edge 25");
         core_delay = core_between(25);
-        enable(30);
-        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, 28);
+        enable(32);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, 30);
         disable_and_wait();
 
         begin_scenario("CORE_OK lost after READY");
