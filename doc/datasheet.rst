@@ -134,20 +134,20 @@ EN low, or avdd_ok low, holds the sequencer in reset, which parks every analog b
    * - 2
      - bias_en high. Amplifiers, bias and mirrors leave power-down, with the outputs clamped.
    * - 3
-     - startup_en high. The start-up cell kicks VGP and ties VGC, the output gate and VBP to VGP until core_ok rises.
+     - startup_en high. The start-up cell kicks VGP and ties VGC, the output gate and VBP to VGP until IP, IC and the ITRIM sense copy are first all present.
    * - 12
-     - clamp_n high. The outputs are released into their loads.
+     - clamp_n high. The outputs are released into their loads. The release also opens the ties, if the currents have not yet done so.
    * - 16
-     - READY high, provided the synchronised core_ok is high. Otherwise READY waits for core_ok.
+     - READY high, provided the synchronised core_ok is high and was high at the two edges before. Otherwise READY waits for core_ok.
 
 The kick ends once the IP copy passes about 0.5 µA, a third to a half of IP at the fast corners, which leaves the amplifiers' bias, itself a copy of IP, short. From the kick until a timer trips, a copy of IC therefore also feeds VBN, the bias reference of both amplifiers. The timer is a 3.6 pF capacitor charged by ISUM/4, and it trips about 5 µs after the kick (8.8 µs after EN with ff devices at 85 °C and 1.62 V, 9.7 µs at ss_cold), well before the clamp release. It is discharged while startup_en is low, and a VDDA dip with EN high leaves it tripped.
 
-core_ok rises once IP, IC and the ITRIM sense copy each carry more than half their final current. avdd_ok and core_ok enter the VDDD domain through Schmitt inputs. READY falls at once when EN falls, and at the third CLK edge after core_ok falls.
+Once IP, IC and the ITRIM sense copy are first all present, or at the latest at the clamp release, a latch (DONE) opens the pre-charge ties and keeps them open until startup_en falls, so that neither a supply dip nor a copy that sits near its sink ties the lines again. The same latch halves the detectors' sinks. core_ok rises once IP, IC and the ITRIM sense copy each carry more than about half their final current before the latch is set, and a quarter after. avdd_ok and core_ok enter the VDDD domain through Schmitt inputs. READY falls at once when EN falls, and at the third CLK edge after core_ok falls. It returns four edges after the first edge that samples core_ok high again (two for the synchroniser, two held), which leaves the 20 pF output gate line two more clock periods to settle after a VDDA dip.
 
 Trim
 ~~~~
 
-The output current is proportional to (30 + code)/77 of ISUM. A step is 2.2 to 3.2% of the current at the code below, 2.6% on average, and codes 0 and 15 sit at −20% and +18% of the code 8 current (model sweep at tt, see Typical curves). The trim is chosen at 27 °C and 1.8 V for each part, as the code whose output current lies nearest 1 µA. Over the sign-off corners and mismatch samples the chosen code ranged from 1 to 13, so no part reached the end of the span.
+Each output current is half of (30 + code)/39 of ISUM. A step is 2.2 to 3.2% of the current at the code below, 2.7% on average, and codes 0 and 15 sit at −20.7% and +18.1% of the code 8 current (model sweep at tt, see Typical curves). The trim is chosen at 27 °C and 1.8 V for each part, as the code whose output current lies nearest 1 µA. The unit count of 39 centres code 8 over the process and resistor corners, which move the code 8 current by about −12% and +20%, mostly through the resistors. In the Monte Carlo run below the chosen code ranged over CODES, so no part reached the end of the span.
 
 Supply events
 ~~~~~~~~~~~~~

@@ -151,7 +151,7 @@ A copy of IC feeds VBN from the kick until a timer charged by ISUM/4 trips, so t
 Review of the signed-off macro
 ------------------------------
 
-The macro signed off at commit ccf1087 was read as netlists, logs and waveforms from a clean CI run, with a 100-sample run of the accuracy bench at each locked corner and runs at process, temperature and supply points that CI does not hold. Rows 22 to 27 are the output stage and its neighbours, rebuilt since. Rows 28 and 29 were found while doing so. Rows 30 to 35 concern the start-up, the wake-up and the VDDA-good mode, and are open.
+The macro signed off at commit ccf1087 was read as netlists, logs and waveforms from a clean CI run, with a 100-sample run of the accuracy bench at each locked corner and runs at process, temperature and supply points that CI does not hold. Rows 22 to 27 are the output stage and its neighbours, rebuilt since. Rows 28 and 29 were found while doing so, and rows 36 to 38 when the whole macro was run again on the new stage. Rows 30 to 35 concern the start-up, the wake-up and the VDDA-good mode, and are open.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,18 @@ The macro signed off at commit ccf1087 was read as netlists, logs and waveforms 
      - serious
      - Open, partly mended by row 29.
      - ``make range`` (ripple at ff_high_m40_198 and sf_high_m40_198)
+   * - 36
+     - After a VDDA dip with EN high, READY returned while the outputs still overshot: dip_return_settle read 1.36% at ff_hot and 2.66% with ss devices, −40 °C, 1.98 V and high resistors. The 1.1 V outputs leave saturation in the dip, and on the return the 20 pF output gate line lags VDDA by 18 mV and settles in about 1.1 µs, while the latched ties stay open.
+     - serious
+     - READY returns only once core_ok has also held for the two edges before, 4.5 µs after VDDA is back. The wake-up's READY edge does not move.
+     - vdda_dip (dip_return_settle) at the locked corners; ``make crossings`` (vdda_dip at every crossing corner); logic_bench (READY against a reference that needs core_ok at three edges)
+   * - 37
+     - The start-up latch made the accuracy bench's operating point bistable: 4 of 300 Monte Carlo samples settled with the ties closed and read 20 to 48%.
+     - serious
+     - The latch is also set by the output release (CLAMP low), which holds in the operating point.
+     - ``make montecarlo``; accuracy (accuracy_trimmed)
+   * - 38
+     - With fs devices at 85 °C and 1.62 V the 1.1 V outputs rippled 0.402%, over the design's 0.4%, with the output cascodes 17 mV above their VDSsat.
+     - moderate
+     - The resistor from the output gate line to the cascode gate line is 60 kΩ instead of 65 kΩ.
+     - crossing_ripple_margin in signoff/crossings.toml; ``make range`` with the ripple and headroom benches

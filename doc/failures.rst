@@ -301,6 +301,28 @@ Attempts
 Fix
    The latch is also set once the sequencer releases the outputs (CLAMP low), which the sequencer does at the twelfth clock edge of every wake-up, and which holds in the accuracy bench's operating point. The ties therefore close for at most that long, even where the currents are never all seen. The same 25 samples at tt (seed 7) then gave a worst trimmed error of 2.84%.
 
+Outputs overshooting when READY returns after a VDDA dip
+--------------------------------------------------------
+
+Symptom
+   With the new output stage and the start-up latch, dip_return_settle read 1.36% at ff_hot and 0.99% at tt (schematic, ``signoff sim signoff/cotbias.toml vdda_dip``), and 2.66% with ss devices at −40 °C, 1.98 V and high resistors. The old design gave 0.40% at that corner.
+Cause
+   During the dip the outputs at 1.1 V have no headroom and their source devices leave saturation. When VDDA returns, the output gate line lags VDDA by about 18 mV, worth 14% of output current, and recovers with the line's time constant, its 20 pF over the input's 18 µS, about 1.1 µs. ITRIM itself overshoots by only 4%. The pre-charge ties, which closed again after a dip in the old design, stay open under the latch. core_ok returned within a microsecond and READY two edges later, at 2.5 µs.
+Fix
+   READY returns only once core_ok has also held for the two edges before (two flip-flops in the sequencer), so 4.5 µs after VDDA is back. dip_return_settle is 0.18% at tt, 0.003% at ss_cold and 0.27% at ff_hot, 0.12% at ss_cold_high and 0.32% with fs devices at 85 °C, 1.62 V and low resistors. READY still rose at edge 16 (15.5 µs) in the wakeup runs that followed, at the locked corners, ss_cold_high and fs_hot_low.
+
+Ripple at 1.1 V with fs devices at 85 °C and 1.62 V
+---------------------------------------------------
+
+Symptom
+   With the 65 kΩ resistor, ripple_pct read 0.402% with fs devices, low resistors, 85 °C and 1.62 V, over the design's own 0.4% (crossing_ripple_margin), and 0.331% with ff devices.
+Cause
+   The headroom bench (benches/blocks/out_tb.sp) gave the cascodes 17 mV above their VDSsat there, at the 1.57 V trough with the outputs at 1.1 V, and the source devices 55 mV.
+Attempts
+   A 12/1 cascode in six fingers gave 0.458% and 0.390% (fs, ff), an 8/1.5 cascode 0.469% and 0.368%, 55 kΩ 0.390% and 0.321%.
+Fix
+   60 kΩ (0.35/60): 0.393% and 0.323%, with the cascode at 25 mV and the source devices at 50 mV at that corner. A smaller resistor buys little more, because the ripple that is left is the output conductance of a cascode with so little drain voltage.
+
 Output gate line settling after READY at 1.62 V with ff devices
 ---------------------------------------------------------------
 

@@ -170,9 +170,10 @@ def block_values(point, vdda=NOMINAL_VDDA):
         "out_low": (currents[0] + currents[2]) / 2 / trims[8],
         "out_high": (currents[1] + currents[3]) / 2 / trims[8],
     }
-    for name in ("mirror_ratio", "ptat_copy", "ctat_copy", "out_low", "out_high"):
-        if not 0.5 < values[name] < 1.5:
-            raise MeasureError(f"{name} of the block runs is {values[name]:.3g}, no working mirror")
+    # each output copies half of ITRIM, which enters two input copies of the output unit
+    for name, design in (("mirror_ratio", 1), ("ptat_copy", 1), ("ctat_copy", 1), ("out_low", 0.5), ("out_high", 0.5)):
+        if not 0.5 < values[name] / design < 1.5:
+            raise MeasureError(f"{name} of the block runs is {values[name]:.3g} against {design}, no working mirror")
     for name in ("offset_ptat", "offset_ctat"):
         if abs(values[name]) > 0.05:
             raise MeasureError(f"{name} of the block runs is {values[name]:.3g} V, no working amplifier")

@@ -20,7 +20,7 @@ TRUE = {
     "mirror_ratio": 0.994, "mirror_ratio_tc": 2e-5, "ptat_copy": 1.018, "ptat_copy_tc": -7e-5,
     "ctat_copy": 0.97, "ctat_copy_tc": -1e-4, "offset_ptat": 0.6e-3, "offset_ptat_tc": -2e-7,
     "offset_ctat": -6.6e-3, "offset_ctat_tc": -1.6e-5, "dac_base": 30.2, "dac_base_tc": 0.0,
-    "dac_units": 77.5, "dac_units_tc": 0.0, "dac_bit0": 1.01, "dac_bit1": 2.0, "dac_bit2": 4.03, "dac_bit3": 7.96, "out_ratio": 1.008, "out_ratio_tc": -1.6e-5,
+    "dac_units": 39.5, "dac_units_tc": 0.0, "dac_bit0": 1.01, "dac_bit1": 2.0, "dac_bit2": 4.03, "dac_bit3": 7.96, "out_ratio": 0.504, "out_ratio_tc": -1.6e-5,
     "out_slope": -0.016, "out_slope_tc": 3e-5, "out_reference": model.OUT_REFERENCE, "supply_slope": 0.013,
 }
 
@@ -167,6 +167,15 @@ def test_block_values_reject_a_dead_mirror_and_a_railed_gate():
         model.block_values({**point, "i(vme1)": 0.05 * point["i(vme1)"]})
     with pytest.raises(MeasureError):
         model.block_values({**point, "v(vgc)": -6e8})
+
+
+def test_block_values_hold_each_output_to_half_of_itrim():
+    point = probes(TRUE, 27, 1.8)
+    assert model.block_values(point)["out_low"] == pytest.approx(0.504, rel=0.02)
+    # an output that copied the whole of ITRIM, twice its design ratio
+    doubled = {**point, **{f"i(vo{output})": 2 * point[f"i(vo{output})"] for output in range(4)}}
+    with pytest.raises(MeasureError):
+        model.block_values(doubled)
 
 
 def test_parse_points_known_log():
