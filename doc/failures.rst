@@ -221,7 +221,7 @@ Cause
 Attempts
    A larger output gate decoupler helped only the outputs at 0.3 V. Larger VCP and VBP decouplers and 1.5 times the compensation capacitors made no difference. A VCP diode of L = 1 µm wrecked ss_cold (ripple 1.2 to 2.3%). A VCP diode of 0.42/2 gave 1.17% at ff, 1.62 V and raised ss_cold from 0.31 to 0.44%. Diodes two and four times wider gave 1.17% and 1.22% at ff, and the wider one lost the ss_cold run. A short 0.42/0.5 diode starved the cascodes everywhere (ripple near 30%).
 Fix
-   The output stage was rebuilt (see the next note). ripple_pct at ff_hot_low fell to 0.37%.
+   The output stage was rebuilt (see the next note). ripple_pct at ff_hot_low fell to 0.33% (``make crossings``), and 0.32% with the 60 kΩ resistor of a later note.
 
 Output stage without headroom at 1.62 V
 ---------------------------------------
@@ -235,7 +235,7 @@ Attempts
    In a block bench of out_mirror and sum_trim over five process corners, three temperatures and VDDA 1.57 to 1.98 V, the cascode gates were first tied to the output gate line (a 2/0.5 lvt cascode whose lower threshold sets the source's VDS). The source devices got 0.23 to 0.38 V, but the outputs at 1.1 V read 0.8 to 1.5% below those at 0.3 V, because the short cascode has a gm/gds near 12.
    Cascodes of 1/0.35, 2/0.5, 4/0.5, 8/0.5, 12/1 and 16/2 with the resistor below were also run. Narrow ones left the cascode in triode at 85 °C, and wide ones coupled the cascode gate's ripple into the outputs through their gate-drain overlap (0.13 to 0.17% at 0.3 V). At VDDA 1.62 V, 85 °C and 1.16 µA (code 8 with low resistors), the block's ripple at 1.1 V was 0.40% at ff and 0.46% at fs with 704 µm² source devices. It was 0.33% and 0.36% with 960 µm² devices, and 0.34% and 0.36% with 1,408 µm². The small-signal part is set by the output conductance. A larger cascode gate decoupler or a capacitor on the output gate line left it unchanged in an AC run of the whole analog level.
 Fix
-   Each output has two 30/16 pfet_01v8_lvt in series (960 µm², gm/ID 9, VDSsat near 0.2 V) under an 8/1 cascode in four fingers. The ITRIM input is a quarter-area copy whose cascode sits in its own diode loop. The trim DAC sinks ITRIM from the cascode gate line VCO, and a res_high_po resistor of about 130 kΩ from the output gate line to VCO drops 0.13 V. That drop, with the two cascodes at equal current density, gives every source device VSG + I·R − VSG of the cascode, which stays 48 to 81 mV above its VDSsat at every process corner, −40 to 85 °C and VDDA 1.62 to 1.98 V in the block bench. The output gate line lost its 7 pF capacitor, because the source gates give it some 20 pF to VDDA.
+   Each output has two 30/16 pfet_01v8_lvt in series (960 µm², gm/ID 9, VDSsat near 0.2 V) under an 8/1 cascode in four fingers. The ITRIM input is a quarter-area copy whose cascode sits in its own diode loop. The trim DAC sinks ITRIM from the cascode gate line VCO, and a res_high_po resistor of about 130 kΩ from the output gate line to VCO drops 0.13 V. That drop, with the two cascodes at equal current density, gives every source device VSG + I·R − VSG of the cascode, which stayed 48 to 81 mV above its VDSsat at every process corner, −40 to 85 °C and VDDA 1.62 to 1.98 V in the block bench of the time. The resistor later became 65 kΩ and then 60 kΩ at 2 µA (later notes); benches/blocks/out_tb.sp over the 60 range corners gives the source devices at least 50 mV. The output gate line lost its 7 pF capacitor, because the source gates give it some 20 pF to VDDA.
 
 A2 gain lost at 85 °C
 ---------------------

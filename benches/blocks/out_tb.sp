@@ -21,9 +21,9 @@ vsto ISTO 0 1.1
 
 .control
 set num_threads=1
-let src_margin_mv = 1e3
-let cas_margin_mv = 1e3
-let dac_margin_mv = 1e3
+let src_margin_mv = 1e9
+let cas_margin_mv = 1e9
+let dac_margin_mv = 1e9
 let vgo_v = 10
 foreach isum 1.6e-6 2.0e-6 2.4e-6
   alter iisum dc = $isum

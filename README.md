@@ -1,6 +1,6 @@
 # Cotbias
 
-Cotbias is a power-gated bias macro for a SKY130 microcontroller. It sources four cascoded 1 µA currents into diode loads held between 0.3 and 1.1 V, within ±5% over temperature, supply and output voltage after a 27 °C trim. A continuous-time BJT front end makes a PTAT current and a CTAT current. Two pnp_05v5 devices run at a 7:1 ratio with Kelvin-sensed emitters, A1 forces their ΔVBE across R1 and A2 forces VBE across R2. Both amplifiers are folded cascodes with nfet_01v8_lvt input pairs. A cascoded pfet_01v8_lvt mirror sums the two currents, a 4-bit trim DAC scales the sum and four cascoded outputs copy it. A sequencer on the digital supply wakes the analog blocks, keeps the outputs clamped while they settle and raises READY.
+Cotbias is a power-gated bias macro for a SKY130 microcontroller. It sources four cascoded 1 µA currents into diode loads held between 0.3 and 1.1 V, within ±5% over temperature, supply and output voltage after a 27 °C trim. A continuous-time BJT front end makes a PTAT current and a CTAT current. Two pnp_05v5 devices run at a 7:1 ratio with Kelvin-sensed emitters, A1 forces their ΔVBE across R1 and A2 forces VBE across R2. Both amplifiers are folded cascodes with nfet_01v8_lvt input pairs. A cascoded pfet_01v8_lvt mirror sums the two currents and a 4-bit trim DAC scales the sum into ITRIM, about 2 µA. Each of the four outputs copies half of it through a 960 µm² pfet_01v8_lvt source device under an 8/1 cascode, whose gate line sits one ITRIM·R drop below the source gate line, so that the source devices keep their headroom at VDDA 1.62 V. A sequencer on the digital supply wakes the analog blocks, keeps the outputs clamped while they settle and raises READY.
 
 ```
  VDDD domain                         VDDA domain
@@ -63,22 +63,40 @@ The drawn core is judged in its own configuration, `signoff run signoff/core.tom
 | ota_ptat | ota_gain, DC | ≥ 70 dB | 76.2 dB |
 | ota_ptat | ota_offset_sigma, 30 samples at tt | 0.4 mV | 0.398 mV |
 
+## Monte Carlo
+
+`make montecarlo` runs the accuracy bench with 100 mismatch samples at each locked corner (seed 7, samples 70001 to 70100) and writes build/montecarlo/summary.txt and samples.csv. The run of 2026-12-23 at commit 3797563 (extracted core, 54.5 min on 8 cores, 300 of 300 samples ran) gave these figures. dev is each output's deviation from the mean of the four at 27 °C, pooled over the four outputs.
+
+| Corner | err_pct mean | σ | worst | mean + 3σ | dev σ (largest output, pooled) | Codes chosen | untrimmed worst |
+|---|---|---|---|---|---|---|---|
+| tt | 1.57% | 0.53% | 2.87% (sample 70042) | 3.15% | 0.213%, 0.215% | 6 to 9 | 5.20% |
+| ss_cold | 1.71% | 0.55% | 2.88% (sample 70089) | 3.34% | 0.227%, 0.227% | 11 to 14 | 15.3% |
+| ff_hot | 1.69% | 0.62% | 3.63% (sample 70100) | 3.54% | 0.201%, 0.207% | 1 to 4 | 21.4% |
+
+Every target is met: worst and mean + 3σ of the trimmed error at most 4% at every locked corner, each output's σ at most 0.27%, and no sample at code 0 or 15. The worst corner is ff_hot. CI does not hold a 100-sample row of its own there: a sample of the accuracy bench costs about 1.5 core-minutes, so 100 samples would add about 19 minutes on 8 cores and take `.ci/run` past its 30 minutes. CI holds the locked 12-sample row at the three corners.
+
 ## Crossings
 
-`make crossings` runs every macro bench once at five corners that the locked ones leave out: ss at −40 °C and 1.98 V with res high, ff at 85 °C and 1.62 V with res low, tt at 1.62 V, ff devices with res high and ss devices with res low (both at 1.62 V, at 85 and −40 °C). The run of 2026-12-22 (extracted core, commit 8d255af) met every row except ripple at 1.62 V with tt and ff devices and the settle error from EN with ff devices and high resistors. Each missed case is kept as a row of signoff/crossings.toml, which CI runs.
+`make crossings` runs every macro bench once at seven corners that the locked ones leave out (signoff/parts/crossing_corners.toml): ss at −40 °C and 1.98 V with res high (ss_cold_high), ff at 85 °C and 1.62 V with res low (ff_hot_low), tt at 1.62 V (tt_low), ff with res high (ff_res_high) and ss with res low (ss_res_low), both at 1.62 V, and sf and fs at 85 °C and 1.62 V with res low (sf_hot_low, fs_hot_low). It writes build/crossings/results.txt. The run of 2026-12-23 (38.7 min on 8 jobs, extracted core) was made on commit f22fb95 with the start-up latch's release input, before the 60 kΩ resistor and the sequencer's held core_ok of commit 3797563. All 63 runs finished. Its figures:
 
-The settle error was mended by the wake-up bias boost (see the datasheet). With it, `signoff sim signoff/crossings.toml` at commit f1c5d95, whose circuit is the one signed off, gave these figures.
+| Figure | Worst over the seven corners | Limit | Met |
+|---|---|---|---|
+| supply_ripple | 0.402% (fs_hot_low), 0.331% ff_hot_low | 0.5% | yes |
+| ready_enable_settle | 0.29% (fs_hot_low) | 1% | yes |
+| ready_ramp_settle | 0.35% (tt_low) | 1% | yes |
+| ready_enable_time, ready_ramp_time | 15.5 µs, 14.0 µs | 20 µs | yes |
+| function_corners, code 8 error | 17.8% (ss_res_low) | 20% | yes |
+| accuracy_trimmed, 2 samples a corner | 2.79% (sf_hot_low) | 5% | yes |
+| startup_slow_ramp, least current | 0.86 µA (ff_res_high) | ≥ 0.75 µA | yes |
+| pm_ptat, pm_ctat | 59.2° (ss_res_low), 74.4° (ff_res_high) | ≥ 50° | yes |
+| A2's DC loop gain, dc_ctat_db | 64.2 dB (fs_hot_low) | 60 dB (plan) | yes |
+| dip_return_settle (own row) | 2.66% (ss_cold_high), 1.52% (fs_hot_low) | 1% | no |
 
-| Corner | Row | Figure | Limit | Met |
-|---|---|---|---|---|
-| ff, 85 °C, 1.62 V, res low | supply_ripple | 1.22% | 0.5% | no |
-| ff, 85 °C, 1.62 V, res high | supply_ripple | 0.82% | 0.5% | no |
-| tt, 27 °C, 1.62 V | supply_ripple | 0.56% | 0.5% | no |
-| ff, 85 °C, 1.62 V, res high | ready_enable_settle | 0.18% | 1% | yes |
-| ff, 85 °C, 1.62 V, res low | ready_enable_settle | 0.087% | 1% | yes |
-| ff, 85 °C, 1.62 V, res high | ready_ramp_settle | 0.059% | 1% | yes |
+function_typical, a tt row, reads as missed at the crossings whose code 8 current is off by more than 5%; it does not apply there. Supply current there was at most 33.1 µA (sf_hot_low) and power-down current 28 nA with fs devices at 85 °C (the row is judged at ff_hot). The two dip misses were mended in commit 3797563, where READY returns only once core_ok has held for two more edges: `signoff sim signoff/parts/crossings.toml vdda_dip wakeup --corner ss_cold_high,fs_hot_low` then gave dip_return_settle 0.12% and 0.32%, with READY still at 15.5 µs. The fs ripple above the design's own 0.4% led to the 60 kΩ resistor of the same commit: 0.393% at fs_hot_low and 0.323% at ff_hot_low on a copy with it (`signoff sim signoff/parts/crossings.toml ripple`). The crossing cases that CI holds are in signoff/crossings.toml: ripple at tt, ff and both skewed corners at 1.62 V against the limit and against the design's 0.4%, and the settle errors where they were nearest their limit, and the error at READY's return after a dip at ss_cold_high and fs_hot_low.
 
-The ripple misses stand in signoff/pending. They come from the cascode bias of the outputs, whose gate does not track the short output cascode (six attempts in doc/failures.rst). Accuracy at the crossings, with two samples each, was at most 4.43% (ff devices, res high, commit 8d255af).
+## Whole range
+
+`make range RANGE_BENCHES="ripple headroom" JOBS=8` ran at commit 3797563 on 2026-12-23 (extracted core, 120 runs at the 60 corners of signoff/parts/range_corners.toml: tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V; every run finished and met every row). supply_ripple was at most 0.393%, on the outputs at 1.1 V with fs devices, low resistors, 85 °C and 1.62 V, against the limit of 0.5% and the design's own 0.4%; the outputs at 0.3 V were at most 0.225% (sf, low resistors, −40 °C, 1.62 V). That includes ff and sf devices at −40 °C, 1.98 V and high resistors, where the start-up chattered on the old start-up cell. The headroom bench (benches/blocks/out_tb.sp: out_mirror and sum_trim with ISUM at 1.6, 2.0 and 2.4 µA, code 8, VDDA 50 mV below the corner's supply, outputs at 1.1 V) gave the source devices at least 50 mV above their VDSsat (ss, low resistors, 85 °C, 1.62 V), the trim DAC's cascode at least 310 mV (sf, −40 °C, 1.62 V), and the output gate line at least 0.65 V (sf, −40 °C, 1.62 V). The output cascodes dip to 6.6 mV below their VDSsat with fs devices, high resistors, 85 °C and 1.62 V at the trough, where ripple still read 0.39% or less. The run printed the DAC margin's greatest value as 1000 mV, the bench's starting value at the time; its least is unaffected, and the bench now starts from 1e9. The stability bench was not run over the range; A2's loop gain was at least 64.2 dB at the locked and crossing corners.
 
 ## Pins and operating conditions
 
@@ -97,10 +115,10 @@ A kit device drawn as N parallel units is simulated with m=N mult=N, because the
 | rtl/seq.sv | Wake-up sequencer |
 | model/ | Verilog-A model of the output currents (OpenVAF) |
 | flow/seq/ | Configuration, constraints and timing script of the sequencer in the stock OpenROAD flow |
-| benches/ | ngspice testbenches, one a row group, and block benches of the drawn core under benches/blocks/ |
-| scripts/ | gm/ID tables, corner model headers, sequencer synthesis to SPICE, the model bench and sweep, the sequencer's bench and flow, measurements, datasheet plots |
-| tests/ | pytest tests of the measurements, the model fit, the flow's report reading and the sequencer, the sequencer's SystemVerilog testbenches, planted faults under tests/faults/ |
-| signoff/ | Sign-off configurations (cotbias, core, crossings), the locked limits, shared parts and the pending list |
+| benches/ | ngspice testbenches, one a row group, and block benches under benches/blocks/: the drawn core, and the output stack's headroom (out_tb.sp) |
+| scripts/ | gm/ID tables, corner model headers, the whole-range corner list, sequencer synthesis to SPICE, the model bench and sweep, the sequencer's bench and flow, measurements, the Monte Carlo and whole-range summaries, datasheet plots |
+| tests/ | pytest tests of the measurements, the model fit, the flow's report reading, the Monte Carlo and whole-range summaries and the sequencer, the sequencer's SystemVerilog testbenches, planted faults under tests/faults/ |
+| signoff/ | Sign-off configurations (cotbias, core, crossings), the locked limits, shared parts (with the crossing and whole-range corners) and the pending list |
 | doc/ | Datasheet with its plots, design review table, failure notes, pictures of the drawn core and the routed sequencer |
 
 ## Running
@@ -115,6 +133,6 @@ Run the tests and the sign-off, as CI does:
 
     .ci/run
 
-`make gmid` writes the gm/ID tables that the device comments cite to build/gmid/. `make slowramp` ramps VDDA over 1 ms with EN high through the whole macro at each corner and records the VDDA at which READY rises. It runs outside CI. `make crossings` runs every macro bench at the five crossing corners and writes build/crossings/results.txt, also outside CI. `make layout` draws the core into build/layout/, and `make layout-png` renders doc/layout.png.
+`make gmid` writes the gm/ID tables that the device comments cite to build/gmid/. `make slowramp` ramps VDDA over 1 ms with EN high through the whole macro at each corner and records the VDDA at which READY rises. It runs outside CI. `make crossings` runs every macro bench at the seven crossing corners and writes build/crossings/results.txt, also outside CI. `make montecarlo` runs the accuracy bench with 100 samples at each locked corner (SAMPLES, SEED and MC_CORNERS change that) and prints each target as met or missed. `make range` runs chosen benches (RANGE_BENCHES, by default ripple and stability; headroom is the output stack's block bench) at the 60 corners of signoff/parts/range_corners.toml, which scripts/range_corners.py generates, and writes build/range/summary.txt with the worst of each figure. Both run outside CI. `make layout` draws the core into build/layout/, and `make layout-png` renders doc/layout.png.
 
 `make modelsweep` fits the model at tt and sweeps every trim code over −40 to 85 °C and 1.62, 1.8 and 1.98 V on it, into build/modelsweep/trim.csv (current, step and drift for each code) and grid.csv. `make seqflow` takes the sequencer through the stock flow into build/seqflow/ and renders doc/seqflow.png. `make plots` draws the datasheet's plots from the last sign-off run and the model sweep. The three run outside CI.
