@@ -152,9 +152,37 @@ Each output current is half of (30 + code)/39 of ISUM. A step is 2.2 to 3.2% of 
 Supply events
 ~~~~~~~~~~~~~
 
-core_ok needs the ITRIM sense copy to carry half its current into 1.2 MΩ, as an output near the top of its range does. On a VDDA dip to 1.05 V for 10 µs with EN high, READY falls 2.4 to 4.5 µs after the dip starts and rises again 2.5 to 4.6 µs after VDDA is back, with every output within 1% of its current before the dip. The check trips near 1.25 to 1.29 V on a falling supply and releases near 1.36 to 1.39 V, so READY is no supply monitor. A shallower dip can leave READY high over outputs at 1.1 V without headroom.
+core_ok needs the ITRIM sense copy to carry its share of current into 1.2 MΩ, as an output near the top of its range does. On a VDDA dip to 1.05 V for 10 µs with EN high, READY falls 4.4 to 4.5 µs after the dip starts and rises again 4.5 to 6.6 µs after VDDA is back, with every output within 0.3% of its current before the dip (``signoff sim signoff/cotbias.toml vdda_dip`` at commit 3797563, locked corners). READY is no supply monitor: a shallower dip can leave READY high over outputs at 1.1 V without headroom.
 
-On a 1 ms VDDA ramp with EN high, READY rises at VDDA = 1.32 V at tt, 1.31 V at ss and 1.36 V at ff, below the 1.5 V that outputs at 1.1 V need. This is why the ramp condition above applies.
+On a 1 ms VDDA ramp with EN high, READY rose at VDDA = 1.32 V at tt, 1.31 V at ss and 1.36 V at ff on the old output stage (``make slowramp`` at commit 0b6fca1, not run again since), below the 1.5 V that outputs at 1.1 V need. This is why the ramp condition above applies.
+
+Error budget
+~~~~~~~~~~~~
+
+Each line names the run that gives it. The lines add linearly to 3.3%, against 3.63%, the worst trimmed error of the Monte Carlo run; the rest is the supply and output-voltage terms, which the accuracy bench does not separate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 12 28
+
+   * - Error after trim, each output
+     - ±%
+     - Run
+   * - Half a trim step, at the low-code end of the span (step 3.23% at code 1)
+     - 1.62
+     - ``make modelsweep`` at tt
+   * - Temperature after trim: box drift of 56 to 73 ppm/°C over 125 °C
+     - 0.91
+     - model bench at the locked corners, commit 3797563
+   * - Output-to-output mismatch, 3σ (largest pooled σ 0.227%, ss_cold)
+     - 0.68
+     - ``make montecarlo``, commit 3797563
+   * - A2 offset, 3σ, after trim (σ near 3.2 mV, through IC = (VBE + VOS)/R2)
+     - 0.1
+     - estimate by hand from a block bench that was not kept
+   * - Total of the lines above (limit 5; measured worst 3.63%)
+     - 3.3
+     -
 
 Electrical characteristics
 --------------------------
@@ -309,7 +337,7 @@ Figures are from ``signoff run signoff/cotbias.toml`` at commit 6b6537f, the run
 Typical curves
 --------------
 
-The plots are drawn by ``make plots`` (scripts/plots.py) from the run folders of the sign-off run above and from ``make modelsweep``.
+The plots are drawn by scripts/plots.py from the run folders of ``signoff sim signoff/cotbias.toml model wakeup ripple`` at commit 3797563 (extracted core, the circuit of the sign-off run above) and from the model sweep of that run's tt fit (scripts/model_sweep.py).
 
 .. figure:: temperature.png
 
@@ -343,16 +371,16 @@ model/cotbias.va is a Verilog-A model of the four output currents against temper
 
 where r_P is the 7:1 mirror's ratio error, V_OS1 and V_OS2 the amplifier offsets, k_P and k_C the copies into ISUM, d_0, d_u and w_i the DAC's base, unit count and bit weights, and k_O, k_s and k_o the output mirror's ratio, supply slope and output-voltage slope. The mirror ratios, offsets and DAC terms carry a linear temperature coefficient each.
 
-The model bench (scripts/model.py) takes every parameter from block simulations at the corner being judged, through the same netlists as the other benches. Each block is held at its operating point by ideal sources: the PNP pair at three currents, R1 and R2 across the pair's voltages, the core mirror with ideal loops in place of A1 and A2, each amplifier in a unity loop, the trim DAC at code 0, at each bit alone and at code 15, and the output mirror. They run at 14 temperatures from −40 to 85 °C and, at 27 °C, at three supplies. Each group of parameters is a linear least-squares fit. The bench then compiles the model, checks that it gives what its equations give, and compares it with cotbias_analog on transistors at code 8 over the same 14 temperatures. At tt the worst difference is 0.11% (model_agreement, limit 1%). Its fitted R2/R1 is 14.00 and V_G0 1.110 V.
+The model bench (scripts/model.py) takes every parameter from block simulations at the corner being judged, through the same netlists as the other benches. Each block is held at its operating point by ideal sources: the PNP pair at three currents, R1 and R2 across the pair's voltages, the core mirror with ideal loops in place of A1 and A2, each amplifier in a unity loop, the trim DAC at code 0, at each bit alone and at code 15, and the output mirror. They run at 14 temperatures from −40 to 85 °C and, at 27 °C, at three supplies. Each group of parameters is a linear least-squares fit. The bench then compiles the model, checks that it gives what its equations give, and compares it with cotbias_analog on transistors at code 8 over the same 14 temperatures. At tt the worst difference is 0.16% (model_agreement, limit 1%; model bench at commit 3797563). Its fitted R2/R1 is 14.00 and V_G0 1.110 V.
 
-The model's trimmed drift is the box drift at the code nearest 1 µA at 27 °C and 1.8 V, at 1.8 V over −40 to 85 °C. It reads 81 ppm/°C at tt, 59 at ss_cold and 115 at ff_hot, which misses the specification's stretch goal of 100 ppm/°C at ff_hot. The trim DAC's ratio rises with temperature at low codes, which ff_hot parts select. ``make modelsweep`` records every code over temperature and supply on the model fitted at tt (build/modelsweep/trim.csv and grid.csv). Drift there falls from 104 ppm/°C at code 0 to 66 ppm/°C at code 15.
+The model's trimmed drift is the box drift at the code nearest 1 µA at 27 °C and 1.8 V, at 1.8 V over −40 to 85 °C. It reads 60 ppm/°C at tt, 73 at ss_cold and 56 at ff_hot (model bench at commit 3797563), within the specification's stretch goal of 100 ppm/°C. Trim switches sized by bit weight removed most of the DAC's drift at low codes, which ff_hot parts select. The model sweep records every code over temperature and supply on the model fitted at tt (build/modelsweep/trim.csv and grid.csv). Drift there rises from 53 ppm/°C at code 0 to 66 ppm/°C at code 15.
 
 Sequencer
 ---------
 
-The sequencer (rtl/seq.sv) is synthesised by Yosys to 28 sky130_fd_sc_hd cells, 11 of them flip-flops with asynchronous reset. Yosys writes its SPICE netlist, which every macro bench simulates with the kit's cell models on VDDD.
+The sequencer (rtl/seq.sv) is synthesised by Yosys to 31 sky130_fd_sc_hd cells, 13 of them flip-flops with asynchronous reset. Yosys writes its SPICE netlist, which every macro bench simulates with the kit's cell models on VDDD.
 
-A self-checking SystemVerilog testbench runs the sequencer against a behavioural model of avdd_ok and core_ok in Icarus, on the RTL and on the gate netlist. Its 15 scenarios cover the wake-up edge by edge, EN falling and rising again mid-sequence, avdd_ok dropping, core_ok late or lost before and after READY, and a monitor that READY is never high while CLAMP_N is low. Each view made 561 checks with no failure (logic_bench). A reset test starts every flip-flop unknown and holds four combinations of EN, AVDD_OK and CLK in reset. No output was unknown (logic_reset).
+A self-checking SystemVerilog testbench runs the sequencer against a behavioural model of avdd_ok and core_ok in Icarus, on the RTL and on the gate netlist. Its 16 scenarios cover the wake-up edge by edge, EN falling and rising again mid-sequence, avdd_ok dropping, core_ok late (after edges 11, 12, 14 and 25) or lost before and after READY, and a monitor that READY is never high while CLAMP_N is low. Each view made 561 checks with no failure (logic_bench). A reset test starts every flip-flop unknown and holds four combinations of EN, AVDD_OK and CLK in reset. No output was unknown (logic_reset).
 
 The stock OpenROAD flow takes the RTL through placement and routing on sky130hd in a 46 µm × 46 µm die, with the ss 100 °C 1.60 V and ff −40 °C 1.95 V libraries repaired together and a 5% derate on every delay (flow/seq, scripts/seqflow.py). EN, AVDD_OK and CORE_OK are asynchronous and enter through synchronisers, so no path from them is timed. After routing, the worst setup slack is 797.5 ns at the slow corner and the worst hold slack 0.16 ns at the fast corner, with no routing, DRC or antenna violation.
 
@@ -372,27 +400,10 @@ The PNP pair, R1 and R2 and A1 are drawn by layout/core.py (gdstk). Q1 and Q2 si
 Known limits
 ------------
 
-At crossings of the specification's ranges that the sign-off corners leave out (``make crossings``, kept as rows of signoff/crossings.toml), ripple at 1.62 V misses with tt and ff devices (``signoff sim signoff/crossings.toml ripple`` at commit f1c5d95, whose circuit is the one signed off):
+Over the whole range (``make range`` with the ripple and headroom benches, and ``make crossings``, see the README) every row that ran was met. The margins that are thinnest:
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 25 15 20
-
-   * - Corner
-     - Row
-     - Figure
-     - Limit
-   * - ff, 85 °C, 1.62 V, resistors low
-     - supply_ripple
-     - 1.22%
-     - 0.5%
-   * - ff, 85 °C, 1.62 V, resistors high
-     - supply_ripple
-     - 0.82%
-     - 0.5%
-   * - tt, 27 °C, 1.62 V
-     - supply_ripple
-     - 0.56%
-     - 0.5%
-
-Ripple at 1.62 V grows because the output cascode keeps too little drain-source voltage with an output at 1.1 V. Its gate bias does not track the short output cascode. The trimmed drift misses the stretch goal at ff_hot, as the Model section says.
+- Ripple on the outputs at 1.1 V is 0.393% with fs devices, low resistors, 85 °C and VDDA 1.62 V, against the limit of 0.5% and the design's own 0.4%. At the 1.57 V trough the output cascodes there sit within 7 mV of their VDSsat, and with high resistors 6.6 mV inside it.
+- The code 8 error is 17.8% with ss devices, low resistors, −40 °C and 1.62 V (function_corners, limit 20%), and the untrimmed error of a Monte Carlo sample reached 21.4% at ff_hot. The resistors alone move code 8 by about −12% and +20%, and the trim span is −20.7% to +18.1%, so the unit count trades the code 8 error at low resistors against the code margin at high resistors.
+- The stability bench was run at the locked and crossing corners only, not over the whole range.
+- A 100-sample accuracy row is run by ``make montecarlo`` outside CI, not by CI (see the README).
+- The start-up detectors' margin over every corner, A1's folding current and the output gate line's settling with ss devices, high resistors, 85 °C and 1.62 V are open items of the design review (rows 30 to 35).

@@ -299,7 +299,7 @@ Cause
 Attempts
    Node sets on DONE and a reset before each operating point left the outliers in place.
 Fix
-   The latch is also set once the sequencer releases the outputs (CLAMP low), which the sequencer does at the twelfth clock edge of every wake-up, and which holds in the accuracy bench's operating point. The ties therefore close for at most that long, even where the currents are never all seen. The same 25 samples at tt (seed 7) then gave a worst trimmed error of 2.84%.
+   The latch is also set once the sequencer releases the outputs (CLAMP low), which the sequencer does at the twelfth clock edge of every wake-up, and which holds in the accuracy bench's operating point. The ties therefore close for at most that long, even where the currents are never all seen. The same 25 samples at tt (seed 7) then gave a worst trimmed error of 2.84%, and the 300 samples of ``make montecarlo`` at commit 3797563 a worst of 3.63%.
 
 Outputs overshooting when READY returns after a VDDA dip
 --------------------------------------------------------

@@ -149,25 +149,26 @@ def _finite(values, what):
     return values
 
 
-def spread_pct(currents):
-    """Largest minus smallest current over their mean, in percent."""
-    currents = _finite(currents, "spread")
+def _mean_current(currents, what):
+    """The currents and their mean, for a figure that needs two or more with a positive mean."""
+    currents = _finite(currents, what)
     if len(currents) < 2:
-        raise MeasureError("a spread needs two or more currents")
+        raise MeasureError(f"a {what} needs two or more currents")
     mean = sum(currents) / len(currents)
     if mean <= 0:
         raise MeasureError("currents with a mean of zero or below")
+    return currents, mean
+
+
+def spread_pct(currents):
+    """Largest minus smallest current over their mean, in percent."""
+    currents, mean = _mean_current(currents, "spread")
     return (max(currents) - min(currents)) / mean * 100.0
 
 
 def deviation_pct(currents):
     """Each current's deviation from the mean of all, in percent."""
-    currents = _finite(currents, "deviation")
-    if len(currents) < 2:
-        raise MeasureError("a deviation needs two or more currents")
-    mean = sum(currents) / len(currents)
-    if mean <= 0:
-        raise MeasureError("currents with a mean of zero or below")
+    currents, mean = _mean_current(currents, "deviation")
     return [(current / mean - 1.0) * 100.0 for current in currents]
 
 

@@ -19,41 +19,40 @@ Cotbias is a power-gated bias macro for a SKY130 microcontroller. It sources fou
 
 ## Results
 
-The figures below come from `signoff run signoff/cotbias.toml` on 2026-12-23 at commit 6b6537f, at the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). Every analog row simulates the extracted core (pnp_pair, res_r1r2 and ota_ptat, C-only extraction) with the other blocks as schematics with estimated wire loads. Accuracy rows hold 12 mismatch samples a corner. The datasheet, doc/datasheet.rst, gives the same figures as electrical characteristics.
+The figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-23 at commit 045113c (exit 0 in 29 min 28 s on 8 cores; signoff/core.toml, signoff/cotbias.toml and signoff/crossings.toml each SIGNOFF PASS, pending list empty), at the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). Every analog row simulates the drawn core (pnp_pair, res_r1r2 and ota_ptat) from its C-only extraction with the other blocks as schematics and estimated wire loads; signoff marks such rows "met on the schematic", because not every block is drawn. Accuracy rows hold 12 mismatch samples a corner. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst over the corners | Met |
 |---|---|---|---|
-| function_typical, error at code 8, tt | 5% | 2.26% | yes |
-| function_corners, error at code 8 | 20% | 19.2% (ff_hot) | yes |
-| accuracy_trimmed | 5% | 3.05% (tt sample 6), 2.67% at ss_cold, 2.96% at ff_hot | yes |
-| untrimmed_spread (reported) | | 22.9% (ff_hot) | |
-| supply_ripple | 0.5% | 0.32% (ss_cold) | yes |
+| function_typical, error at code 8, tt | 5% | 0.106% | yes |
+| function_corners, error at code 8 | 20% | 15.1% (ff_hot) | yes |
+| accuracy_trimmed | 5% | 3.23% (ff_hot sample 6), 2.37% at tt, 2.34% at ss_cold | yes |
+| untrimmed_spread (reported) | | 17.8% | |
+| supply_ripple | 0.5% | 0.174% (ss_cold) | yes |
 | ready_enable_time | 20 µs | 15.5 µs | yes |
-| ready_enable_settle | 1% | 0.086% (ss_cold) | yes |
+| ready_enable_settle | 1% | 0.123% (ss_cold) | yes |
 | ready_ramp_time | 20 µs | 14.0 µs | yes |
-| ready_ramp_settle | 1% | 0.24% (ss_cold) | yes |
-| startup_slow_ramp | ≥ 0.75 µA | 0.89 µA (ss_cold) | yes |
-| powerdown_current, ff_hot | 50 nA | 7.6 nA | yes |
-| supply_current, tt | 40 µA | 26.5 µA | yes |
-| pm_ptat | ≥ 50° | 61.8° (tt) | yes |
-| pm_ctat | ≥ 50° | 79.8° (ss_cold) | yes |
-| model_agreement, tt (model against transistors) | 1% | 0.11% | yes |
-| drift_box (model, stretch) | 100 ppm/°C | 115 ppm/°C (ff_hot), 81 at tt, 59 at ss_cold | no |
-| logic_bench (Icarus, RTL and gates) | 0 | 0 failed of 561 checks a view | yes |
-| logic_reset (Icarus) | 0 | 0 unknown outputs | yes |
-| flow_setup_slack (OpenROAD, ss and ff, 5% derate) | ≥ 0 ns | 797.5 ns | yes |
-| flow_hold_slack | ≥ 0 ns | 0.16 ns | yes |
+| ready_ramp_settle | 1% | 0.181% (ss_cold) | yes |
+| startup_slow_ramp | ≥ 0.75 µA | 0.884 µA (ss_cold) | yes |
+| powerdown_current, ff_hot | 50 nA | 8.96 nA | yes |
+| supply_current, tt | 40 µA | 26.4 µA | yes |
+| pm_ptat | ≥ 50° | 61.7° (tt) | yes |
+| pm_ctat | ≥ 50° | 74.7° (tt) | yes |
+| model_agreement, tt | 1% | 0.160% | yes |
+| drift_box (model, stretch) | 100 ppm/°C | 73.1 ppm/°C (ss_cold), 60 at tt, 56 at ff_hot | yes |
+| logic_bench, logic_reset | 0 | 0 | yes |
+| flow_setup_slack, flow_hold_slack | ≥ 0 ns | 797.5 ns, 0.16 ns | yes |
 | flow_violations | 0 | 0 | yes |
-| dip_ready_falls (own row) | ≥ 1 µs | 12 µs (tt) | yes |
-| dip_return_settle (own row) | 1% | 0.79% (ff_hot) | yes |
+| dip_ready_falls (own row) | ≥ 1 µs | 14 µs (tt, ff_hot) | yes |
+| dip_return_settle (own row) | 1% | 0.272% (ff_hot) | yes |
+| crossing_ripple, crossing_ripple_margin | 0.5%, 0.4% | 0.393% (fs_hot_low) | yes |
+| crossing_enable_settle, crossing_ramp_settle | 1% | 0.109% (ss_cold_high), 0.088% (ff_res_high) | yes |
+| crossing_dip_return | 1% | 0.318% (fs_hot_low) | yes |
 
-The accuracy bench trims at 27 °C and 1.8 V, then reads −40, −10, 27, 55 and 85 °C at 1.62 and 1.98 V with the outputs at 0.3 and 1.1 V. In the same run it chose codes 6 to 8 at tt, 11 to 13 at ss_cold and 1 to 2 at ff_hot, so no sample reached the end of the span. The four outputs of one part spread by up to 1.84% at 27 °C (output_spread_pct, ss_cold), and the worst trimmed drift by the box method was 161 ppm/°C (drift_ppm, ff_hot).
-
-The stretch row drift_box is missed at ff_hot. Signoff prints it and it gates nothing. Its cause, mostly the trim DAC's ratio drifting at low codes, is in doc/failures.rst.
+The accuracy bench trims at 27 °C and 1.8 V, then reads −40, −10, 27, 55 and 85 °C at 1.62 and 1.98 V with the outputs at 0.3 and 1.1 V. The chosen codes and the per-output spread over 100 samples a corner are in the Monte Carlo section below; no sample reached the end of the span. The stretch row drift_box is now met at every locked corner.
 
 Four planted faults are caught in the same run: A2's compensation taken to VSS (supply_ripple), the output gate's parking switch drawn as a leaky lvt device (model_agreement), READY gated by the unsynchronised core_ok (logic_bench), and, in signoff/core.toml, the R1 sense strap drawn on the force strap (LVS).
 
-The drawn core is judged in its own configuration, `signoff run signoff/core.toml`, run on 2026-12-22 at commit 0b6fca1, whose core is the same. It passes DRC in Magic's full rules and the kit's KLayout deck and matches in netgen, with these rows on the extracted cells.
+The drawn core is judged in its own configuration, `signoff run signoff/core.toml`, SIGNOFF PASS in the same CI run. It passes DRC in Magic's full rules and the kit's KLayout deck and matches in netgen, with these rows on the extracted cells.
 
 | Cell | Row | Bound | Worst over the corners |
 |---|---|---|---|
