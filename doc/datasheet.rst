@@ -187,7 +187,7 @@ Each line names the run that gives it. The lines add linearly to 3.3%, against 3
 Electrical characteristics
 --------------------------
 
-Figures are from ``signoff run signoff/cotbias.toml`` at commit 6b6537f, the run that CI repeats. Typ is the tt corner (1.8 V, 27 °C). Min and Max are the worst over tt, ss_cold (1.62 V, −40 °C, resistors and capacitors high) and ff_hot (1.98 V, 85 °C, resistors and capacitors low), and over the mismatch samples where a row has them. Conditions not stated are the corner's supply and temperature, trim code 8 and outputs at 0.3 and 1.1 V. "Extracted core" means pnp_pair, res_r1r2 and ota_ptat from their C-only extraction, with the other blocks and the sequencer from their netlists, estimated wire loads included. The specification's limits are in signoff/cotbias.limits.toml.
+Figures in this table are from ``signoff run signoff/cotbias.toml`` at commit 6b6537f, on the old output stage, and have not yet been redrawn from the new one. The figures of the current circuit, from the CI run of commit 045113c, are in the README's Results table. Typ is the tt corner (1.8 V, 27 °C). Min and Max are the worst over tt, ss_cold (1.62 V, −40 °C, resistors and capacitors high) and ff_hot (1.98 V, 85 °C, resistors and capacitors low), and over the mismatch samples where a row has them. Conditions not stated are the corner's supply and temperature, trim code 8 and outputs at 0.3 and 1.1 V. "Extracted core" means pnp_pair, res_r1r2 and ota_ptat from their C-only extraction, with the other blocks and the sequencer from their netlists, estimated wire loads included. The specification's limits are in signoff/cotbias.limits.toml.
 
 .. list-table::
    :header-rows: 1
