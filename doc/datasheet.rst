@@ -177,7 +177,7 @@ Each line names the run that gives it. The lines add linearly to 3.3%, against 3
    * - Output-to-output mismatch, 3σ (largest pooled σ 0.227%, ss_cold)
      - 0.68
      - ``make montecarlo``, commit 3797563
-   * - A2 offset, 3σ, after trim (σ near 3.2 mV, through IC = (VBE + VOS)/R2)
+   * - A2 offset, 3σ, after trim (σ near 3.2 mV over 30 samples of a block bench at tt whose seed and deck were not kept, through IC = (VBE + VOS)/R2)
      - 0.1
      - estimate by hand from a block bench that was not kept
    * - Total of the lines above (limit 5; measured worst 3.63%)

@@ -168,7 +168,7 @@ The macro signed off at commit ccf1087 was read as netlists, logs and waveforms 
      - Source devices of 960 µm² at gm/ID 9. The cascode gate line is the trim DAC's node, one ITRIM·R below the output gate line, so every source device keeps at least 50 mV above its VDSsat at every process corner, temperature and supply (headroom bench over the 60 range corners). pfet_01v8 source devices were rejected, because they leave the output gate line at 0.24 V at ss_cold, below what the trim DAC needs (doc/failures.rst).
      - ripple (supply_ripple) at the locked corners; signoff/crossings.toml (crossing_ripple, crossing_ripple_margin) at tt, ff and both skewed corners at 1.62 V; ``make range`` with the ripple and headroom benches at 60 corners (worst ripple 0.393%)
    * - 23
-     - Trimmed accuracy missed at three sigma. Over 100 samples a corner the worst error was 5.18% at ff_hot, and each output's deviation from the mean of four had σ 0.57 to 0.66%, against the budget's 0.8% at 3σ.
+     - Trimmed accuracy missed at three sigma. Over 100 samples a corner (seed 7, commit ccf1087) the worst error was 5.18% at ff_hot, and each output's deviation from the mean of four had σ 0.57 to 0.66%, against the budget's 0.8% at 3σ.
      - serious
      - The output source devices above, whose mismatch the trim can't remove, with the ITRIM input as two quarter-area copies, whose mismatch it can. The error budget is rebooked in the datasheet from the runs.
      - ``make montecarlo`` (100 samples a corner, seed 7, outside CI: worst 3.63%, per-output σ at most 0.227%); CI holds only the locked 12-sample row, because 100 more samples would take it past 30 minutes
@@ -185,7 +185,7 @@ The macro signed off at commit ccf1087 was read as netlists, logs and waveforms 
    * - 26
      - A2's offset was not in the error budget.
      - minor
-     - Booked in the datasheet's error budget. The new A2 has an offset σ near 3.2 mV (30 samples of a block bench at tt, whose deck was not kept), which IC = (VBE + VOS)/R2 turns into about 0.2% of IC at 3σ over temperature after the 27 °C trim, about 0.1% of the output, since IC is about half of ISUM (an estimate by hand).
+     - Booked in the datasheet's error budget. The new A2 has an offset σ near 3.2 mV (30 samples of a block bench at tt, whose seed and deck were not kept), which IC = (VBE + VOS)/R2 turns into about 0.2% of IC at 3σ over temperature after the 27 °C trim, about 0.1% of the output, since IC is about half of ISUM (an estimate by hand).
      - the budget line; accuracy with mismatch
    * - 27
      - Every trim switch was 0.42/0.5, so bit 3 dropped 1.1 mV at tt (0.96 mV at ss_cold by the first count) and fell 2 to 4% short of its weight.
