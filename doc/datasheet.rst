@@ -8,7 +8,7 @@ Design
 
 Two identical pnp_05v5 transistors run at a 7:1 current ratio with Kelvin-sensed emitters. A folded-cascode amplifier (A1) forces their ΔVBE, about 50 mV at 27 °C, across R1 to make a PTAT current IP. A second folded-cascode amplifier (A2) forces the VBE of the larger-current transistor across R2 to make a CTAT current IC. Both amplifiers have nfet_01v8_lvt input pairs, because their common mode is one VBE, between 0.61 and 0.83 V over temperature. R1 and R2 are one interleaved res_high_po array with R2 = 14·R1, where the sum IP + IC is flattest with the kit's devices.
 
-A cascoded pfet_01v8_lvt mirror sums IP and IC into ISUM (about 2 µA). The trim DAC mirrors ISUM from a 39-unit NMOS diode into 30 + code units, which gives ITRIM, about 2 µA at code 8. The output mirror takes ITRIM into two input copies and copies half of it into each of the four outputs. Each output is a 960 µm² pfet_01v8_lvt source device (two 30/16 in series) at gm/ID 9 under an 8/1 cascode. The trim DAC sinks ITRIM from the cascode gate line, and a 65 kΩ res_high_po from the source gate line down to it drops 0.13 V. The cascodes and the input copies run at one current density, so each source device keeps that drop less its cascode's VSG plus its own, 48 to 81 mV above its VDSsat at every process corner, −40 to 85 °C and 1.62 to 1.98 V (block bench of out_mirror and sum_trim). A self-biased start-up cell, the power-down switches, level shifters and Schmitt inputs complete the analog blocks. A SystemVerilog sequencer on the digital supply, clocked at 1 MHz, wakes the analog blocks, keeps the outputs clamped while they settle and raises READY.
+A cascoded pfet_01v8_lvt mirror sums IP and IC into ISUM (about 2 µA). The trim DAC mirrors ISUM from a 39-unit NMOS diode into 30 + code units, which gives ITRIM, about 2 µA at code 8. The output mirror takes ITRIM into two input copies and copies half of it into each of the four outputs. Each output is a 960 µm² pfet_01v8_lvt source device (two 30/16 in series) at gm/ID 9 under an 8/1 cascode. The trim DAC sinks ITRIM from the cascode gate line, and a 60 kΩ res_high_po from the source gate line down to it drops 0.12 V at 2 µA. Each source device keeps that drop plus its own VSG less its cascode's. The source devices run at gm/ID 9 and the cascodes at gm/ID 15, so at the 1.57 V ripple trough the source devices stay at least 50 mV above their VDSsat at every process and resistor corner, −40 and 85 °C (headroom bench, ``make range`` at commit 3797563). A self-biased start-up cell, the power-down switches, level shifters and Schmitt inputs complete the analog blocks. A SystemVerilog sequencer on the digital supply, clocked at 1 MHz, wakes the analog blocks, keeps the outputs clamped while they settle and raises READY.
 
 ::
 
