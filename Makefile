@@ -7,7 +7,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 
-.PHONY: all gmid models test sim slowramp crossings montecarlo range plots clean
+.PHONY: all gmid models test sim slowramp crossings montecarlo range range-wake plots clean
 
 all: seq gmid models layout
 
@@ -71,6 +71,11 @@ range: JOBS = 6
 range: seq layout
 	$(PYTHON) scripts/range.py --config signoff/parts/range.toml --benches "$(RANGE_BENCHES)" \
 		--corners "$(RANGE_CORNERS)" --jobs $(JOBS) --out build/range
+
+# wakeup and rampup rows at every corner of the whole range, 120 runs, outside ci
+range-wake: JOBS = 8
+range-wake: seq layout
+	signoff run signoff/parts/range_wake.toml -j $(JOBS)
 
 # datasheet plots from the last sign-off run and the model sweep, outside ci
 plots:

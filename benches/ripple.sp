@@ -15,10 +15,10 @@ xdut VDDA VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 READY OUT0 OUT1 OUT2 OUT3 cotbia
 
 .control
 set num_threads=1
-save i(vm0) i(vm1) i(vm2) i(vm3) v(READY)
+save i(vm0) i(vm1) i(vm2) i(vm3) v(EN) v(READY)
 tran 5n 34u 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt v(READY) i(vm0) i(vm1) i(vm2) i(vm3)
+wrdata ripple.txt v(EN) v(READY) i(vm0) i(vm1) i(vm2) i(vm3)
 .endc
 .end

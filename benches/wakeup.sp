@@ -14,10 +14,10 @@ xdut VDDA VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 READY OUT0 OUT1 OUT2 OUT3 cotbia
 
 .control
 set num_threads=1
-save i(vm0) i(vm1) i(vm2) i(vm3) v(EN) v(READY) v(OUT0) v(OUT1) v(OUT2) v(OUT3) v(xdut.xanalog.vgc) v(xdut.xanalog.vgo) v(xdut.xanalog.vgp) i(vddas)
+save i(vm0) i(vm1) i(vm2) i(vm3) v(EN) v(READY) v(OUT0) v(OUT1) v(OUT2) v(OUT3) v(xdut.xanalog.vgp) v(xdut.xanalog.vgc) v(xdut.xanalog.vgo) v(xdut.xanalog.vbn) v(xdut.xanalog.vbp) v(xdut.xanalog.vcp) v(xdut.xanalog.vcn)
 tran 10n 50u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt v(EN) v(READY) i(vm0) i(vm1) i(vm2) i(vm3) v(OUT0) v(OUT1) v(OUT2) v(OUT3) v(xdut.xanalog.vgp) v(xdut.xanalog.vgc) v(xdut.xanalog.vgo)
+wrdata wakeup.txt v(EN) v(READY) i(vm0) i(vm1) i(vm2) i(vm3) v(OUT0) v(OUT1) v(OUT2) v(OUT3) v(xdut.xanalog.vgp) v(xdut.xanalog.vgc) v(xdut.xanalog.vgo) v(xdut.xanalog.vbn) v(xdut.xanalog.vbp) v(xdut.xanalog.vcp) v(xdut.xanalog.vcn)
 .endc
 .end

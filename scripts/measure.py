@@ -49,6 +49,16 @@ def crossing(times, values, level, rising=True, after=0.0):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
 
 
+def falls_after_rise(times, values, level, start, enable, enable_level):
+    """Falling crossings of level after the first rising one past start, counted only where enable is high."""
+    rise = crossing(times, values, level, True, start)
+    count = 0
+    for index in range(1, len(times)):
+        if times[index] > rise and values[index - 1] > level >= values[index] and enable[index] >= enable_level:
+            count += 1
+    return count
+
+
 def value_at(times, values, time):
     if not times or time < times[0] or time > times[-1]:
         raise MeasureError(f"{time:g} s lies outside the run")

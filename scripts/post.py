@@ -12,7 +12,8 @@ from measure import MeasureError  # noqa: E402
 
 OUTPUTS = ["i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)"]
 VOLTAGES = ["v(out0)", "v(out1)", "v(out2)", "v(out3)"]
-LINES = {"vgp": "v(xdut.xanalog.vgp)", "vgc": "v(xdut.xanalog.vgc)", "vgo": "v(xdut.xanalog.vgo)"}
+LINES = {name: f"v(xdut.xanalog.{name})" for name in ("vgp", "vgc", "vgo", "vbn", "vbp", "vcp", "vcn")}
+MARK_LEVEL = 0.5
 FINAL_WINDOW = 5e-6
 RIPPLE_WINDOW = 4e-6
 LINE_BAND = 2e-3
@@ -52,21 +53,32 @@ def ready_figures(data, start, vddd):
     emit("settle_err_pct", abs(measure.worst(errors)))
 
 
+def ready_falls(data, start, vddd):
+    """Falling edges of READY after its first rise from start, while EN is high; nan if READY never rises."""
+    try:
+        count = measure.falls_after_rise(data["time"], data["v(ready)"], vddd / 2, start, data["v(en)"], vddd / 2)
+    except MeasureError:
+        count = None
+    emit("ready_falls", count)
+
+
 def wakeup(folder, vddd, vdd):
     data = measure.read_wrdata(folder / "wakeup.txt", ["v(en)", "v(ready)", *OUTPUTS, *VOLTAGES, *LINES.values()])
     start = measure.crossing(data["time"], data["v(en)"], vddd / 2, True)
     ready_figures(data, start, vddd)
+    ready_falls(data, start, vddd)
 
 
 def rampup(folder, vddd, vdd):
-    data = measure.read_wrdata(folder / "rampup.txt", ["v(vdda)", "v(ready)", *OUTPUTS, *VOLTAGES, *LINES.values()])
-    start = measure.crossing(data["time"], data["v(vdda)"], 1.62, True)
+    data = measure.read_wrdata(folder / "rampup.txt", ["v(mark)", "v(ready)", *OUTPUTS, *VOLTAGES, *LINES.values()])
+    start = measure.crossing(data["time"], data["v(mark)"], MARK_LEVEL, True)
     ready_figures(data, start, vddd)
 
 
 def ripple(folder, vddd, vdd):
-    data = measure.read_wrdata(folder / "ripple.txt", ["v(ready)", *OUTPUTS])
+    data = measure.read_wrdata(folder / "ripple.txt", ["v(en)", "v(ready)", *OUTPUTS])
     times = data["time"]
+    ready_falls(data, measure.crossing(times, data["v(en)"], vddd / 2, True), vddd)
     stop = times[-1]
     start = stop - RIPPLE_WINDOW
     if measure.value_at(times, data["v(ready)"], start) < vddd / 2:

@@ -121,3 +121,16 @@ def test_best_code_nearest_either_side():
     assert measure.best_code({8: 1.015e-6, 7: 0.995e-6}) == 7
     with pytest.raises(MeasureError):
         measure.best_code({})
+
+
+def test_falls_after_rise_counts_only_with_enable_high():
+    times = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9]
+    ready = [0, 1, 1, 0, 1, 1, 0, 0, 1, 0]
+    enable = [1, 1, 1, 1, 1, 1, 1, 1, 1, 0]
+    assert measure.falls_after_rise(times, ready, 0.5, 0, enable, 0.5) == 2
+    assert measure.falls_after_rise(times, ready, 0.5, 3.5, enable, 0.5) == 1
+
+
+def test_falls_after_rise_without_rise_fails():
+    with pytest.raises(MeasureError):
+        measure.falls_after_rise([0, 1, 2], [0, 0, 0], 0.5, 0, [1, 1, 1], 0.5)

@@ -1,33 +1,44 @@
 import math
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
 import pytest
 
 SCRIPTS = pathlib.Path(__file__).resolve().parent.parent / "scripts"
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(SCRIPTS))
 import accuracy  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
-def write_wakeup(folder, final=(1.01e-6, 0.98e-6, 1.0e-6, 1.0e-6)):
-    names = ["v(en)", "v(ready)", "i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)",
-             "v(out0)", "v(out1)", "v(out2)", "v(out3)",
-             "v(xdut.xanalog.vgp)", "v(xdut.xanalog.vgc)", "v(xdut.xanalog.vgo)"]
+LINE_NAMES = ["vgp", "vgc", "vgo", "vbn", "vbp", "vcp", "vcn"]
+# time constant of each gate and bias line, in us, unequal so that a swapped column shows
+LINE_TAUS = [1.0, 0.5, 2.0, 0.25, 1.5, 0.75, 1.25]
+
+
+def write_bench(path, first="v(en)", step=2e-6, final=(1.01e-6, 0.98e-6, 1.0e-6, 1.0e-6), glitches=()):
+    names = [first, "v(ready)", "i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)",
+             "v(out0)", "v(out1)", "v(out2)", "v(out3)", *(f"v(xdut.xanalog.{name})" for name in LINE_NAMES)]
+    high = 1.8 if first == "v(en)" else 1.0
     rows = []
-    for step in range(501):
-        t = step * 1e-7
-        en = 1.8 if t >= 2e-6 else 0.0
-        ready = 1.8 if t >= 17.5e-6 else 0.0
+    for index in range(501):
+        t = index * 1e-7
+        start = high if t >= step else 0.0
+        ready = 1.8 if t >= 17.5e-6 and not any(low <= t < back for low, back in glitches) else 0.0
         # currents settle exponentially from 10 us with a 1 us time constant
         share = 1 - math.exp(-(t - 10e-6) / 1e-6) if t > 10e-6 else 0.0
         currents = [value * share for value in final]
-        line = 1.0 + (0.5 * math.exp(-(t - 6e-6) / 1e-6) if t > 6e-6 else 0.5)
-        rows.append([t, en, ready, *currents, 0.3, 1.1, 0.3, 1.1, line, line, line])
+        lines = [1.0 + 0.5 * math.exp(-(t - 6e-6) / (tau * 1e-6)) if t > 6e-6 else 1.5 for tau in LINE_TAUS]
+        rows.append([t, start, ready, *currents, 0.3, 1.1, 0.3, 1.1, *lines])
     text = " time " + " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.10e}" for v in row) for row in rows) + "\n"
-    (folder / "wakeup.txt").write_text(text)
+    path.write_text(text)
+
+
+def write_wakeup(folder, **options):
+    write_bench(folder / "wakeup.txt", **options)
 
 
 def run_post(folder, bench):
@@ -50,6 +61,70 @@ def test_wakeup_known_answer(tmp_path):
     # READY crosses mid-rail at 17.45 us, 7.45 time constants into the settling
     assert figures["settle_err_pct"] == pytest.approx(100 * math.exp(-7.45), rel=0.01)
     assert figures["out1_v"] == pytest.approx(1.1)
+    assert figures["ready_falls"] == 0
+
+
+def test_wakeup_line_settle_times(tmp_path):
+    write_wakeup(tmp_path)
+    _, figures = run_post(tmp_path, "wakeup")
+    for name, tau in zip(LINE_NAMES, LINE_TAUS):
+        # last 0.1 us sample more than 2 mV from the final level, from EN at 1.95 us
+        outside = math.floor((6 + tau * math.log(0.5 / 2e-3)) * 10) / 10
+        assert figures[f"{name}_settle_us"] == pytest.approx(outside - 1.95, abs=1e-6), name
+
+
+def test_wakeup_counts_ready_falls(tmp_path):
+    write_wakeup(tmp_path, glitches=[(20e-6, 20.5e-6), (30e-6, 31e-6)])
+    code, figures = run_post(tmp_path, "wakeup")
+    assert code == 0
+    assert figures["ready_falls"] == 2
+
+
+def test_wakeup_ready_never_rises(tmp_path):
+    write_wakeup(tmp_path, glitches=[(0, 1)])
+    code, figures = run_post(tmp_path, "wakeup")
+    assert code == 0
+    assert math.isnan(figures["ready_us"])
+    assert math.isnan(figures["ready_falls"])
+
+
+def test_rampup_timed_from_the_mark(tmp_path):
+    write_bench(tmp_path / "rampup.txt", first="v(mark)", step=6.5e-6)
+    code, figures = run_post(tmp_path, "rampup")
+    assert code == 0
+    # the mark passes 0.5 V at 6.45 us and READY mid-rail at 17.45 us
+    assert figures["ready_us"] == pytest.approx(11.0, abs=1e-6)
+    assert figures["settle_err_pct"] == pytest.approx(100 * math.exp(-7.45), rel=0.01)
+    assert figures["vgp_settle_us"] == pytest.approx(11.5 - 6.45, abs=1e-6)
+
+
+def test_rampup_without_mark_fails(tmp_path):
+    write_bench(tmp_path / "rampup.txt", first="v(vdda)", step=6.5e-6)
+    code, _ = run_post(tmp_path, "rampup")
+    assert code != 0
+
+
+def test_rampup_mark_never_steps_fails(tmp_path):
+    write_bench(tmp_path / "rampup.txt", first="v(mark)", step=1.0)
+    code, _ = run_post(tmp_path, "rampup")
+    assert code != 0
+
+
+@pytest.mark.parametrize("case, falls, ripple", [("ripple_falls_known.txt", 2, 0.3 / 1.0015),
+                                                 ("ripple_falls_none.txt", 0, 0.3 / 1.0015)])
+def test_ripple_ready_falls(tmp_path, case, falls, ripple):
+    shutil.copy(CASES / case, tmp_path / "ripple.txt")
+    code, figures = run_post(tmp_path, "ripple")
+    assert code == 0
+    assert figures["ready_falls"] == falls
+    assert figures["ripple_pct"] == pytest.approx(ripple, rel=1e-5)
+
+
+@pytest.mark.parametrize("case", ["ripple_falls_no_enable.txt", "ripple_falls_garbled.txt"])
+def test_ripple_bad_input_fails(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "ripple.txt")
+    code, _ = run_post(tmp_path, "ripple")
+    assert code != 0
 
 
 def test_wakeup_worst_in_either_order(tmp_path):
