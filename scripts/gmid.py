@@ -16,7 +16,10 @@ DEVICES = {
     "pfet_01v8": ("p", [0.15, 0.5, 1, 2, 4, 8, 16]),
     "pfet_01v8_lvt": ("p", [0.35, 0.5, 1, 2, 4, 8, 16]),
 }
-CORNERS = {"tt": 27, "ss": -40, "ff": 85, "sf": 27, "fs": 27}
+# each process at the temperature where the kit moves it furthest, and the skewed ones also at 27 C,
+# which the device comments cite
+SWEEPS = [("tt", 27), ("ss", -40), ("ff", 85), ("sf", 27), ("fs", 27),
+          ("sf", -40), ("fs", 85), ("sf", 85), ("fs", -40)]
 WIDTH = 5.0
 VDS = 0.6
 GMID_POINTS = [4, 6, 8, 10, 12, 15, 18, 22]
@@ -68,12 +71,16 @@ def sweep(corner, temp, out):
                         vgs = abs(values[0])
                         point = {q: abs(values[columns[q]]) for q in QUANTITIES}
                         rows.append([device, corner, temp, length, vgs] + [point[q] for q in QUANTITIES])
-    path = out / f"sweep_{corner}.csv"
+    path = out / f"sweep_{corner}_{label(temp)}.csv"
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["device", "corner", "temp", "l_um", "vgs"] + QUANTITIES)
         writer.writerows(rows)
     return path, rows
+
+
+def label(temp):
+    return f"m{-temp}" if temp < 0 else str(temp)
 
 
 def interpolate(points, target):
@@ -90,8 +97,8 @@ def table(rows):
     groups = {}
     for device, corner, temp, length, vgs, current, gm, gds, vdsat, cgg in rows:
         if current > 1e-13 and vgs > 0.05:
-            groups.setdefault((device, corner, length), []).append((gm / current, vgs, current / WIDTH * 1e6, vdsat, gm / max(gds, 1e-30), gm / (2 * 3.14159 * max(cgg, 1e-30)) / 1e6))
-    for (device, corner, length), points in sorted(groups.items()):
+            groups.setdefault((device, corner, temp, length), []).append((gm / current, vgs, current / WIDTH * 1e6, vdsat, gm / max(gds, 1e-30), gm / (2 * 3.14159 * max(cgg, 1e-30)) / 1e6))
+    for (device, corner, temp, length), points in sorted(groups.items()):
         points.sort(key=lambda point: point[1])
         peak = max(range(len(points)), key=lambda i: points[i][0])
         falling = points[peak:]
@@ -99,28 +106,30 @@ def table(rows):
             found = interpolate(falling, target)
             if found:
                 gmid, vgs, idw, vdsat, gain, ft = found
-                lines.append([device, corner, length, target, f"{vgs:.3f}", f"{idw:.4g}", f"{vdsat:.3f}", f"{gain:.1f}", f"{ft:.3g}"])
+                lines.append([device, corner, temp, length, target, f"{vgs:.3f}", f"{idw:.4g}", f"{vdsat:.3f}", f"{gain:.1f}", f"{ft:.3g}"])
     return lines
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gmid")
+    parser.add_argument("--jobs", type=int, default=5, help="ngspice runs at once")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
-        results = list(pool.map(lambda item: sweep(*item, out), CORNERS.items()))
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(lambda item: sweep(*item, out), SWEEPS))
     lines = [line for _, rows in results for line in table(rows)]
     with open(out / "gmid_table.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["device", "corner", "l_um", "gm_id", "vgs", "id_w_ua_um", "vdsat", "gm_gds", "ft_mhz"])
+        writer.writerow(["device", "corner", "temp_c", "l_um", "gm_id", "vgs", "id_w_ua_um", "vdsat", "gm_gds", "ft_mhz"])
         writer.writerows(lines)
     with open(out / "gmid_table.txt", "w") as stream:
         stream.write(f"gm/ID table, W = {WIDTH} um, |VDS| = {VDS} V, VSB = 0; ID/W in uA/um, fT in MHz\n")
-        stream.write(f"{'device':15} {'corner':6} {'L':>5} {'gm/ID':>5} {'VGS':>6} {'ID/W':>9} {'VDSsat':>7} {'gm/gds':>7} {'fT':>8}\n")
+        stream.write("temperature in C; tt at 27, ss at -40, ff at 85, sf and fs at -40, 27 and 85\n")
+        stream.write(f"{'device':15} {'corner':6} {'temp':>4} {'L':>5} {'gm/ID':>5} {'VGS':>6} {'ID/W':>9} {'VDSsat':>7} {'gm/gds':>7} {'fT':>8}\n")
         for line in lines:
-            stream.write(f"{line[0]:15} {line[1]:6} {line[2]:5} {line[3]:5} {line[4]:>6} {line[5]:>9} {line[6]:>7} {line[7]:>7} {line[8]:>8}\n")
+            stream.write(f"{line[0]:15} {line[1]:6} {line[2]:4} {line[3]:5} {line[4]:5} {line[5]:>6} {line[6]:>9} {line[7]:>7} {line[8]:>7} {line[9]:>8}\n")
     print(f"wrote {out / 'gmid_table.txt'} ({len(lines)} rows)")
 
 
