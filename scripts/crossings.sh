@@ -3,7 +3,7 @@
 set -uo pipefail
 
 config=signoff/parts/crossings.toml
-corners="ss_cold_high ff_hot_low tt_low ff_res_high ss_res_low sf_hot_low fs_hot_low"
+corners="ss_cold_high ff_hot_low tt_low ff_res_high ss_res_low sf_hot_low fs_hot_low tt_high_m40_162 fs_high_m40_162 ff_high_m40_198 sf_high_m40_198 fs_low_85_198"
 benches="stability supply powerdown startup accuracy wakeup rampup ripple vdda_dip"
 out=build/crossings
 jobs=${JOBS:-6}
