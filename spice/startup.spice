@@ -2,9 +2,8 @@
 .subckt startup VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK CLAMP
 
 * current detectors
-* each sense copy of ip or ic pulls its node up against a sink of about half its final value
-XDP ISTP ST_EN ST_EN_B DONE_B VSS startup_sink
-XDC ISTC ST_EN ST_EN_B DONE_B VSS startup_sink
+XDP ISTP VGP ST_EN_B DONE_B VDDA VSS startup_sink
+XDC ISTC VGC ST_EN_B DONE_B VDDA VSS startup_sink
 
 * itrim headroom check
 * The itrim sense copy feeds 1.2 Mohm over an nmos diode, so it must carry half its current with
@@ -79,41 +78,60 @@ XTBP VBP ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16
 .ends startup
 
 * reference sink and reset
-* Fourteen long devices in series draw 0.26 to 0.97 uA with the node at vdda/2 over every process
-* corner, -40 to 85 C and 1.62 to 1.98 V, so the kick ends near half of ip. Once the currents are
-* first present, DONE_B opens the bypass of fourteen more and halves the sink, because with fast
-* devices at -40 C and 1.98 V the whole sink comes within a few percent of the ip copy.
-.subckt startup_sink NODE ST_EN ST_EN_B DONE_B VSS
-XS1 NODE ST_EN N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS2 N1 ST_EN N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS3 N2 ST_EN N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS4 N3 ST_EN N4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS5 N4 ST_EN N5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS6 N5 ST_EN N6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS7 N6 ST_EN N7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS8 N7 ST_EN N8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS9 N8 ST_EN N9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS10 N9 ST_EN N10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS11 N10 ST_EN N11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS12 N11 ST_EN N12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS13 N12 ST_EN N13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS14 N13 ST_EN N14 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS15 N14 ST_EN N15 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS16 N15 ST_EN N16 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS17 N16 ST_EN N17 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS18 N17 ST_EN N18 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS19 N18 ST_EN N19 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS20 N19 ST_EN N20 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS21 N20 ST_EN N21 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS22 N21 ST_EN N22 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS23 N22 ST_EN N23 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS24 N23 ST_EN N24 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS25 N24 ST_EN N25 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS26 N25 ST_EN N26 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS27 N26 ST_EN N27 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS28 N27 ST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bypass of the lower fourteen until the currents are first present
-XB N14 DONE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The sink mirrors an eighth of the current it judges: a half unit on the same gate line into a
+* diode of four units, one unit of which pulls the node down. The decision in steady state is then
+* a device ratio of eight, the same at every corner.
+.subckt startup_sink NODE GATE ST_EN_B DONE_B VDDA VSS
+
+* half core mirror unit on the copy's own gate line
+* uncascoded, its drain sits one diode drop above vss
+XRH REF GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* floor for the zero-current state
+* With no current on the gate line the mirror draws nothing, so a weak stack feeds the diode and
+* the node falls. A quarter of it reaches the node.
+XF1 F1 ST_EN_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF2 F2 ST_EN_B F1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF3 F3 ST_EN_B F2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF4 F4 ST_EN_B F3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF5 F5 ST_EN_B F4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF6 F6 ST_EN_B F5 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF7 F7 ST_EN_B F6 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF8 F8 ST_EN_B F7 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF9 F9 ST_EN_B F8 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF10 F10 ST_EN_B F9 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF11 F11 ST_EN_B F10 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF12 F12 ST_EN_B F11 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF13 F13 ST_EN_B F12 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF14 F14 ST_EN_B F13 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF15 F15 ST_EN_B F14 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XF16 REF ST_EN_B F15 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* 4:1 mirror
+* gm/ID near 19 at 0.16 uA/um (nfet_01v8 L=8 tt), sigma VT 1.3 mV a unit
+XRD REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 m=4 mult=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRM NODE REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* start level until the currents are first present
+* Fourteen long devices in series draw 0.26 to 0.97 uA with the node at vdda/2 over the range, so
+* the kick ends near half of the copy and the tied lines start close to their final values. DONE_B
+* turns them off once the currents are first present.
+XS1 NODE DONE_B N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS2 N1 DONE_B N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS3 N2 DONE_B N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS4 N3 DONE_B N4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS5 N4 DONE_B N5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS6 N5 DONE_B N6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS7 N6 DONE_B N7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS8 N7 DONE_B N8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS9 N8 DONE_B N9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS10 N9 DONE_B N10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS11 N10 DONE_B N11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS12 N11 DONE_B N12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS13 N12 DONE_B N13 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS14 N13 DONE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* reset
 XR NODE ST_EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends startup_sink
 
