@@ -36,7 +36,7 @@ XOPS DETS ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122
 * ISTO itself, high once the copy drives the resistor, stands for itrim in the nand. The ties
 * follow the currents alone, and only until all three are first present, or at the latest until
 * the outputs are released. DONE then holds them open until startup_en falls, so a supply dip that
-* takes core_ok down does not tie the lines again, and neither does a copy that sits near its sink.
+* takes core_ok down does not tie the lines again.
 * The release also settles the latch in an operating point, where it would otherwise be bistable.
 XNA ISTP ISTC ISTO NOT_OK VDDA VSS startup_nand3
 XIO NOT_OK PRESENT VDDA VSS startup_inv
@@ -49,7 +49,7 @@ XIA ACTIVE ACTIVE_B VDDA VSS startup_inv
 XNK ST_EN_B ISTP KICK VDDA VSS startup_nor2
 
 * vgp kick
-* about 18 uA while the ip copy is below half its value. The kick ends on ip alone, because
+* about 18 uA while the ip copy is below its detector's start level. The kick ends on ip alone, because
 * a1 can't hold vgp against it and would leave vgp, vgc and the output gate near vss.
 * It moves the tied lines, some 20 pF with the gates, most of the way to their final values within
 * 2 us, so that gate lines with several times their present gate area still settle before READY.
@@ -114,8 +114,8 @@ XRM NODE REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2.2
 
 * start level until the currents are first present
 * Fourteen long devices in series draw 0.26 to 0.97 uA with the node at vdda/2 over the range, so
-* the kick ends near half of the copy and the tied lines start close to their final values. DONE_B
-* turns them off once the currents are first present.
+* that the kick carries the tied lines close to their final values. They are off once DONE is set,
+* and the decision is then the mirror's ratio alone.
 XS1 NODE DONE_B N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS2 N1 DONE_B N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS3 N2 DONE_B N3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
