@@ -1,5 +1,5 @@
 * core_mirror
-.subckt core_mirror VDDA VGP VGC VCP E1F R1F R2F ISUM IBIAS ISTP ISTC
+.subckt core_mirror VDDA VGP VGC VCP E1F R1F R2F ISUM IBIAS ISTP ISTC ICP VCN
 
 * ip sources: 7 units to q1, 1 to r1
 XP1 VDDA VGP VCP E1F core_mirror_unit
@@ -14,12 +14,20 @@ XP8 VDDA VGP VCP R1F core_mirror_unit
 * ip copies
 XP9 VDDA VGP VCP ISUM core_mirror_unit
 XP10 VDDA VGP VCP IBIAS core_mirror_unit
+XB4 VDDA VGP VCP IBIAS core_mirror_unit
 XP11 VDDA VGP VCP ISTP core_mirror_unit
 
 * ic source and copies
 XC1 VDDA VGC VCP R2F core_mirror_unit
 XC2 VDDA VGC VCP ISUM core_mirror_unit
 XC3 VDDA VGC VCP ISTC core_mirror_unit
+
+* ip + ic for the pmos cascode gate
+XB1 VDDA VGP VCP ICP core_mirror_unit
+XB2 VDDA VGC VCP ICP core_mirror_unit
+
+* ip for the nmos cascode gate
+XB3 VDDA VGP VCP VCN core_mirror_unit
 
 .ends core_mirror
 

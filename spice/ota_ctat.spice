@@ -2,9 +2,9 @@
 .subckt ota_ctat VDDA VSS INP INN OUT VBN VBP VCP VCN
 
 * tail, 0.2 ua
-* gm/ID 10, 0.45 uA/um (nfet_01v8 L=8 tt); a fifth of the vbn diode's width
+* one unit of the vbn diode, which runs five at the ip copy
 * The current is cut so that the weak-inversion pair keeps gm near 2 uS, which with XCC sets the crossover.
-XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 0.1 ua a side
 * gm/ID 23, 0.023 uA/um (nfet_01v8_lvt L=8 tt); vgs 0.46 V at tt, 0.41 to 0.45 V at 85 C
@@ -12,17 +12,18 @@ XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.4
 XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* folding sources, 0.25 ua, two in series for an effective 1.5/16
-* gm/ID 6, 0.17 uA/um (pfet_01v8_lvt L=16 tt); 0.25 rather than 0.5 ua for a higher output resistance
-XMFL FL VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMFL2 FOLDL VBP FL VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMFR FR VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMFR2 FOLDR VBP FR VDDA sky130_fd_pr__pfet_01v8_lvt w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* folding sources, 0.4 ua
+* one stack of A1's folding source unit a side, twice the tail
+XMFL FL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFL2 FOLDL VBP FL VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFR FR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFR2 FOLDR VBP FR VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos cascodes, 0.16 ua
 * gm/ID 17, 0.02 uA/um (pfet_01v8_lvt L=4 tt)
-* OUT sits one core-mirror vsg below VDDA, 0.63 V with fs devices at 85 C. The low vsg of this
-* cascode leaves the folding sources their VDSsat there and itself 0.15 V.
+* OUT sits one core-mirror vsg below VDDA, and that vsg is largest with slow pmos devices when cold.
+* An operating point read VGC at 0.552 V with sf devices at -40 C and 0.639 V at ss_cold. The low vsg
+* of this cascode leaves the folding sources their room there.
 * Its gate area loads vcp, which settles at wake-up with the core mirror. At 12/8 the settle error
 * at READY rose from 0.26% to 0.9% with ff devices, high resistors and 1.62 V.
 XMCL MIR VCP FOLDL VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -69,34 +69,4 @@ XNSE avdd_sense VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 * flags into VDDD
 Xavdd_ok VDDD VSS avdd_sense AVDD_OK_D pwr_schmitt
 Xcore_ok VDDD VSS CORE_OK CORE_OK_D pwr_schmitt
-
-* amplifier bias boost during wake-up
-* A1's tail and every bias line are copies of IP, which the kick leaves at a third to a half of
-* its value at ff, so the starved ptat loop took until about 13 us to settle. A copy of IC also
-* feeds VBN until a timer charged by ISUM/4 trips, about 5 us after the kick. It must end well
-* before the clamp release, because the bias lines take 3 us to recover when it stops.
-
-* timer, reset while the start-up is off
-* A quarter unit on each line gives ISUM/4, about 0.5 uA, so 3.6 pF reaches the inverter's trip point
-* (0.61 V at 1.62 V, 0.75 V at 1.98 V) some 5 to 6 us after the kick. A VDDA dip leaves it charged,
-* so the boost does not return after one.
-XTMP boost_timer VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XTMC boost_timer VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XTMR boost_timer ST_EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTMC1 boost_timer VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-
-* trip inverter, long for little crowbar current while the timer ramps
-XTIP1 boost_on boost_timer VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTIN1 boost_on boost_timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* switch gate, also off in power-down, where the ic copy would otherwise leak into the parked VBN
-XTPA boost_off boost_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTPB boost_off ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTNA boost_off boost_on boost_nand VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTNB boost_nand ST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ic copy, a core mirror unit (gm/ID 6, 0.33 uA/um, pfet_01v8_lvt L=8 tt), switched at its source
-* the switch sees the full supply on its gate and drops about 20 mV at 1 uA
-XBSW boost_src boost_off VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBU VBN VGC boost_src VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends pwr
