@@ -11,14 +11,16 @@ import gdstk
 
 # ota_ptat sizes (um), each device as in spice/ota_ptat.spice
 OTA = {
-    "tail": (4.0, 8.0),
-    "pair": (48.0, 16.0),
-    "folding_source": (15.5, 13.3),
-    "pmos_cascode": (20.0, 2.0),
+    "tail": (2.0, 8.0),
+    "pair": (64.0, 16.0),
+    "folding_source": (4.0, 20.0),
+    "pmos_cascode": (40.0, 2.0),
     "nmos_cascode": (8.0, 2.0),
-    "mirror": (4.0, 12.0),
+    "mirror": (8.0, 20.0),
 }
-CAP_SIDE = 60.0
+TAIL_UNITS = 10
+FOLD_STACKS = 7
+CAP_SIDE = 66.0
 
 # res_r1r2 unit and counts
 RES_WIDTH = 1.41
@@ -278,7 +280,7 @@ def ota_ptat(library):
         dummy = (eighth, pair_l, "VSS", "VSS", "VSS")
         pair_rows.append(Row("n", True, [dummy] + units + [dummy]))
 
-    # folding mirror, two in series a side, ABBA between dummies, then cascodes and tail
+    # folding mirror, two in series a side, ABBA between dummies, then the cascodes
     lower = Row("n", False, [
         (mirror_w, mirror_l, "VSS", "VSS", "VSS"),
         (mirror_w, mirror_l, "VSS", "MIR", "NLM"),
@@ -288,26 +290,29 @@ def ota_ptat(library):
         (mirror_w, mirror_l, "VSS", "VSS", "VSS"),
         (ncasc_w, ncasc_l, "NL", "VCN", "MIR"),
         (ncasc_w, ncasc_l, "NR", "VCN", "OUT"),
-        (tail_w, tail_l, "VSS", "VBN", "TAIL"),
     ])
 
-    # folding sources, two in series a side, in halves, common-centroid over two rows
-    # Halving keeps every diffusion within the taps' 15 um latch-up reach, together with a
-    # second well tap above each pmos row's tracks.
-    half = fold_w / 2
-    dummy = (half, fold_l, "VDDA", "VDDA", "VDDA")
-    left = [(half, fold_l, "VDDA", "VBP", "FL"), (half, fold_l, "FL", "VBP", "FOLDL")]
-    right = [(half, fold_l, "VDDA", "VBP", "FR"), (half, fold_l, "FR", "VBP", "FOLDR")]
-    upper_rows = [
-        Row("p", True, [dummy, left[0], right[0], right[1], left[1], dummy], top_tap=True),
-        Row("p", True, [dummy, right[0], left[0], left[1], right[1], dummy,
-                        (pcasc_w / 2, pcasc_l, "FOLDL", "VCP", "MIR"),
-                        (pcasc_w / 2, pcasc_l, "FOLDR", "VCP", "OUT"),
-                        (pcasc_w / 2, pcasc_l, "FOLDR", "VCP", "OUT"),
-                        (pcasc_w / 2, pcasc_l, "FOLDL", "VCP", "MIR")], top_tap=True),
-    ]
+    # tail in units of the bias block's vbn diode, between dummies
+    tail_dummy = (tail_w, tail_l, "VSS", "VSS", "VSS")
+    tail_row = Row("n", False, [tail_dummy] + [(tail_w, tail_l, "VSS", "VBN", "TAIL")] * TAIL_UNITS + [tail_dummy])
 
-    rows = pair_rows + [lower] + upper_rows
+    # folding sources, seven stacks of two a side, each half of a stack in its own pair of rows
+    # The sides alternate along each row and swap between its two rows, so both share a centroid.
+    dummy = (fold_w, fold_l, "VDDA", "VDDA", "VDDA")
+    upper_rows = []
+    for left, right in ((("VDDA", "FL"), ("VDDA", "FR")), (("FL", "FOLDL"), ("FR", "FOLDR"))):
+        for first in (0, 1):
+            sides = [(left, right)[(i + first) % 2] for i in range(FOLD_STACKS)]
+            units = [(fold_w, fold_l, source, "VBP", drain) for source, drain in sides]
+            upper_rows.append(Row("p", False, [dummy] + units + [dummy], top_tap=True))
+
+    # pmos cascodes in quarters, ABBA twice
+    quarter = pcasc_w / 4
+    cascode_left = (quarter, pcasc_l, "FOLDL", "VCP", "MIR")
+    cascode_right = (quarter, pcasc_l, "FOLDR", "VCP", "OUT")
+    upper_rows.append(Row("p", True, [cascode_left, cascode_right, cascode_right, cascode_left] * 2, top_tap=True))
+
+    rows = pair_rows + [lower, tail_row] + upper_rows
     right_edge = max(r.width() for r in rows)
     buses = []
     y = 0.0

@@ -1,5 +1,5 @@
 * bias
-.subckt bias VDDA VSS VBN VBP VCP VCN ICP
+.subckt bias VDDA VSS VBN VBP VCP VCN ICP VBT
 
 * tail reference, diode of two ip copies
 * ten 2/8 units at 0.2 uA, gm/ID 18 (nfet_01v8 L=8 tt); every tail and sink on vbn is drawn from the same unit
@@ -10,6 +10,14 @@ XMBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 mult=10 ad=0.58 as=0.5
 XSBP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=14 mult=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP1 BPS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBP VBP VBP BPS VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* A1's tail gate, 0.8 ua
+* Two stacks of the folding source unit into four vbn units, so A1's ten-unit tail carries five
+* stacks' worth against its seven a side. The tail follows vbp, and the folding sources keep 1.4
+* times the tail while vbp settles, which is slow from above with its gate load.
+XSBT1 BTS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBT VBT VBP BTS VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBT VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ip + ic from the core mirror, about 2 ua
 * The pmos cascode gate follows the sum, which is nearly flat over temperature, because ic is
@@ -23,10 +31,13 @@ XSCP VCP ICP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 XMCP VCP VCP CPS VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
 XWCP CPS VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* nmos cascode gate, fed by an ip copy of the core mirror
-* The copy follows vgp, so vcn holds while vbp is still high after the pre-charge.
+* nmos cascode gate, 0.4 ua
+* one stack of the folding source unit feeds the diode, so vcn holds while vgp moves at wake-up
+* and after a supply dip. An ip copy here let vcn fall with ip, and A1 then lost its pull-down.
 * opened in power-down by vbn at vss while vcn is parked at vdda
-XMCN VCN VCN CNS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSCN1 CNP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSCN VCN VBP CNP VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCN VCN VCN CNS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWCN CNS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos gate lines follow vdda

@@ -1,5 +1,5 @@
 * core_mirror
-.subckt core_mirror VDDA VGP VGC VCP E1F R1F R2F ISUM IBIAS ISTP ISTC ICP VCN
+.subckt core_mirror VDDA VGP VGC VCP E1F R1F R2F ISUM IBIAS ISTP ISTC ICP
 
 * ip sources: 7 units to q1, 1 to r1
 XP1 VDDA VGP VCP E1F core_mirror_unit
@@ -25,9 +25,6 @@ XC3 VDDA VGC VCP ISTC core_mirror_unit
 * ip + ic for the pmos cascode gate
 XB1 VDDA VGP VCP ICP core_mirror_unit
 XB2 VDDA VGC VCP ICP core_mirror_unit
-
-* ip for the nmos cascode gate
-XB3 VDDA VGP VCP VCN core_mirror_unit
 
 .ends core_mirror
 

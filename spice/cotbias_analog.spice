@@ -15,10 +15,10 @@
 * front end
 XPNP E1F E1S E2 VSS pnp_pair
 XRES R1F R1S E2 R2F R2S VSS res_r1r2
-XA1 VDDA VSS R1S E1S VGP VBN VBP VCP VCN ota_ptat
+XA1 VDDA VSS R1S E1S VGP VBT VBP VCP VCN ota_ptat
 XA2 VDDA VSS R2S E1S VGC VBN VBP VCP VCN ota_ctat
-XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM VBN ISTP ISTC ICP VCN core_mirror
-XBIAS VDDA VSS VBN VBP VCP VCN ICP bias
+XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM VBN ISTP ISTC ICP core_mirror
+XBIAS VDDA VSS VBN VBP VCP VCN ICP VBT bias
 
 * trim and outputs
 XSUM ISUM VCO TRIM0 TRIM1 TRIM2 TRIM3 VSS sum_trim
@@ -37,6 +37,7 @@ CWVCO VCO VSS 5f
 CWVCP VCP VSS 15f
 CWVCN VCN VSS 10f
 CWICP ICP VSS 5f
+CWVBT VBT VSS 5f
 CWVBN VBN VSS 10f
 CWVBP VBP VSS 10f
 CWISUM ISUM VSS 10f

@@ -5,7 +5,7 @@
 * pair 0.24 mV, folding sources about 0.2 mV, folding mirror under 0.1 mV; 0.34 mV over 30 samples
 
 * tail, 2 ua
-* ten units of the vbn diode, which runs five of them at the ip copy
+* ten units of the bias block's tail diode (2/8 nfet_01v8 at 0.2 uA), which a copy of vbp feeds
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 1 ua a side
