@@ -6,10 +6,11 @@
 XMBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * folding source gate, 2.8 ua
-* seven stacks of A1's folding source unit
-XSBP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=14 mult=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBP1 BPS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBP VBP VBP BPS VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* seven stacks of A1's folding source unit; vbp sits 1.35 V below vdda at tt and 0.15 V above vss
+* with sf devices at -40 C and 1.62 V, where the weak-inversion sink still holds its current
+XSBP VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=28 mult=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBP1 BPS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBP VBP VBP BPS VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * A1's tail gate, 0.8 ua
 * Two stacks of the folding source unit into four vbn units, so A1's ten-unit tail carries five
@@ -32,12 +33,13 @@ XMCP VCP VCP CPS VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 p
 XWCP CPS VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * nmos cascode gate, 0.4 ua
-* one stack of the folding source unit feeds the diode, so vcn holds while vgp moves at wake-up
+* one stack of the folding source unit feeds a long diode, so vcn holds while vgp moves at wake-up
 * and after a supply dip. An ip copy here let vcn fall with ip, and A1 then lost its pull-down.
 * opened in power-down by vbn at vss while vcn is parked at vdda
 XSCN1 CNP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSCN VCN VBP CNP VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCN VCN VCN CNS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMCN VCN VCN CNM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCN2 CNM VCN CNS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XWCN CNS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos gate lines follow vdda

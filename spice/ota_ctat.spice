@@ -2,7 +2,7 @@
 .subckt ota_ctat VDDA VSS INP INN OUT VBN VBP VCP VCN
 
 * tail, 0.2 ua
-* one unit of the vbn diode, which runs five at the ip copy
+* one unit of the vbn diode, which runs ten at two ip copies
 * The current is cut so that the weak-inversion pair keeps gm near 2 uS, which with XCC sets the crossover.
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -15,10 +15,10 @@ XMP FOLDL INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=16 ad=18.56 as=18.56 p
 XMN FOLDR INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * folding sources, 2.8 ua, 1.4 times the tail
-* Seven stacks of two 6/20 a side against two such stacks at 0.8 uA in the bias block, so the
-* ratio is set by the unit count. The model bins stop at L = 20 um, hence the stacks.
-* 2.67 uA a square as in the core mirror unit, which keeps vbp near vgp for the pre-charge tie.
-* gm/ID 8 (pfet_01v8_lvt tt); 1680 um2 a side, about 0.2 mV of the offset sigma
+* Seven stacks of two 4/20 a side, against seven such stacks in the bias block's vbp diode and
+* five in the copy that sets the tail, so the ratio is set by unit counts. The model bins stop
+* at L = 20 um, hence the stacks. pfet_01v8 matches 1.8 times better than the lvt device.
+* gm/ID 7 (pfet_01v8 tt); 1120 um2 a side, about 0.2 mV of the offset sigma
 XMFL1 FL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFL FOLDL VBP FL VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFR1 FR VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -70,11 +70,12 @@ XTCP VGC ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16
 XTON VGO ACTIVE VGP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTOP VGO ACTIVE_B VGP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* folding source gate to vss while the kick runs
-* vbp sits some 1.35 V below vdda, and its sink would take several microseconds to pull it from
-* vdda. Held low, the folding sources carry more than the tails, and the diode brings vbp up from
-* below once the kick ends.
-XTBN VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* folding source gate to vss until the currents are present
+* vbp sits some 1.35 V below vdda, and its sink is slow to pull it down from vdda or from where
+* a supply step leaves it. Held low, the folding sources carry more than the tails, and the diode
+* brings vbp up from below once ip, ic and itrim are present, at wake-up and after a dip.
+XTBN VBP NOT_OK TBS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTBP TBS ST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends startup
 
