@@ -29,7 +29,7 @@ XMSD ICP ICP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 
 * The diode's source is fed through a wide device on vbp instead of from vdda. It works in
 * triode when enabled, and it opens the branch in power-down, when vcp is parked at vss.
 XSCP VCP ICP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCP VCP VCP CPS VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XMCP VCP VCP CPS VDDA sky130_fd_pr__pfet_01v8_lvt w=0.6 l=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XWCP CPS VBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * nmos cascode gate, 0.4 ua

@@ -2,7 +2,8 @@
 .subckt ota_ptat VDDA VSS INP INN OUT VBN VBP VCP VCN
 
 * offset budget at tt, sigma of each share referred to the input
-* pair 0.24 mV, folding sources about 0.2 mV, folding mirror under 0.1 mV; 0.34 mV over 30 samples
+* pair 0.24 mV, folding sources about 0.2 mV, folding mirror under 0.1 mV; the extracted cell
+* reads 0.34 mV over 100 samples
 
 * tail, 2 ua
 * ten units of the bias block's tail diode (2/8 nfet_01v8 at 0.2 uA), which a copy of vbp feeds
