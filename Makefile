@@ -7,7 +7,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 
-.PHONY: all gmid models test sim slowramp crossings montecarlo range range-wake plots clean
+.PHONY: all gmid models test sim slowramp crossings montecarlo range range-wake range-bias plots clean
 
 all: seq gmid models layout
 
@@ -76,6 +76,11 @@ range: seq layout
 range-wake: JOBS = 8
 range-wake: seq layout
 	signoff run signoff/parts/range_wake.toml -j $(JOBS)
+
+# core bias, detectors, stability and ripple rows at every corner of the whole range, outside ci
+range-bias: JOBS = 8
+range-bias: seq layout
+	signoff run signoff/parts/range_bias.toml -j $(JOBS)
 
 # datasheet plots from the last sign-off run and the model sweep, outside ci
 plots:
