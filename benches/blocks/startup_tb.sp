@@ -18,10 +18,10 @@ cck CORE_OK 0 5f
 * the same blocks and wire loads as cotbias_analog
 XPNP E1F E1S E2 0 pnp_pair
 XRES R1F R1S E2 R2F R2S 0 res_r1r2
-XA1 VDDA 0 R1S E1S VGP VBN VBP VCP VCN ota_ptat
+XA1 VDDA 0 R1S E1S VGP VBT VBP VCP VCN ota_ptat
 XA2 VDDA 0 R2S E1S VGC VBN VBP VCP VCN ota_ctat
-XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM VBN COPYP COPYC core_mirror
-XBIAS VDDA 0 VBN VBP VCP VCN bias
+XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM VBN COPYP COPYC ICP core_mirror
+XBIAS VDDA 0 VBN VBP VCP VCN ICP VBT bias
 XSUM ISUM VCO TRIM0 TRIM1 TRIM2 TRIM3 0 sum_trim
 XOUT VDDA 0 VGO VCO CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
 XSTART VDDA 0 ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK CLAMP startup
@@ -35,6 +35,8 @@ CWVCN VCN 0 10f
 CWVBN VBN 0 10f
 CWVBP VBP 0 10f
 CWISUM ISUM 0 10f
+CWICP ICP 0 5f
+CWVBT VBT 0 5f
 
 * copies at the decision level, detector inputs at the settled level
 vcopyp COPYP 0 {vdd/2}
