@@ -134,15 +134,17 @@ EN low, or avdd_ok low, holds the sequencer in reset, which parks every analog b
    * - 2
      - bias_en high. Amplifiers, bias and mirrors leave power-down, with the outputs clamped.
    * - 3
-     - startup_en high. The start-up cell kicks VGP and ties VGC, the output gate and VBP to VGP until IP, IC and the ITRIM sense copy are first all present.
+     - startup_en high. The start-up cell kicks VGP, ties VGC and the output gate to VGP and holds VBP at VSS, until IP, IC and the ITRIM sense copy are first all present.
    * - 12
      - clamp_n high. The outputs are released into their loads. The release also opens the ties, if the currents have not yet done so.
    * - 16
      - READY high, provided the synchronised core_ok is high and was high at the two edges before. Otherwise READY waits for core_ok.
 
-The kick ends once the IP copy passes about 0.5 µA, a third to a half of IP at the fast corners, which leaves the amplifiers' bias, itself a copy of IP, short. From the kick until a timer trips, a copy of IC therefore also feeds VBN, the bias reference of both amplifiers. The timer is a 3.6 pF capacitor charged by ISUM/4, and it trips about 5 µs after the kick (8.8 µs after EN with ff devices at 85 °C and 1.62 V, 9.7 µs at ss_cold), well before the clamp release. It is discharged while startup_en is low, and a VDDA dip with EN high leaves it tripped.
+The kick ends once the IP copy passes the detector's start level, a series stack that draws 0.26 to 0.97 µA over the range, so that the tied lines start close to their final values. VBP, the gate of A1's folding sources, is held at VSS while IP, IC or the ITRIM sense copy is absent, at wake-up and after a supply dip. The folding sources then carry more than the tails, and the VBP diode brings VBP up from below. A1's folding sources, the VBP diode and the copy that sets A1's tail are stacks of one pfet_01v8 unit, so each folding source carries 1.4 times A1's whole tail at every corner.
 
-Once IP, IC and the ITRIM sense copy are first all present, or at the latest at the clamp release, a latch (DONE) opens the pre-charge ties and keeps them open until startup_en falls, so that neither a supply dip nor a copy that sits near its sink ties the lines again. The same latch halves the detectors' sinks. core_ok rises once IP, IC and the ITRIM sense copy each carry more than about half their final current before the latch is set, and a quarter after. avdd_ok and core_ok enter the VDDD domain through Schmitt inputs. READY falls at once when EN falls, and at the third CLK edge after core_ok falls. It returns four edges after the first edge that samples core_ok high again (two for the synchroniser, two held), which leaves the 20 pF output gate line two more clock periods to settle after a VDDA dip.
+Once IP, IC and the ITRIM sense copy are first all present, or at the latest at the clamp release, a latch (DONE) opens the pre-charge ties and keeps them open until startup_en falls, so that a supply dip does not tie the lines again. The same latch turns the start level off. From then on each IP or IC detector weighs its copy against an eighth of the current on the copy's own gate line, set by device ratios, plus a floor of 24 to 55 nA that holds the zero-current state low. The copy is 4.96 to 6.88 times its reference over the whole range (detectors bench, ``make range-bias``).
+
+core_ok is asserted when the IP and IC sense copies each carry more than their detectors' references and the ITRIM sense copy carries at least ISUM/4 into 1.2 MΩ over a diode, that is with its drain near 1.2 V, as an output near the top of its range. core_ok therefore says that the core is running with output headroom, not that it has settled. The 1% at READY rests on the clock count, because the gate and bias lines settle well before the 16th edge (wakeup and rampup print each line's settle time). avdd_ok and core_ok enter the VDDD domain through Schmitt inputs. READY falls at once when EN falls, and at the third CLK edge after core_ok falls. It returns four edges after the first edge that samples core_ok high again (two for the synchroniser, two held), which leaves the 20 pF output gate line two more clock periods to settle after a VDDA dip.
 
 Trim
 ~~~~

@@ -151,7 +151,7 @@ A copy of IC feeds VBN from the kick until a timer charged by ISUM/4 trips, so t
 Review of the signed-off macro
 ------------------------------
 
-The macro signed off at commit ccf1087 was read as netlists, logs and waveforms from a clean CI run, with a 100-sample run of the accuracy bench at each locked corner and runs at process, temperature and supply points that CI does not hold. Rows 22 to 27 are the output stage and its neighbours, rebuilt since. Rows 28 and 29 were found while doing so, and rows 36 to 38 when the whole macro was run again on the new stage. Rows 30 to 35 concern the start-up, the wake-up and the VDDA-good mode, and are open.
+The macro signed off at commit ccf1087 was read as netlists, logs and waveforms from a clean CI run, with a 100-sample run of the accuracy bench at each locked corner and runs at process, temperature and supply points that CI does not hold. Rows 22 to 27 are the output stage and its neighbours, rebuilt since. Rows 28 and 29 were found while doing so, and rows 36 to 38 when the whole macro was run again on the new stage. Rows 30 to 35 concern the start-up, the wake-up and the VDDA-good mode. Rows 32 and 34 are still open, and the others are closed by the rows of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -205,13 +205,13 @@ The macro signed off at commit ccf1087 was read as netlists, logs and waveforms 
    * - 30
      - A1's folding sources carry less than its tail, which the wake-up bias boost patches.
      - serious
-     - Open.
-     - not covered yet
+     - Closed by row 39.
+     - see row 39
    * - 31
      - The output gate line settles after READY with ss devices, high resistors, 85 °C and 1.62 V (1.20% from EN, 0.90% from the ramp, on the old output stage).
      - serious
-     - Open. Not rerun on the new output stage.
-     - not covered yet
+     - The wake-up of row 39 settles well inside the count there.
+     - ``make range-wake`` (wakeup and rampup at ss_high_85_162 among the 60 range corners)
    * - 32
      - core_ok's sense copy does not stand for an output at 1.1 V.
      - moderate
@@ -220,8 +220,8 @@ The macro signed off at commit ccf1087 was read as netlists, logs and waveforms 
    * - 33
      - The ramp bench's start mark rests on a microvolt overshoot.
      - moderate
-     - Open.
-     - not covered yet
+     - benches/rampup.sp has a marker source that steps at the instant the ramp source passes 1.62 V, computed from the deck's own ramp parameters, and scripts/post.py times READY from it.
+     - rampup (ready_ramp_time), tests/test_post.py (known answer, missing mark, mark that never steps)
    * - 34
      - READY can rise before VDDA gives the outputs headroom, and a VDDA-good flag now fits.
      - moderate
@@ -230,8 +230,8 @@ The macro signed off at commit ccf1087 was read as netlists, logs and waveforms 
    * - 35
      - The start-up detectors sit near their thresholds with fast NMOS devices, cold, at 1.98 V, and READY chattered. The latch of row 29 stops the chatter in the ripple bench at those corners (0.07% with ff and 0.10% with sf devices), but the factor-of-two margin is not there.
      - serious
-     - Open, partly mended by row 29.
-     - ``make range`` (ripple at ff_high_m40_198 and sf_high_m40_198)
+     - Closed by row 40.
+     - see row 40
    * - 36
      - After a VDDA dip with EN high, READY returned while the outputs still overshot: dip_return_settle read 1.36% at ff_hot and 2.66% with ss devices, −40 °C, 1.98 V and high resistors. The 1.1 V outputs leave saturation in the dip, and on the return the 20 pF output gate line lags VDDA by 18 mV and settles in about 1.1 µs, while the latched ties stay open.
      - serious
@@ -247,3 +247,63 @@ The macro signed off at commit ccf1087 was read as netlists, logs and waveforms 
      - moderate
      - The resistor from the output gate line to the cascode gate line is 60 kΩ instead of 65 kΩ.
      - crossing_ripple_margin in signoff/crossings.toml; ``make range`` with the ripple and headroom benches
+
+Review of the start-up and wake-up over the whole range
+-------------------------------------------------------
+
+The macro at commit 8e7fc20 was read as netlists, CI waveforms and logs, with runs on copies at the whole range's corners. Each row below names the run or row that covers its fix. ``make range-wake`` and ``make range-bias`` run signoff/parts/range_wake.toml and signoff/parts/range_bias.toml, whose rows list the 60 corners of the whole range (tt, ss, ff, sf and fs, each with resistors and capacitors low, nominal and high, −40 and 85 °C, 1.62 and 1.98 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - A 5 µs VDDA ramp with fs devices, −40 °C, 1.62 V and high resistors left the outputs 6.29% below their final current at READY (3.07% with tt devices). With the boost on, A1's tail exceeded its folding sources (1.03 µA each against a 1.605 µA tail at ss_cold, set by the model bin of 13.3 µm devices against an 8 µm diode), both fold nodes collapsed, and VGP crept to its final value with a 4 µs time constant after the boost ended at 13.5 µs.
+     - serious
+     - A1's folding sources are seven stacks of two pfet_01v8 4/20 a side, the same unit as the VBP diode, and A1's tail is set through a copy of five such stacks into the VBN units, so each folding source carries 1.4 times the whole tail by unit count. VBP is held at VSS until IP, IC and ITRIM are present. The boost is removed.
+     - ota (ota_fold_ratio, min 1.3) in signoff/core.toml; crossing_cold_ramp_settle and crossing_ramp_settle_margin in signoff/crossings.toml at tt_high_m40_162 and fs_high_m40_162; ``make range-bias`` (range_fold_ratio); ``make range-wake``
+   * - 40
+     - Every start-up detector weighed its copy against a series stack of 28 nfet_01v8 whose current moved 3.7 : 1 over the range. With ff devices at −40 °C and 1.98 V the sink drew 502 nA against a 712 nA IP copy (ratio 1.42), ISTP fell after DONE and the kick fired again.
+     - serious
+     - Each IP and IC detector compares its copy with an eighth of the current on its own gate line, a half unit into a 4 : 1 nfet_01v8 mirror, plus a floor of 24 to 55 nA from a pfet_01v8 stack that holds the zero-current state low. The old start level is kept only until the currents are first present.
+     - detectors (detector_margin, min 2, 12 samples at each locked corner); ``make range-bias`` (range_detector_margin); ready_enable_falls and ready_ripple_falls (0) at the locked corners and crossing_cold_enable_falls and crossing_cold_ripple_falls at ff_high_m40_198 and sf_high_m40_198
+   * - 41
+     - The ITRIM headroom check weighs the ITRIM sense copy (ITRIM/2) against ISUM/4, so its copy-to-reference ratio is 2(30 + code)/39 at best, 1.5 to 1.7 at the locked corners in the detectors bench.
+     - moderate
+     - Open. The check decides on a voltage (the copy's drain near 1.2 V), and a reference of ISUM/8 would lower its trip point in a VDDA dip. The VDDA-good detector of row 34 is the place for the headroom decision. The ratio is printed as detectors.itrim_ratio.
+     - detectors (itrim_ratio, printed, no row)
+   * - 42
+     - core_ok rises when each copy passes about half its current, so the 1% at READY rests on the fixed clock count.
+     - moderate
+     - core_ok keeps its meaning, and the datasheet states it. The analog settles well inside the count: the gate and bias lines settle within 2 mV by about 12 µs after EN at the locked corners, and READY rises at 15.5 µs.
+     - wakeup and rampup (vgp, vgc, vgo, vbn, vbp, vcp and vcn settle times, settle_err_pct) and the settle margin rows at 0.8% in signoff/cotbias.toml and signoff/crossings.toml
+   * - 43
+     - With fs devices, −40 °C, 1.62 V and low resistors the core mirror's IC source device kept |VDS| 0.296 V against a VDSsat of 0.313 V, because VCP came from a PTAT branch while IC is largest when cold.
+     - serious
+     - VCP comes from a copy of IP + IC into the VCP diode, and the diode is 0.6/8, which lowers VCP and gives the source devices room from the cascodes. A narrower diode (0.6 instead of 0.75 µm) was needed after ``make range-bias`` found 41 mV with ff devices at −40 °C and 1.62 V.
+     - core (core_mirror_headroom, min 50 mV) at the locked corners; ``make range-bias`` (range_core_mirror_headroom)
+   * - 44
+     - A2's tail was 0.42/8 against the 2/8 VBN diode, and read 0.142 µA with fs devices at −40 °C and 0.192 µA with sf devices (0.2 µA meant).
+     - moderate
+     - A2's tail is one 2/8 unit of the VBN diode, which has ten.
+     - bias (a2_tail, 0.17 to 0.23 µA) at the locked corners; ``make range-bias`` (range_a2_tail)
+   * - 45
+     - The power-down row is judged at ff_hot, but fs is this kit's leakiest corner for the lvt PMOS devices (28.7 nA at fs, 85 °C, 1.98 V, low resistors).
+     - moderate
+     - The point is a crossing row.
+     - crossing_powerdown_fs (max 50 nA) in signoff/crossings.toml
+   * - 46
+     - scripts/gmid.py gave the ss tables at −40 °C, ff at 85 °C and the skewed ones at 27 °C without saying so, and ota_ctat.spice put VGC's low at fs, 85 °C, where this kit's sf gives the highest VGC.
+     - minor
+     - Every table row names its temperature, and sf and fs are also swept at −40 and 85 °C. The ota_ctat comment is corrected.
+     - ``make gmid``
+   * - 47
+     - ota_offset_sigma read 0.398 mV against 0.4 mV on 30 samples, whose σ is uncertain by about ±13%. On 100 samples the old A1 read 0.421 mV.
+     - serious
+     - The row is judged on 100 samples. The re-drawn A1 has 1024 µm² input devices and pfet_01v8 folding sources of 1120 µm² a side.
+     - ota_offset_sigma (samples = 100, statistic sigma) in signoff/core.toml

@@ -59,7 +59,7 @@ Symptom
 Cause
    The folding sources were drawn as two 3 µm units each. The kit's models are binned by width, and the narrower units have a higher output conductance.
 Fix
-   The folding sources are drawn whole (6 µm) between dummies. The extracted gain is then 67.2 dB at tt, within 0.1 dB of the schematic, with the input pair and the folding mirror still split.
+   The folding sources are drawn whole (6 µm) between dummies. The extracted gain is then 67.2 dB at tt, within 0.1 dB of the schematic, with the input pair and the folding mirror still split. The folding sources have since become seven stacks of pfet_01v8 4/20 units a side (see "Ramp wake-up with A1's tail above its folding sources"), each unit drawn whole in rows that alternate the two sides.
 
 A1 block bench with its cascodes in triode
 ------------------------------------------
@@ -386,3 +386,43 @@ Attempts
    With the timer below, a 2.6 pF timer capacitor, which ends the boost earlier, gave 0.32% at ff_res_high, and a unit two thirds as wide gave 0.34%, with 0.48% from the VDDA ramp at tt, 1.62 V. Neither was kept.
 Fix
    A whole core unit on VGC (about 1 µA) feeds VBN until a timer trips. Quarter units on VGP and VGC charge 3.6 pF with ISUM/4, and a long inverter ends the boost about 5 µs after the kick (8.8 µs after EN at ff_res_high and 9.7 µs at ss_cold). The timer is reset, and the boost held off, while the start-up is off, and a supply dip leaves the timer high. crossing_enable_settle is 0.18% at ff_res_high and 0.09% at ff_hot_low, ready_enable_settle is 0.020% at tt, 0.086% at ss_cold and 0.007% at ff_hot, and crossing_ramp_settle at ff_res_high fell from 0.79% to 0.06%. Ripple, phase margins and READY timing are unchanged or slightly better. Two figures got worse without reaching a limit. The settle error from the VDDA ramp at tt, 1.62 V rose from 0.15% to 0.36%, because VGP swings by up to 100 mV about its final value while the boost runs. The power-down current at ff_hot rose from 7.28 to 7.55 nA.
+
+Ramp wake-up with A1's tail above its folding sources
+-----------------------------------------------------
+
+Symptom
+   rampup with fs devices, −40 °C, VDDA 1.62 V and high resistors read settle_err_pct 6.29%, with the outputs at 0.81 µA at READY against 0.869 µA final (3.07% with tt devices at the same point).
+Cause
+   A1's folding sources were two stacked 15.5/13.3 devices mirrored from an 8 µm VBP diode, so their current followed the model bin and fell to 1.03 µA each against a 1.605 µA tail at ss_cold. With the wake-up boost on, the tail took both fold nodes down to 0.2 to 0.27 V. When the boost ended at 13.5 µs, VBN dropped and VBP recovered over some 15 µs, and VGP was still 46 mV high at the clamp release.
+Fix
+   The folding sources, the VBP diode and the copy that sets A1's tail are all stacks of one pfet_01v8 4/20 unit, so each folding source carries 1.4 times the whole tail by unit count at every corner. VBP is held at VSS until IP, IC and ITRIM are present, and the diode then brings it up from below. The boost is removed. The same ramps now read 0.03% (``signoff sim signoff/crossings.toml rampup`` at commit bb24bb8).
+
+Start-up kick firing again with ff devices, cold, at 1.98 V
+-----------------------------------------------------------
+
+Symptom
+   In a wakeup at ff devices, −40 °C, 1.98 V and high resistors, ISTP fell at 7.9 µs, after DONE was set, and the kick fired again at 8.32 µs.
+Cause
+   The detector's reference was a stack of 28 long nfet_01v8 with their gates at VDDA, halved after DONE. It drew 502 nA there against a 712 nA IP copy, a ratio of 1.42, while at other corners it drew a quarter of that.
+Fix
+   Each detector compares its copy with an eighth of the current on its own gate line, set by a half unit and a 4 : 1 mirror, plus a floor of a few tens of nanoamperes for the zero-current state. The ratio is 4.96 at the same corner, with one kick.
+
+A1 offset over its row on 100 samples
+-------------------------------------
+
+Symptom
+   ota_offset_sigma, met at 0.398 mV on 30 samples, read 0.421 mV on 100 samples at tt (seed 11) for the A1 of commit 8e7fc20.
+Cause
+   The 30-sample σ is uncertain by about ±13%, and the row had no margin.
+Fix
+   The row is judged on 100 samples. The re-drawn A1 has 1024 µm² input devices and pfet_01v8 folding sources, whose matching constant is 1.8 times better than the lvt device's.
+
+Core mirror source devices short of room with ff devices when cold
+------------------------------------------------------------------
+
+Symptom
+   With VCP from an IP + IC copy into a 0.75/8 diode, the core bench's src_margin_mv read 41.2 mV with ff devices at −40 °C and 1.62 V against the design's 50 mV, and 48 to 49 mV with fs and tt devices, high resistors, at the same temperature and supply (core bench of ``signoff run signoff/parts/range_bias.toml`` at commit bb24bb8).
+Cause
+   The VCP diode at 0.75 µm left the cascodes 375 to 430 mV there but the source devices too little.
+Fix
+   The VCP diode is 0.6/8, which lowers VCP by about 50 mV. On a copy the same corners read 75.8 to 88 mV, with the cascodes at 337 mV or more, and A1's loop gain at fs devices, 85 °C and 1.98 V fell from 59.6 to 57.0 dB.

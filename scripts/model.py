@@ -67,20 +67,21 @@ def block_deck(header, netlist, vdda, vddd, points):
               "vmr1 E1H R1TOP 0", "vr1b R1BOT E2H 0", "vmr2 E1H R2TOP 0"]
 
     # core mirror with ideal loops in place of a1 and a2, and a second copy with vgc off
+    # The first feeds the bias block its ip + ic copy, and vbn gets the two ip copies of the macro.
     # The loops are bounded to the rails, because an unbounded one can settle with its gate far
     # outside them and the sink's node running away.
-    lines += ["xcore VDDA VGP VGC VCP E1M R1M R2M ISUMM VBNH ISTH ISTH core_mirror",
+    lines += ["xcore VDDA VGP VGC VCP E1M R1M R2M ISUMM VBNH ISTH ISTH ICP core_mirror",
               "vme1 E1M E1H 0",
               "fip R1M 0 vmr1 1", f"bgp VGP 0 V = {gate_loop('R1M')}",
               "fic R2M 0 vmr2 1", f"bgc VGC 0 V = {gate_loop('R2M')}",
               "vmsum ISUMM ISUMH 0", "esum ISUMH 0 IS8 0 1",
-              "xcorep VDDA VGPP VDDA VCP E1H R1P E1H ISUMP VBNH ISTH ISTH core_mirror",
+              "xcorep VDDA VGPP VDDA VCP E1H R1P E1H ISUMP VBNH ISTH ISTH ISTH core_mirror",
               "fipp R1P 0 vmr1 1", f"bgpp VGPP 0 V = {gate_loop('R1P')}",
               "vmsump ISUMP ISUMH 0", "ebn VBNH 0 VBN 0 1",
-              "fbias 0 VBN vmr1 1", "xbias VDDA 0 VBN VBP VCP VCN bias"]
+              "fbias 0 VBN vmr1 2", "xbias VDDA 0 VBN VBP VCP VCN ICP VBT bias"]
 
     # a1 and a2 each in a unity loop around its output's operating point
-    lines += ["xa1 VDDA 0 INP1 E1H A1OUT VBN VBP VCP VCN ota_ptat", "ea1 INP1 E1H A1OUT VGP -1",
+    lines += ["xa1 VDDA 0 INP1 E1H A1OUT VBT VBP VCP VCN ota_ptat", "ea1 INP1 E1H A1OUT VGP -1",
               "xa2 VDDA 0 INP2 E1H A2OUT VBN VBP VCP VCN ota_ctat", "ea2 INP2 E1H A2OUT VGC -1"]
 
     # trim dac at code 0, each bit alone and code 15, each fed with the core's isum at the output diode's voltage
