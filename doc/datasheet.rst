@@ -393,7 +393,7 @@ The stock OpenROAD flow takes the RTL through placement and routing on sky130hd 
 Layout
 ------
 
-The PNP pair, R1 and R2 and A1 are drawn by layout/core.py (gdstk). Q1 and Q2 sit side by side with dummies. R1 and R2 are interleaved unit segments of one res_high_po array with dummies at both ends, and A1's input pair is common-centroid. Each cell is clean in Magic's DRC and the kit's KLayout deck and matches its schematic in netgen (``signoff run signoff/core.toml``). The other analog blocks are not drawn.
+The PNP pair, R1 and R2 and A1 are drawn by layout/core.py (gdstk). Q1 and Q2 sit side by side with dummies. R1 and R2 are interleaved unit segments of one res_high_po array with dummies at both ends, and A1's input pair is common-centroid. A1's folding sources are seven stacks of two 4/20 units a side, in rows where the two sides alternate and swap between the rows of a stack, so both share a centroid. Each cell is clean in Magic's DRC and the kit's KLayout deck and matches its schematic in netgen (``signoff run signoff/core.toml``). The cells measure 41.4 × 26.3 µm (pnp_pair, 1,089 µm²), 81.7 × 120.8 µm (res_r1r2, 9,869 µm²) and 224.7 × 158.1 µm (ota_ptat, 35,525 µm², from 25,245 µm² before the folding sources grew). The other analog blocks are not drawn.
 
 .. figure:: layout.png
 
@@ -402,10 +402,12 @@ The PNP pair, R1 and R2 and A1 are drawn by layout/core.py (gdstk). Q1 and Q2 si
 Known limits
 ------------
 
-Over the whole range (``make range`` with the ripple and headroom benches, and ``make crossings``, see the README) every row that ran was met. The margins that are thinnest:
+Over the whole range the wake-up rows were met at every one of the 60 corners at commit bb24bb8 (``make range-wake``, see the README), one device before the signed-off circuit. The margins that are thinnest or not yet shown:
 
-- Ripple on the outputs at 1.1 V is 0.393% with fs devices, low resistors, 85 °C and VDDA 1.62 V, against the limit of 0.5% and the design's own 0.4%. At the 1.57 V trough the output cascodes there sit within 7 mV of their VDSsat, and with high resistors 6.6 mV inside it.
-- The code 8 error is 17.8% with ss devices, low resistors, −40 °C and 1.62 V (function_corners, limit 20%), and the untrimmed error of a Monte Carlo sample reached 21.4% at ff_hot. The resistors alone move code 8 by about −12% and +20%, and the trim span is −20.7% to +18.1%, so the unit count trades the code 8 error at low resistors against the code margin at high resistors.
-- The stability bench was run at the locked and crossing corners only, not over the whole range.
-- A 100-sample accuracy row is run by ``make montecarlo`` outside CI, not by CI (see the README).
-- The start-up detectors' margin over every corner, A1's folding current and the output gate line's settling with ss devices, high resistors, 85 °C and 1.62 V are open items of the design review (rows 30 to 35).
+- The settle error at READY is 0.517% from EN with fs devices, low resistors, 85 °C and 1.62 V, against the limit of 1% and the design's own 0.8%.
+- The ITRIM headroom check's copy is only 1.5 to 1.7 times its reference (detectors bench, design review row 41), against the factor of two that the IP and IC detectors keep.
+- The core mirror's headroom, A1's folding ratio, A2's tail, the detectors, stability and ripple over the whole range were not run again after the VCP diode change of commit 9547deb (``make range-bias``). A1's DC loop gain there is 57 dB with fs devices at 85 °C and 1.98 V in a run on a copy.
+- Ripple on the outputs at 1.1 V was 0.393% with fs devices, low resistors, 85 °C and VDDA 1.62 V over the range before the bias changes, against the limit of 0.5% and the design's own 0.4%. CI holds that point (crossing_ripple_margin).
+- The code 8 error is up to 17.8% with ss devices, low resistors, −40 °C and 1.62 V (function_corners, limit 20%), because the resistors alone move code 8 by about −12% and +20%.
+- A 100-sample accuracy row is run by ``make montecarlo`` outside CI, not by CI, and was last run before the bias changes (see the README).
+- READY can rise before VDDA gives outputs at 1.1 V their headroom on a slow VDDA ramp (design review rows 32 and 34).

@@ -14,7 +14,7 @@ Cotbias is a power-gated bias macro for a SKY130 microcontroller. It sources fou
    E1 (Kelvin) -> ota_ptat (A1) -- VGP --> core_mirror
    E1 (Kelvin) -> ota_ctat (A2) -- VGC --> core_mirror -- IC --> R2
  core_mirror -- IP + IC = ISUM --> sum_trim (TRIM[3:0]) -- ITRIM --> out_mirror --> OUT[3:0]
- core_mirror -- IP copy --> bias --> amplifier tails and cascode gates
+ core_mirror -- IP and IP + IC copies --> bias --> amplifier tails and cascode gates
 ```
 
 ## Results
@@ -93,9 +93,15 @@ Every target is met: worst and mean + 3σ of the trimmed error at most 4% at eve
 
 function_typical, a tt row, reads as missed at the crossings whose code 8 current is off by more than 5%; it does not apply there. Supply current there was at most 33.1 µA (sf_hot_low) and power-down current 28 nA with fs devices at 85 °C (the row is judged at ff_hot). The two dip misses were mended in commit 3797563, where READY returns only once core_ok has held for two more edges: `signoff sim signoff/parts/crossings.toml vdda_dip wakeup --corner ss_cold_high,fs_hot_low` then gave dip_return_settle 0.12% and 0.32%, with READY still at 15.5 µs. The fs ripple above the design's own 0.4% led to the 60 kΩ resistor of the same commit: 0.393% at fs_hot_low and 0.323% at ff_hot_low on a copy with it (`signoff sim signoff/parts/crossings.toml ripple`). The crossing cases that CI holds are in signoff/crossings.toml: ripple at tt, ff and both skewed corners at 1.62 V against the limit and against the design's 0.4%, and the settle errors where they were nearest their limit, and the error at READY's return after a dip at ss_cold_high and fs_hot_low.
 
+Five more crossing corners hold the start-up and wake-up cases of the design review's rows 39 to 45, with rows in signoff/crossings.toml: the VDDA ramp with tt and fs devices at −40 °C, 1.62 V and high resistors (tt_high_m40_162, fs_high_m40_162), the wake-up, READY falls, ripple and both phase margins with ff and sf devices at −40 °C, 1.98 V and high resistors (ff_high_m40_198, sf_high_m40_198), and power-down with fs devices at 85 °C, 1.98 V and low resistors (fs_low_85_198). Every settle figure also has a row of the design's own at 0.8% at each locked and crossing corner where it is held.
+
 ## Whole range
 
-`make range RANGE_BENCHES="ripple headroom" JOBS=8` ran at commit 3797563 on 2026-12-23 (extracted core, 120 runs at the 60 corners of signoff/parts/range_corners.toml: tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V; every run finished and met every row). supply_ripple was at most 0.393%, on the outputs at 1.1 V with fs devices, low resistors, 85 °C and 1.62 V, against the limit of 0.5% and the design's own 0.4%; the outputs at 0.3 V were at most 0.225% (sf, low resistors, −40 °C, 1.62 V). That includes ff and sf devices at −40 °C, 1.98 V and high resistors, where the start-up chattered on the old start-up cell. The headroom bench (benches/blocks/out_tb.sp: out_mirror and sum_trim with ISUM at 1.6, 2.0 and 2.4 µA, code 8, VDDA 50 mV below the corner's supply, outputs at 1.1 V) gave the source devices at least 50 mV above their VDSsat (ss, low resistors, 85 °C, 1.62 V), the trim DAC's cascode at least 310 mV (sf, −40 °C, 1.62 V), and the output gate line at least 0.65 V (sf, −40 °C, 1.62 V). The output cascodes dip to 6.6 mV below their VDSsat with fs devices, high resistors, 85 °C and 1.62 V at the trough, where ripple still read 0.39% or less. The run printed the DAC margin's greatest value as 1000 mV, the bench's starting value at the time; its least is unaffected, and the bench now starts from 1e9. The stability bench was not run over the range; A2's loop gain was at least 64.2 dB at the locked and crossing corners.
+`make range-wake` runs `signoff run signoff/parts/range_wake.toml`, whose rows hold the wakeup and rampup benches at the 60 corners of signoff/parts/range_corners.toml (tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V). The run of 2026-12-23 at commit bb24bb8 (extracted core, 120 runs, 35 min on 6 jobs) gave SIGNOFF PASS. READY rose 15.5 µs after EN and 13.0 to 14.0 µs after the ramp's 1.62 V mark at every corner, the settle error at READY was at most 0.517% from EN (fs, low resistors, 85 °C, 1.62 V) and 0.285% from the ramp (fs, high resistors, 85 °C, 1.62 V), and READY never fell after its first rise. That commit differs from the signed-off circuit in one device, the VCP diode, which is 0.6 µm wide instead of 0.75 µm in the later commit 9547deb, and the run was not repeated on it.
+
+`make range-bias` runs `signoff run signoff/parts/range_bias.toml` with the block benches (A1's folding ratio, the core mirror's headroom, A2's tail, the start-up detectors), the stability bench and the ripple bench at the same 60 corners. A run at commit bb24bb8 was stopped before its ripple runs finished. Its block benches had finished at every corner: the folding sources carried 1.41 times A1's tail (1.407 to 1.413), A2's tail read 0.194 to 0.197 µA, A1's block gain was 68.7 dB at least (fs, 85 °C, 1.98 V), and the core mirror's source devices kept only 41.2 mV above their VDSsat with ff devices at −40 °C and 1.62 V, which led to the narrower VCP diode (doc/failures.rst). The detectors bench of that run failed at every corner, because its deck still had the bias block's old ports, and the deck was mended in commit e2b8886. The stability runs were not read.
+
+The earlier `make range RANGE_BENCHES="ripple headroom" JOBS=8` run of commit 3797563, before the bias changes, gave supply_ripple at most 0.393% (fs, low resistors, 85 °C, 1.62 V) over the 60 corners, and the output stack's headroom bench (benches/blocks/out_tb.sp) gave the output source devices at least 50 mV above their VDSsat and the output cascodes 6.6 mV below theirs at the ripple trough with fs devices, high resistors, 85 °C and 1.62 V. Neither has been run again on the new bias.
 
 ## Pins and operating conditions
 
@@ -132,6 +138,6 @@ Run the tests and the sign-off, as CI does:
 
     .ci/run
 
-`make gmid` writes the gm/ID tables that the device comments cite to build/gmid/. `make slowramp` ramps VDDA over 1 ms with EN high through the whole macro at each corner and records the VDDA at which READY rises. It runs outside CI. `make crossings` runs every macro bench at the seven crossing corners and writes build/crossings/results.txt, also outside CI. `make montecarlo` runs the accuracy bench with 100 samples at each locked corner (SAMPLES, SEED and MC_CORNERS change that) and prints each target as met or missed. `make range` runs chosen benches (RANGE_BENCHES, by default ripple and stability; headroom is the output stack's block bench) at the 60 corners of signoff/parts/range_corners.toml, which scripts/range_corners.py generates, and writes build/range/summary.txt with the worst of each figure. Both run outside CI. `make layout` draws the core into build/layout/, and `make layout-png` renders doc/layout.png.
+`make gmid` writes the gm/ID tables that the device comments cite to build/gmid/. `make slowramp` ramps VDDA over 1 ms with EN high through the whole macro at each corner and records the VDDA at which READY rises. It runs outside CI. `make crossings` runs every macro bench at the twelve crossing corners and writes build/crossings/results.txt, also outside CI. `make range-wake` and `make range-bias` run `signoff run` on signoff/parts/range_wake.toml and signoff/parts/range_bias.toml, whose rows hold the wake-up, the core bias, the start-up detectors, stability and ripple at the 60 corners of the whole range, outside CI. `make montecarlo` runs the accuracy bench with 100 samples at each locked corner (SAMPLES, SEED and MC_CORNERS change that) and prints each target as met or missed. `make range` runs chosen benches (RANGE_BENCHES, by default ripple and stability; headroom is the output stack's block bench) at the 60 corners of signoff/parts/range_corners.toml, which scripts/range_corners.py generates, and writes build/range/summary.txt with the worst of each figure. Both run outside CI. `make layout` draws the core into build/layout/, and `make layout-png` renders doc/layout.png.
 
 `make modelsweep` fits the model at tt and sweeps every trim code over −40 to 85 °C and 1.62, 1.8 and 1.98 V on it, into build/modelsweep/trim.csv (current, step and drift for each code) and grid.csv. `make seqflow` takes the sequencer through the stock flow into build/seqflow/ and renders doc/seqflow.png. `make plots` draws the datasheet's plots from the last sign-off run and the model sweep. The three run outside CI.
