@@ -154,7 +154,7 @@ Each output current is half of (30 + code)/39 of ISUM. A step is 2.2 to 3.2% of 
 Supply events
 ~~~~~~~~~~~~~
 
-core_ok needs the ITRIM sense copy to carry its share of current into 1.2 MΩ, as an output near the top of its range does. On a VDDA dip to 1.05 V for 10 µs with EN high, READY falls 4.4 to 4.5 µs after the dip starts and rises again 4.5 to 6.6 µs after VDDA is back, with every output within 0.3% of its current before the dip (``signoff sim signoff/cotbias.toml vdda_dip`` at commit 3797563, locked corners). READY is no supply monitor: a shallower dip can leave READY high over outputs at 1.1 V without headroom.
+core_ok needs the ITRIM sense copy to carry its share of current into 1.2 MΩ, as an output near the top of its range does. On a VDDA dip to 1.05 V for 10 µs with EN high, READY is low for 14 to 16 µs and rises again with every output within 0.45% of its current before the dip (vdda_dip bench in the CI run of commit c130ce0, locked corners). While a current is absent the start-up holds VBP at VSS again, and the detectors' references follow their own gate lines down, so a real loss of the core restarts it. READY is no supply monitor: a shallower dip can leave READY high over outputs at 1.1 V without headroom.
 
 On a 1 ms VDDA ramp with EN high, READY rose at VDDA = 1.32 V at tt, 1.31 V at ss and 1.36 V at ff on the old output stage (``make slowramp`` at commit 0b6fca1, not run again since), below the 1.5 V that outputs at 1.1 V need. This is why the ramp condition above applies.
 
@@ -189,7 +189,7 @@ Each line names the run that gives it. The lines add linearly to 3.3%, against 3
 Electrical characteristics
 --------------------------
 
-Figures in this table are from ``signoff run signoff/cotbias.toml`` at commit 6b6537f, on the old output stage, and have not yet been redrawn from the new one. The figures of the current circuit, from the CI run of commit 045113c, are in the README's Results table. Typ is the tt corner (1.8 V, 27 °C). Min and Max are the worst over tt, ss_cold (1.62 V, −40 °C, resistors and capacitors high) and ff_hot (1.98 V, 85 °C, resistors and capacitors low), and over the mismatch samples where a row has them. Conditions not stated are the corner's supply and temperature, trim code 8 and outputs at 0.3 and 1.1 V. "Extracted core" means pnp_pair, res_r1r2 and ota_ptat from their C-only extraction, with the other blocks and the sequencer from their netlists, estimated wire loads included. The specification's limits are in signoff/cotbias.limits.toml.
+The wake-up and supply-dip rows of this table are from the CI run of commit c130ce0 (``signoff run signoff/cotbias.toml``). The other rows are from ``signoff run signoff/cotbias.toml`` at commit 6b6537f, on the old output stage and the old bias, and have not yet been redrawn. The figures of the current circuit for every row are in the README's Results table. Typ is the tt corner (1.8 V, 27 °C). Min and Max are the worst over tt, ss_cold (1.62 V, −40 °C, resistors and capacitors high) and ff_hot (1.98 V, 85 °C, resistors and capacitors low), and over the mismatch samples where a row has them. Conditions not stated are the corner's supply and temperature, trim code 8 and outputs at 0.3 and 1.1 V. "Extracted core" means pnp_pair, res_r1r2 and ota_ptat from their C-only extraction, with the other blocks and the sequencer from their netlists, estimated wire loads included. The specification's limits are in signoff/cotbias.limits.toml.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +247,8 @@ Figures in this table are from ``signoff run signoff/cotbias.toml`` at commit 6b
    * - Output error at READY, from EN
      -
      -
-     - 0.02
-     - 0.09
+     - 0.008
+     - 0.027
      - %
      - extracted core
    * - VDDA at 1.62 V to READY rising
@@ -261,8 +261,8 @@ Figures in this table are from ``signoff run signoff/cotbias.toml`` at commit 6b
    * - Output error at READY, from the VDDA ramp
      -
      -
-     - 0.09
-     - 0.24
+     - 0.001
+     - 0.046
      - %
      - extracted core
    * - Least output current after a 1 ms VDDA ramp
@@ -302,16 +302,16 @@ Figures in this table are from ``signoff run signoff/cotbias.toml`` at commit 6b
      - extracted core
    * - READY low time, VDDA dip to 1.05 V for 10 µs
      - EN high
-     - 12
-     - 12
+     - 14
+     - 14
      -
      - µs
      - extracted core
    * - Output error when READY rises after the dip
      - against the current before the dip
      -
-     - 0.40
-     - 0.79
+     - 0.25
+     - 0.44
      - %
      - extracted core
    * - Model against the transistors, −40 to 85 °C
@@ -339,7 +339,7 @@ Figures in this table are from ``signoff run signoff/cotbias.toml`` at commit 6b
 Typical curves
 --------------
 
-The plots are drawn by scripts/plots.py from the run folders of ``signoff sim signoff/cotbias.toml model wakeup ripple`` at commit 3797563 (extracted core, the circuit of the sign-off run above) and from the model sweep of that run's tt fit (scripts/model_sweep.py).
+The temperature, wake-up and ripple plots are drawn by scripts/plots.py from the run folders of the CI run of commit c130ce0 (``signoff run signoff/cotbias.toml``, extracted core). The trim plot is from the model sweep of the tt fit at commit 3797563 (scripts/model_sweep.py) and was not redrawn, because the trim DAC did not change.
 
 .. figure:: temperature.png
 

@@ -19,34 +19,37 @@ Cotbias is a power-gated bias macro for a SKY130 microcontroller. It sources fou
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-23 at commit 045113c (exit 0 in 29 min 28 s on 8 cores; signoff/core.toml, signoff/cotbias.toml and signoff/crossings.toml each SIGNOFF PASS, pending list empty), at the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). Every analog row simulates the drawn core (pnp_pair, res_r1r2 and ota_ptat) from its C-only extraction with the other blocks as schematics and estimated wire loads; signoff marks such rows "met on the schematic", because not every block is drawn. Accuracy rows hold 12 mismatch samples a corner. Only SIGNOFF PASS is signed off.
+The figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-23 at commit c130ce0 (8 cores; the later commits change only the README and the datasheet), at the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). signoff/core.toml and signoff/cotbias.toml were SIGNOFF PASS in that run, and the crossings are in the Crossings section. Every analog row simulates the drawn core (pnp_pair, res_r1r2 and ota_ptat) from its C-only extraction with the other blocks as schematics and estimated wire loads; signoff marks such rows "met on the schematic", because not every block is drawn. Accuracy rows hold 12 mismatch samples a corner. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst over the corners | Met |
 |---|---|---|---|
-| function_typical, error at code 8, tt | 5% | 0.106% | yes |
+| function_typical, error at code 8, tt | 5% | 0.073% | yes |
 | function_corners, error at code 8 | 20% | 15.1% (ff_hot) | yes |
-| accuracy_trimmed | 5% | 3.23% (ff_hot sample 6), 2.37% at tt, 2.34% at ss_cold | yes |
-| untrimmed_spread (reported) | | 17.8% | |
-| supply_ripple | 0.5% | 0.174% (ss_cold) | yes |
+| accuracy_trimmed | 5% | 2.62% (tt sample 1) | yes |
+| untrimmed_spread (reported) | | 19.1% | |
+| supply_ripple | 0.5% | 0.198% (ss_cold) | yes |
 | ready_enable_time | 20 µs | 15.5 µs | yes |
-| ready_enable_settle | 1% | 0.123% (ss_cold) | yes |
+| ready_enable_settle, and the design's 0.8% | 1% | 0.027% (ff_hot) | yes |
 | ready_ramp_time | 20 µs | 14.0 µs | yes |
-| ready_ramp_settle | 1% | 0.181% (ss_cold) | yes |
-| startup_slow_ramp | ≥ 0.75 µA | 0.884 µA (ss_cold) | yes |
-| powerdown_current, ff_hot | 50 nA | 8.96 nA | yes |
-| supply_current, tt | 40 µA | 26.4 µA | yes |
-| pm_ptat | ≥ 50° | 61.7° (tt) | yes |
-| pm_ctat | ≥ 50° | 74.7° (tt) | yes |
-| model_agreement, tt | 1% | 0.160% | yes |
-| drift_box (model, stretch) | 100 ppm/°C | 73.1 ppm/°C (ss_cold), 60 at tt, 56 at ff_hot | yes |
+| ready_ramp_settle, and the design's 0.8% | 1% | 0.046% (ff_hot) | yes |
+| startup_slow_ramp | ≥ 0.75 µA | 0.883 µA (ss_cold) | yes |
+| powerdown_current, ff_hot | 50 nA | 9.65 nA | yes |
+| supply_current, tt | 40 µA | 39.0 µA | yes |
+| pm_ptat | ≥ 50° | 79.3° (ff_hot) | yes |
+| pm_ctat | ≥ 50° | 70.1° (ss_cold) | yes |
+| model_agreement, tt | 1% | 0.178% | yes |
+| drift_box (model, stretch) | 100 ppm/°C | 67.8 ppm/°C (ss_cold), 56 at tt | yes |
 | logic_bench, logic_reset | 0 | 0 | yes |
 | flow_setup_slack, flow_hold_slack | ≥ 0 ns | 797.5 ns, 0.16 ns | yes |
 | flow_violations | 0 | 0 | yes |
-| dip_ready_falls (own row) | ≥ 1 µs | 14 µs (tt, ff_hot) | yes |
-| dip_return_settle (own row) | 1% | 0.272% (ff_hot) | yes |
-| crossing_ripple, crossing_ripple_margin | 0.5%, 0.4% | 0.393% (fs_hot_low) | yes |
-| crossing_enable_settle, crossing_ramp_settle | 1% | 0.109% (ss_cold_high), 0.088% (ff_res_high) | yes |
-| crossing_dip_return | 1% | 0.318% (fs_hot_low) | yes |
+| dip_ready_falls (own row) | ≥ 1 µs | 14 µs (tt) | yes |
+| dip_return_settle (own row), and the design's 0.8% | 1% | 0.442% (ss_cold) | yes |
+| ready_enable_falls, ready_ripple_falls (own rows) | 0 | 0 | yes |
+| detector_margin (own row), 12 samples a corner | ≥ 2 | 5.92 | yes |
+| core_mirror_headroom (own row) | ≥ 50 mV | 94.1 mV (ss_cold) | yes |
+| a2_tail (own row) | 0.17 to 0.23 µA | 0.196 µA | yes |
+
+The supply current grew from 26.4 to 39.0 µA at tt with A1's larger folding current and the bias block's stacked references (VBP's diode alone carries 5.6 µA), and keeps only 2.4% of margin to its limit.
 
 The accuracy bench trims at 27 °C and 1.8 V, then reads −40, −10, 27, 55 and 85 °C at 1.62 and 1.98 V with the outputs at 0.3 and 1.1 V. The chosen codes and the per-output spread over 100 samples a corner are in the Monte Carlo section below; no sample reached the end of the span. The stretch row drift_box is now met at every locked corner.
 
@@ -58,11 +61,14 @@ The drawn core is judged in its own configuration, `signoff run signoff/core.tom
 |---|---|---|---|
 | pnp_pair | pnp_dvbe, ΔVBE at 7:1 over VT·ln 7 | 1.0 to 1.035 | 1.019 |
 | res_r1r2 | res_ratio, R2/R1 | 13.93 to 14.07 | 14.000 |
-| ota_ptat | ota_offset, systematic | ±0.4 mV | −0.053 mV |
-| ota_ptat | ota_gain, DC | ≥ 70 dB | 76.2 dB |
-| ota_ptat | ota_offset_sigma, 30 samples at tt | 0.4 mV | 0.398 mV |
+| ota_ptat | ota_offset, systematic | ±0.4 mV | −0.044 mV |
+| ota_ptat | ota_gain, DC | ≥ 70 dB | 73.6 dB |
+| ota_ptat | ota_fold_ratio, folding source over the whole tail | ≥ 1.3 | 1.406 |
+| ota_ptat | ota_offset_sigma, 100 samples at tt | 0.4 mV | 0.362 mV |
 
 ## Monte Carlo
+
+The run below was made before the bias and start-up changes of this release and has not been repeated on them. CI's 12-sample accuracy row holds on the new circuit (Results).
 
 `make montecarlo` runs the accuracy bench with 100 mismatch samples at each locked corner (seed 7, samples 70001 to 70100) and writes build/montecarlo/summary.txt and samples.csv. The run of 2026-12-23 at commit 3797563 (extracted core, 54.5 min on 8 cores, 300 of 300 samples ran) gave these figures. dev is each output's deviation from the mean of the four at 27 °C, pooled over the four outputs.
 
