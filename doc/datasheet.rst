@@ -404,6 +404,7 @@ Known limits
 
 Over the whole range the wake-up rows were met at every one of the 60 corners at commit bb24bb8 (``make range-wake``, see the README), one device before the signed-off circuit. The margins that are thinnest or not yet shown:
 
+- After a VDDA dip to 1.05 V with ss devices, −40 °C, 1.98 V and high resistors, READY returns with an output 1.18% off its current before the dip (crossing_dip_return, listed as unmet in signoff/pending).
 - The settle error at READY is 0.517% from EN with fs devices, low resistors, 85 °C and 1.62 V, against the limit of 1% and the design's own 0.8%.
 - The ITRIM headroom check's copy is only 1.5 to 1.7 times its reference (detectors bench, design review row 41), against the factor of two that the IP and IC detectors keep.
 - The core mirror's headroom, A1's folding ratio, A2's tail, the detectors, stability and ripple over the whole range were not run again after the VCP diode change of commit 9547deb (``make range-bias``). A1's DC loop gain there is 57 dB with fs devices at 85 °C and 1.98 V in a run on a copy.

@@ -307,3 +307,8 @@ The macro at commit 8e7fc20 was read as netlists, CI waveforms and logs, with ru
      - serious
      - The row is judged on 100 samples. The re-drawn A1 has 1024 µm² input devices and pfet_01v8 folding sources of 1120 µm² a side.
      - ota_offset_sigma (samples = 100, statistic sigma) in signoff/core.toml
+   * - 48
+     - After a VDDA dip to 1.05 V for 10 µs with ss devices, −40 °C, 1.98 V and high resistors, READY returned with an output 1.18% off its current before the dip (0.12% before the bias changes of rows 39 and 43).
+     - serious
+     - Open. Found by the CI run of commit c130ce0 and listed in signoff/pending. Not yet attempted.
+     - crossing_dip_return and crossing_dip_return_margin in signoff/crossings.toml (ss_cold_high, fs_hot_low)

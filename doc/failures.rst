@@ -426,3 +426,13 @@ Cause
    The VCP diode at 0.75 µm left the cascodes 375 to 430 mV there but the source devices too little.
 Fix
    The VCP diode is 0.6/8, which lowers VCP by about 50 mV. On a copy the same corners read 75.8 to 88 mV, with the cascodes at 337 mV or more, and A1's loop gain at fs devices, 85 °C and 1.98 V fell from 59.6 to 57.0 dB.
+
+Dip return late with ss devices, cold, at 1.98 V
+------------------------------------------------
+
+Symptom
+   crossing_dip_return read 1.18% at ss_cold_high (ss devices, −40 °C, 1.98 V, high resistors) in the CI run of commit c130ce0, against the project's own 1% and the design's 0.8%. It was 0.12% before the bias changes, and fs_hot_low reads 0.16%.
+Cause
+   Not yet analysed. The bias changes of this release hold VBP at VSS again while a current is absent after the dip, and the wake-up boost is gone.
+Status
+   Open, listed in signoff/pending. Not attempted.

@@ -101,6 +101,8 @@ function_typical, a tt row, reads as missed at the crossings whose code 8 curren
 
 Five more crossing corners hold the start-up and wake-up cases of the design review's rows 39 to 45, with rows in signoff/crossings.toml: the VDDA ramp with tt and fs devices at −40 °C, 1.62 V and high resistors (tt_high_m40_162, fs_high_m40_162), the wake-up, READY falls, ripple and both phase margins with ff and sf devices at −40 °C, 1.98 V and high resistors (ff_high_m40_198, sf_high_m40_198), and power-down with fs devices at 85 °C, 1.98 V and low resistors (fs_low_85_198). Every settle figure also has a row of the design's own at 0.8% at each locked and crossing corner where it is held.
 
+In the CI run of commit c130ce0, signoff/crossings.toml met 14 of its 16 rows: ripple at most 0.388% (fs_hot_low, against 0.5% and the design's 0.4%), the settle error at most 0.158% from EN (ff_res_high) and 0.191% from the ramp (ff_res_high), 0.033% from the ramp at tt_high_m40_162 and fs_high_m40_162, no READY fall at ff_high_m40_198 and sf_high_m40_198, phase margins of at least 80.0° and 69.8° there, and 29.5 nA in power-down at fs_low_85_198. The return after a VDDA dip missed at ss_cold_high with 1.18% (limit 1%, the design's 0.8%), and both rows stand in signoff/pending.
+
 ## Whole range
 
 `make range-wake` runs `signoff run signoff/parts/range_wake.toml`, whose rows hold the wakeup and rampup benches at the 60 corners of signoff/parts/range_corners.toml (tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V). The run of 2026-12-23 at commit bb24bb8 (extracted core, 120 runs, 35 min on 6 jobs) gave SIGNOFF PASS. READY rose 15.5 µs after EN and 13.0 to 14.0 µs after the ramp's 1.62 V mark at every corner, the settle error at READY was at most 0.517% from EN (fs, low resistors, 85 °C, 1.62 V) and 0.285% from the ramp (fs, high resistors, 85 °C, 1.62 V), and READY never fell after its first rise. That commit differs from the signed-off circuit in one device, the VCP diode, which is 0.6 µm wide instead of 0.75 µm in the later commit 9547deb, and the run was not repeated on it.
