@@ -45,8 +45,8 @@ XMBR2 NR MIR NRM VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 p
 
 * compensation and vgp decoupling
 * dominant pole at the output, taken to vdda so that the gate line follows the supply
-* 7.2 pF holds the crossover near 125 kHz at tt against the pair's gate capacitance on r1's top,
-* and is well over 400 times the line's capacitance to vss
-XCC OUT VDDA sky130_fd_pr__cap_mim_m3_1 w=66 l=66
+* 4.2 pF puts the crossover near 165 kHz at tt with 72 degrees of margin. At 8.7 pF the loop took
+* so long to recover from a supply dip that the error at READY's return reached 1.18% (ss_cold_high).
+XCC OUT VDDA sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 
 .ends ota_ptat
