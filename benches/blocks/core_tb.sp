@@ -49,6 +49,8 @@ let src_xb1 = 1e3*(abs(@m.xdut.xcore.xb1.xms.msky130_fd_pr__pfet_01v8_lvt[vds]) 
 let cas_xb1 = 1e3*(abs(@m.xdut.xcore.xb1.xmc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xb1.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let src_xb2 = 1e3*(abs(@m.xdut.xcore.xb2.xms.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xb2.xms.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let cas_xb2 = 1e3*(abs(@m.xdut.xcore.xb2.xmc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xb2.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let src_xb4 = 1e3*(abs(@m.xdut.xcore.xb4.xms.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xb4.xms.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let cas_xb4 = 1e3*(abs(@m.xdut.xcore.xb4.xmc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xb4.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let src_margin_mv = src_xp1
 if src_xp2 < src_margin_mv
   let src_margin_mv = src_xp2
@@ -89,6 +91,9 @@ end
 if src_xb2 < src_margin_mv
   let src_margin_mv = src_xb2
 end
+if src_xb4 < src_margin_mv
+  let src_margin_mv = src_xb4
+end
 let cas_margin_mv = cas_xp1
 if cas_xp2 < cas_margin_mv
   let cas_margin_mv = cas_xp2
@@ -128,6 +133,9 @@ if cas_xb1 < cas_margin_mv
 end
 if cas_xb2 < cas_margin_mv
   let cas_margin_mv = cas_xb2
+end
+if cas_xb4 < cas_margin_mv
+  let cas_margin_mv = cas_xb4
 end
 let ic_ua = 1e6*abs(@m.xdut.xcore.xc1.xms.msky130_fd_pr__pfet_01v8_lvt[id])
 let vcp_v = v(xdut.VCP)
