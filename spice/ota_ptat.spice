@@ -3,7 +3,7 @@
 
 * offset budget at tt, sigma of each share referred to the input
 * pair 0.24 mV, folding sources about 0.2 mV, folding mirror under 0.1 mV; the extracted cell
-* reads 0.34 mV over 100 samples
+* reads 0.34 to 0.36 mV over 100 samples
 
 * tail, 2 ua
 * ten units of the bias block's tail diode (2/8 nfet_01v8 at 0.2 uA), which a copy of vbp feeds
