@@ -275,8 +275,8 @@ The macro at commit 8e7fc20 was read as netlists, CI waveforms and logs, with ru
    * - 41
      - The ITRIM headroom check weighs the ITRIM sense copy (ITRIM/2) against ISUM/4, so its copy-to-reference ratio is 2(30 + code)/39 at best, 1.5 to 1.7 at the locked corners in the detectors bench.
      - moderate
-     - Open. The check decides on a voltage (the copy's drain near 1.2 V), and a reference of ISUM/8 would lower its trip point in a VDDA dip. The VDDA-good detector of row 34 is the place for the headroom decision. The ratio is printed as detectors.itrim_ratio.
-     - detectors (itrim_ratio, printed, no row)
+     - Open, listed in signoff/pending. The check decides on a voltage (the copy's drain near 1.2 V). A reference of ISUM/8, run on a copy, lowered its trip below the 1.05 V dip, so READY stayed high through it (doc/failures.rst). The VDDA-good detector of row 34 is the place for the headroom decision.
+     - detectors (itrim_detector_margin, min 2, 12 samples at each locked corner, in signoff/pending)
    * - 42
      - core_ok rises when each copy passes about half its current, so the 1% at READY rests on the fixed clock count.
      - moderate
@@ -310,5 +310,5 @@ The macro at commit 8e7fc20 was read as netlists, CI waveforms and logs, with ru
    * - 48
      - After a VDDA dip to 1.05 V for 10 µs with ss devices, −40 °C, 1.98 V and high resistors, READY returned with an output 1.18% off its current before the dip (0.12% before the bias changes of rows 39 and 43).
      - serious
-     - Open. Found by the CI run of commit c130ce0 and listed in signoff/pending. Not yet attempted.
+     - A1's compensation is 4.2 pF instead of 8.7 pF, which nearly doubles the PTAT loop's crossover (77.5 to 135.7 kHz at ss_cold_high, margin 74.4°), so VGP recovers within the 4.5 µs before READY returns: 0.714% at ss_cold_high.
      - crossing_dip_return and crossing_dip_return_margin in signoff/crossings.toml (ss_cold_high, fs_hot_low)

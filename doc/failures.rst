@@ -433,6 +433,18 @@ Dip return late with ss devices, cold, at 1.98 V
 Symptom
    crossing_dip_return read 1.18% at ss_cold_high (ss devices, −40 °C, 1.98 V, high resistors) in the CI run of commit c130ce0, against the project's own 1% and the design's 0.8%. It was 0.12% before the bias changes, and fs_hot_low reads 0.16%.
 Cause
-   Not yet analysed. The bias changes of this release hold VBP at VSS again while a current is absent after the dip, and the wake-up boost is gone.
+   A1 was compensated with 8.7 pF from its output to VDDA, which put the PTAT loop's crossover at 77.5 kHz with 80.5° of margin at ss_cold_high (stability bench on commit 7ae13ab). After the dip, VGP comes back with the loop's own time constant, 1/(2π · 77.5 kHz) or about 2 µs by that figure, and READY returns 4.5 µs after VDDA does, when about a tenth of the disturbance would remain.
+Fix
+   4.2 pF (46 × 46 µm, the drawn cell follows). The crossover at ss_cold_high is 135.7 kHz with 74.4° of margin, and 186.3 kHz with 72.0° at fs_hot_low (stability bench, same corners). crossing_dip_return reads 0.714% at ss_cold_high and 0.113% at fs_hot_low (``signoff sim signoff/crossings.toml vdda_dip`` at commit cbd2b23, extracted A1), under the design's 0.8%.
+
+ITRIM headroom check against an eighth of ISUM
+----------------------------------------------
+
+Symptom
+   The ITRIM headroom check's copy is only 1.51 to 1.68 times its ISUM/4 reference (detectors bench, 12 samples at each locked corner, commit cbd2b23), against the factor of two that the IP and IC detectors keep.
+Cause
+   The copy runs into 1.2 MΩ over a diode, so once VDDA limits it the copy carries (VDDA − X)/R, X near 0.67 V, and the check trips where that equals the reference. With its trip near 1.3 V the ratio at 1.62 V can't exceed (1.62 − X)/(1.3 − X), about 1.5.
+Attempt
+   The reference halved to ISUM/8 (each quarter unit drawn as two in series) on a copy of commit cbd2b23. In ``signoff sim signoff/cotbias.toml vdda_dip`` at tt, ss_cold and ff_hot, READY no longer fell in the dip to 1.05 V (dip_ready_falls 0 µs) and the outputs were 7.3 to 39% off when the dip ended. The check's trip fell below the dip, and no other detector caught it.
 Status
-   Open, listed in signoff/pending. Not attempted.
+   Open, listed in signoff/pending as itrim_detector_margin. The headroom decision belongs to a VDDA-good detector; with that in place the check can weigh presence against ISUM/8.
