@@ -144,7 +144,7 @@ The kick ends once the IP copy passes the detector's start level, a series stack
 
 Once IP, IC and the ITRIM sense copy are first all present, or at the latest at the clamp release, a latch (DONE) opens the pre-charge ties and keeps them open until startup_en falls, so that a supply dip does not tie the lines again. The same latch turns the start level off. From then on each IP or IC detector weighs its copy against an eighth of the current on the copy's own gate line, set by device ratios, plus a floor of 24 to 55 nA that holds the zero-current state low. The copy is 4.96 to 6.88 times its reference over the whole range (detectors bench, ``make range-bias``).
 
-core_ok is asserted when the IP and IC sense copies each carry more than their detectors' references and the ITRIM sense copy carries at least ISUM/4 into 1.2 MΩ over a diode, that is with its drain near 1.2 V, as an output near the top of its range. core_ok therefore says that the core is running with output headroom, not that it has settled. The 1% at READY rests on the clock count, because the gate and bias lines settle well before the 16th edge (wakeup and rampup print each line's settle time). avdd_ok and core_ok enter the VDDD domain through Schmitt inputs. READY falls at once when EN falls, and at the third CLK edge after core_ok falls. It returns four edges after the first edge that samples core_ok high again (two for the synchroniser, two held), which leaves the 20 pF output gate line two more clock periods to settle after a VDDA dip.
+core_ok is asserted when the IP and IC sense copies each carry more than their detectors' references and the ITRIM sense copy carries at least ISUM/4 into 1.2 MΩ over a diode, that is with its drain near 1.2 V, as an output near the top of its range. core_ok therefore says that the core is running with output headroom, not that it has settled. The 1% at READY rests on the clock count, because the gate and bias lines settle well before the 16th edge (wakeup and rampup print each line's settle time). avdd_ok and core_ok enter the VDDD domain through Schmitt inputs. READY falls at once when EN falls, and at the third CLK edge after core_ok falls. It returns six edges after the first edge that samples core_ok high again (two for the synchroniser, four held), which leaves A1's loop and the 20 pF output gate line four more clock periods to settle after a VDDA dip. At the wake-up READY needs only two held edges, and its edge does not move.
 
 Trim
 ~~~~

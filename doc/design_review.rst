@@ -310,5 +310,5 @@ The macro at commit 8e7fc20 was read as netlists, CI waveforms and logs, with ru
    * - 48
      - After a VDDA dip to 1.05 V for 10 µs with ss devices, −40 °C, 1.98 V and high resistors, READY returned with an output 1.18% off its current before the dip (0.12% before the bias changes of rows 39 and 43).
      - serious
-     - A1's compensation is 4.2 pF instead of 8.7 pF, which nearly doubles the PTAT loop's crossover (77.5 to 135.7 kHz at ss_cold_high, margin 74.4°), so VGP recovers within the 4.5 µs before READY returns: 0.714% at ss_cold_high.
-     - crossing_dip_return and crossing_dip_return_margin in signoff/crossings.toml (ss_cold_high, fs_hot_low)
+     - Once READY has risen, the sequencer waits on four held edges of core_ok instead of two before READY returns, which gives A1's loop (crossover 77.5 kHz at ss_cold_high) 6.5 µs after VDDA is back instead of 4.5 µs: 0.380% at ss_cold_high. A smaller compensation capacitor (4.2 pF) gave 0.714% but slowed the wake-up with fs devices at 85 °C and 1.62 V to 1.11% (doc/failures.rst).
+     - crossing_dip_return and crossing_dip_return_margin in signoff/crossings.toml (ss_cold_high, fs_hot_low); logic_bench (per-edge reference with the four held edges after a loss); ``make range-wake``

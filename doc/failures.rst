@@ -433,9 +433,11 @@ Dip return late with ss devices, cold, at 1.98 V
 Symptom
    crossing_dip_return read 1.18% at ss_cold_high (ss devices, −40 °C, 1.98 V, high resistors) in the CI run of commit c130ce0, against the project's own 1% and the design's 0.8%. It was 0.12% before the bias changes, and fs_hot_low reads 0.16%.
 Cause
-   A1 was compensated with 8.7 pF from its output to VDDA, which put the PTAT loop's crossover at 77.5 kHz with 80.5° of margin at ss_cold_high (stability bench on commit 7ae13ab). After the dip, VGP comes back with the loop's own time constant, 1/(2π · 77.5 kHz) or about 2 µs by that figure, and READY returns 4.5 µs after VDDA does, when about a tenth of the disturbance would remain.
+   A1 is compensated with 8.7 pF from its output to VDDA, which puts the PTAT loop's crossover at 77.5 kHz with 80.5° of margin at ss_cold_high (stability bench on commit 7ae13ab). After the dip, VGP comes back with the loop's own time constant, 1/(2π · 77.5 kHz) or about 2 µs by that figure, and READY returned 4.5 µs after VDDA did, when about a tenth of the disturbance would remain.
+Attempt
+   4.2 pF (46 × 46 µm) nearly doubled the crossover (135.7 kHz, 74.4° at ss_cold_high) and gave 0.714% at ss_cold_high (``signoff sim signoff/crossings.toml vdda_dip`` at commit cbd2b23). The whole-range wake-up then missed its row: 1.11% at READY from EN with fs devices, low resistors, 85 °C and 1.62 V (``make range-wake`` at commit cbd2b23), against 0.510% with 8.7 pF at the same corner. Once the kick ended, A1 with the smaller capacitor swung VGP back up by 100 mV, to 1.25 V against its final 0.93 V, and VBP and the cascode lines followed it late. A VCP diode of 0.75 µm instead of 0.6 µm made no difference there (1.18%).
 Fix
-   4.2 pF (46 × 46 µm, the drawn cell follows). The crossover at ss_cold_high is 135.7 kHz with 74.4° of margin, and 186.3 kHz with 72.0° at fs_hot_low (stability bench, same corners). crossing_dip_return reads 0.714% at ss_cold_high and 0.113% at fs_hot_low (``signoff sim signoff/crossings.toml vdda_dip`` at commit cbd2b23, extracted A1), under the design's 0.8%.
+   8.7 pF again, and the sequencer waits on four held edges of core_ok instead of two once READY has risen since the reset, so READY returns 6.5 µs after VDDA instead of 4.5 µs (8.6 µs at ss_cold). The wake-up's READY edge does not move. crossing_dip_return reads 0.380% at ss_cold_high and 0.135% at fs_hot_low, dip_return_settle 0.070% at tt, 0.135% at ss_cold and 0.113% at ff_hot, and READY is low for 16 to 18 µs (``signoff sim`` of vdda_dip on the crossings and locked corners, extracted A1, before commit).
 
 ITRIM headroom check against an eighth of ISUM
 ----------------------------------------------

@@ -20,7 +20,7 @@ OTA = {
 }
 TAIL_UNITS = 10
 FOLD_STACKS = 7
-CAP_SIDE = 46.0
+CAP_SIDE = 66.0
 
 # res_r1r2 unit and counts
 RES_WIDTH = 1.41

@@ -18,7 +18,8 @@ module seq (
     logic       enable_meta;
     logic       core_meta;
     logic       core_sync;
-    logic [1:0] core_held;
+    logic [3:0] core_held;
+    logic       woken;
     logic [3:0] count;
 
     // The release of reset_n is not synchronised for the other flops. That is safe because
@@ -49,15 +50,25 @@ module seq (
         end
     end
 
-    // core_ok held: the synchronised core_ok at the two edges before
-    // READY returns after a loss of core_ok only once core_ok has held for two more clock
-    // periods, which the 20 pF output gate line needs to settle after a VDDA dip. At a
-    // wake-up core_ok is high long before the ready edge, so the ready edge does not move.
+    // core_ok held: the synchronised core_ok at the four edges before
+    // READY returns after a loss of core_ok only once core_ok has held for four more clock
+    // periods. A1's loop and the 20 pF output gate line need them to recover after a VDDA dip
+    // (crossover near 78 kHz, a time constant near 2 us, with ss devices when cold). Until READY
+    // has first risen it waits on two held edges only, so the ready edge of a wake-up does not
+    // move.
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n)
             core_held <= '0;
         else
-            core_held <= {core_held[0], core_sync};
+            core_held <= {core_held[2:0], core_sync};
+    end
+
+    // woken: READY has risen since the last reset
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n)
+            woken <= 1'b0;
+        else if (READY)
+            woken <= 1'b1;
     end
 
     // edge counter
@@ -78,7 +89,8 @@ module seq (
         end else begin
             STARTUP_EN <= BIAS_EN;
             CLAMP_N    <= count >= 4'(CLAMP_EDGE - 3);
-            READY      <= count >= 4'(READY_EDGE - 3) && core_sync && &core_held;
+            READY      <= count >= 4'(READY_EDGE - 3) && core_sync && &core_held[1:0]
+                          && (!woken || &core_held[3:2]);
         end
     end
 

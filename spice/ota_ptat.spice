@@ -45,8 +45,10 @@ XMBR2 NR MIR NRM VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 p
 
 * compensation and vgp decoupling
 * dominant pole at the output, taken to vdda so that the gate line follows the supply
-* 4.2 pF puts the crossover near 165 kHz at tt with 72 degrees of margin. At 8.7 pF the loop took
-* so long to recover from a supply dip that the error at READY's return reached 1.18% (ss_cold_high).
-XCC OUT VDDA sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+* 8.7 pF puts the crossover near 78 kHz with ss devices when cold (80 degrees of margin). 4.2 pF
+* recovered faster from a supply dip but slowed the wake-up with fs devices at 85 C and 1.62 V
+* (1.11% at READY), where A1 swung vgp back up once the kick ended. The sequencer waits on two
+* more held edges after a dip instead.
+XCC OUT VDDA sky130_fd_pr__cap_mim_m3_1 w=66 l=66
 
 .ends ota_ptat

@@ -88,14 +88,19 @@ module seq_tb;
     // Edge 1 is the first rising edge at which EN and AVDD_OK are both sampled high.
     // Bit n of core_ok_at holds CORE_OK as sampled n edges ago. READY at edge n needs CORE_OK
     // sampled high at edges n - 2, n - 3 and n - 4: two synchroniser stages and two held edges.
+    // Once READY has risen since the reset (woken), it needs n - 5 and n - 6 as well.
     int         edge_number = 0;
-    logic [4:0] core_ok_at = '0;
-    logic [3:0] expected;
+    logic [6:0] core_ok_at = '0;
+    logic       woken = 1'b0;
+    logic       ready_before;
+    logic [3:0] expected = '0;
     int         rise_bias, rise_startup, rise_clamp, rise_ready;
 
     always @(negedge EN or negedge AVDD_OK) begin
         edge_number = 0;
         core_ok_at = '0;
+        woken = 1'b0;
+        expected = '0;
         #CLEAR;
         check(outputs() === 4'b0000, $sformatf("outputs %b %0d ns after the reset", outputs(), CLEAR));
     end
@@ -103,13 +108,17 @@ module seq_tb;
     always @(posedge CLK) begin
         if (EN === 1'b1 && AVDD_OK === 1'b1) begin
             edge_number++;
-            core_ok_at = {core_ok_at[3:0], CORE_OK === 1'b1};
+            core_ok_at = {core_ok_at[5:0], CORE_OK === 1'b1};
         end else begin
             edge_number = 0;
             core_ok_at = '0;
+            woken = 1'b0;
+            expected = '0;
         end
+        ready_before = expected[0];
         expected = {edge_number >= BIAS_EDGE, edge_number >= STARTUP_EDGE, edge_number >= CLAMP_EDGE,
-                    edge_number >= READY_EDGE && &core_ok_at[4:2]};
+                    edge_number >= READY_EDGE && &core_ok_at[4:2] && (!woken || &core_ok_at[6:5])};
+        woken = woken || ready_before;
         #SETTLE;
         check(outputs() === expected,
               $sformatf("edge %0d: BIAS_EN STARTUP_EN CLAMP_N READY = %b, expected %b",
