@@ -105,11 +105,23 @@ In the CI run of commit c130ce0, signoff/crossings.toml met 14 of its 16 rows: r
 
 ## Whole range
 
-`make range-wake` runs `signoff run signoff/parts/range_wake.toml`, whose rows hold the wakeup and rampup benches at the 60 corners of signoff/parts/range_corners.toml (tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V). The run of 2026-12-23 at commit bb24bb8 (extracted core, 120 runs, 35 min on 6 jobs) gave SIGNOFF PASS. READY rose 15.5 µs after EN and 13.0 to 14.0 µs after the ramp's 1.62 V mark at every corner, the settle error at READY was at most 0.517% from EN (fs, low resistors, 85 °C, 1.62 V) and 0.285% from the ramp (fs, high resistors, 85 °C, 1.62 V), and READY never fell after its first rise. That commit differs from the signed-off circuit in one device, the VCP diode, which is 0.6 µm wide instead of 0.75 µm in the later commit 9547deb, and the run was not repeated on it.
+`make range-wake` runs `signoff run signoff/parts/range_wake.toml`, whose rows hold the wakeup and rampup benches at the 60 corners of signoff/parts/range_corners.toml (tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V). The run of 2026-12-24 at commit 627f98c (extracted core, 120 runs, 1581 s on 8 jobs) gave SIGNOFF PASS. READY rose 15.5 µs after EN and 13.0 to 14.0 µs after the ramp's 1.62 V mark at every corner, the settle error at READY was at most 0.510% from EN (fs, low resistors, 85 °C, 1.62 V) and 0.283% from the ramp (fs, high resistors, 85 °C, 1.62 V), and READY never fell after its first rise. The same run at commit cbd2b23, with A1's compensation at 4.2 pF, gave SIGNOFF FAIL: 1.11% from EN at that corner (doc/failures.rst).
 
-`make range-bias` runs `signoff run signoff/parts/range_bias.toml` with the block benches (A1's folding ratio, the core mirror's headroom, A2's tail, the start-up detectors), the stability bench and the ripple bench at the same 60 corners. A run at commit bb24bb8 was stopped before its ripple runs finished. Its block benches had finished at every corner: the folding sources carried 1.41 times A1's tail (1.407 to 1.413), A2's tail read 0.194 to 0.197 µA, A1's block gain was 68.7 dB at least (fs, 85 °C, 1.98 V), and the core mirror's source devices kept only 41.2 mV above their VDSsat with ff devices at −40 °C and 1.62 V, which led to the narrower VCP diode (doc/failures.rst). The detectors bench of that run failed at every corner, because its deck still had the bias block's old ports, and the deck was mended in commit e2b8886. The stability runs were not read.
+`make range-bias` runs `signoff run signoff/parts/range_bias.toml` with the block benches (the output stack's headroom at the ripple trough, A1's folding ratio, the core mirror's headroom, A2's tail, the start-up detectors), the stability bench and the ripple bench at the same 60 corners. The run of 2026-12-24 at commit a9e42e7 (420 runs, 1164 s on 8 jobs) gave SIGNOFF PASS:
 
-The earlier `make range RANGE_BENCHES="ripple headroom" JOBS=8` run of commit 3797563, before the bias changes, gave supply_ripple at most 0.393% (fs, low resistors, 85 °C, 1.62 V) over the 60 corners, and the output stack's headroom bench (benches/blocks/out_tb.sp) gave the output source devices at least 50 mV above their VDSsat and the output cascodes 6.6 mV below theirs at the ripple trough with fs devices, high resistors, 85 °C and 1.62 V. Neither has been run again on the new bias.
+| Row | Worst over the 60 corners | Where | Limit |
+|---|---|---|---|
+| range_out_headroom | 50.06 mV | ss, low resistors, 85 °C, 1.62 V | at least 50 mV |
+| range_fold_ratio | 1.404 | sf, high resistors, −40 °C, 1.62 V | at least 1.3 |
+| range_core_mirror_headroom | 75.8 mV | ff, high resistors, −40 °C, 1.62 V | at least 50 mV |
+| range_a2_tail | 0.194 to 0.197 µA | fs, high resistors, 85 °C, 1.62 V (low end) | 0.17 to 0.23 µA |
+| range_detector_margin | 5.01 | ff, high resistors, −40 °C, 1.98 V | at least 2 |
+| range_pm_ptat | 78.3° | sf, high resistors, 85 °C, 1.98 V | at least 50° |
+| range_pm_ctat | 69.6° | sf, high resistors, −40 °C, 1.62 V | at least 50° |
+| range_ripple | 0.388% | fs, low resistors, 85 °C, 1.62 V | at most 0.5%, design 0.4% |
+| range_ripple_falls | 0 | every corner | 0 |
+
+The detectors bench runs without mismatch there. The output cascodes sit 6.6 mV below their VDSsat at the ripple trough with fs devices, high resistors, 85 °C and 1.62 V (headroom bench of the same run, printed, no row); the source devices under them keep their 50 mV.
 
 ## Pins and operating conditions
 
