@@ -8,7 +8,7 @@ Design
 
 Two identical pnp_05v5 transistors run at a 7:1 current ratio with Kelvin-sensed emitters. A folded-cascode amplifier (A1) forces their ΔVBE, about 50 mV at 27 °C, across R1 to make a PTAT current IP. A second folded-cascode amplifier (A2) forces the VBE of the larger-current transistor across R2 to make a CTAT current IC. Both amplifiers have nfet_01v8_lvt input pairs, because their common mode is one VBE, between 0.61 and 0.83 V over temperature. R1 and R2 are one interleaved res_high_po array with R2 = 14·R1, where the sum IP + IC is flattest with the kit's devices.
 
-A cascoded pfet_01v8_lvt mirror sums IP and IC into ISUM (about 2 µA). The trim DAC mirrors ISUM from a 39-unit NMOS diode into 30 + code units, which gives ITRIM, about 2 µA at code 8. The output mirror takes ITRIM into two input copies and copies half of it into each of the four outputs. Each output is a 960 µm² pfet_01v8_lvt source device (two 30/16 in series) at gm/ID 9 under an 8/1 cascode. The trim DAC sinks ITRIM from the cascode gate line, and a 60 kΩ res_high_po from the source gate line down to it drops 0.12 V at 2 µA. Each source device keeps that drop plus its own VSG less its cascode's. The source devices run at gm/ID 9 and the cascodes at gm/ID 15, so at the 1.57 V ripple trough the source devices stay at least 50 mV above their VDSsat at every process and resistor corner, −40 and 85 °C (headroom bench, ``make range`` at commit 3797563). A self-biased start-up cell, the power-down switches, level shifters and Schmitt inputs complete the analog blocks. A SystemVerilog sequencer on the digital supply, clocked at 1 MHz, wakes the analog blocks, keeps the outputs clamped while they settle and raises READY.
+A cascoded pfet_01v8_lvt mirror sums IP and IC into ISUM (about 2 µA). The trim DAC mirrors ISUM from a 39-unit NMOS diode into 30 + code units, which gives ITRIM, about 2 µA at code 8. The output mirror takes ITRIM into two input copies and copies half of it into each of the four outputs. Each output is a 960 µm² pfet_01v8_lvt source device (two 30/16 in series) at gm/ID 9 under an 8/1 cascode. The trim DAC sinks ITRIM from the cascode gate line, and a 60 kΩ res_high_po from the source gate line down to it drops 0.12 V at 2 µA. Each source device keeps that drop plus its own VSG less its cascode's. The source devices run at gm/ID 9 and the cascodes at gm/ID 15, so at the 1.57 V ripple trough the source devices stay at least 50 mV above their VDSsat at every process and resistor corner, −40 and 85 °C (headroom bench of ``make range-bias`` at commit a9e42e7). A self-biased start-up cell, the power-down switches, level shifters and Schmitt inputs complete the analog blocks. A SystemVerilog sequencer on the digital supply, clocked at 1 MHz, wakes the analog blocks, keeps the outputs clamped while they settle and raises READY.
 
 ::
 
@@ -142,7 +142,7 @@ EN low, or avdd_ok low, holds the sequencer in reset, which parks every analog b
 
 The kick ends once the IP copy passes the detector's start level, a series stack that draws 0.26 to 0.97 µA over the range, so that the tied lines start close to their final values. VBP, the gate of A1's folding sources, is held at VSS while IP, IC or the ITRIM sense copy is absent, at wake-up and after a supply dip. The folding sources then carry more than the tails, and the VBP diode brings VBP up from below. A1's folding sources, the VBP diode and the copy that sets A1's tail are stacks of one pfet_01v8 unit, so each folding source carries 1.4 times A1's whole tail at every corner.
 
-Once IP, IC and the ITRIM sense copy are first all present, or at the latest at the clamp release, a latch (DONE) opens the pre-charge ties and keeps them open until startup_en falls, so that a supply dip does not tie the lines again. The same latch turns the start level off. From then on each IP or IC detector weighs its copy against an eighth of the current on the copy's own gate line, set by device ratios, plus a floor of 24 to 55 nA that holds the zero-current state low. The copy is 4.96 to 6.88 times its reference over the whole range (detectors bench, ``make range-bias``).
+Once IP, IC and the ITRIM sense copy are first all present, or at the latest at the clamp release, a latch (DONE) opens the pre-charge ties and keeps them open until startup_en falls, so that a supply dip does not tie the lines again. The same latch turns the start level off. From then on each IP or IC detector weighs its copy against an eighth of the current on the copy's own gate line, set by device ratios, plus a floor of 24 to 55 nA that holds the zero-current state low. The copy is 5.01 to 6.92 times its reference over the whole range (detectors bench of ``make range-bias`` at commit a9e42e7).
 
 core_ok is asserted when the IP and IC sense copies each carry more than their detectors' references and the ITRIM sense copy carries at least ISUM/4 into 1.2 MΩ over a diode, that is with its drain near 1.2 V, as an output near the top of its range. core_ok therefore says that the core is running with output headroom, not that it has settled. The 1% at READY rests on the clock count, because the gate and bias lines settle well before the 16th edge (wakeup and rampup print each line's settle time). avdd_ok and core_ok enter the VDDD domain through Schmitt inputs. READY falls at once when EN falls, and at the third CLK edge after core_ok falls. It returns six edges after the first edge that samples core_ok high again (two for the synchroniser, four held), which leaves A1's loop and the 20 pF output gate line four more clock periods to settle after a VDDA dip. At the wake-up READY needs only two held edges, and its edge does not move.
 
@@ -154,7 +154,7 @@ Each output current is half of (30 + code)/39 of ISUM. A step is 2.2 to 3.2% of 
 Supply events
 ~~~~~~~~~~~~~
 
-core_ok needs the ITRIM sense copy to carry its share of current into 1.2 MΩ, as an output near the top of its range does. On a VDDA dip to 1.05 V for 10 µs with EN high, READY is low for 14 to 16 µs and rises again with every output within 0.45% of its current before the dip (vdda_dip bench in the CI run of commit c130ce0, locked corners). While a current is absent the start-up holds VBP at VSS again, and the detectors' references follow their own gate lines down, so a real loss of the core restarts it. READY is no supply monitor: a shallower dip can leave READY high over outputs at 1.1 V without headroom.
+core_ok needs the ITRIM sense copy to carry its share of current into 1.2 MΩ, as an output near the top of its range does. On a VDDA dip to 1.05 V for 10 µs with EN high, READY is low for 16 to 18 µs and rises again with every output within 0.14% of its current before the dip (vdda_dip bench in the CI run of commit a9e42e7, locked corners), and within 0.38% with ss devices at −40 °C, 1.98 V and high resistors (crossing_dip_return). While a current is absent the start-up holds VBP at VSS again, and the detectors' references follow their own gate lines down, so a real loss of the core restarts it. READY is no supply monitor: a shallower dip can leave READY high over outputs at 1.1 V without headroom.
 
 On a 1 ms VDDA ramp with EN high, READY rose at VDDA = 1.32 V at tt, 1.31 V at ss and 1.36 V at ff on the old output stage (``make slowramp`` at commit 0b6fca1, not run again since), below the 1.5 V that outputs at 1.1 V need. This is why the ramp condition above applies.
 
@@ -189,7 +189,7 @@ Each line names the run that gives it. The lines add linearly to 3.3%, against 3
 Electrical characteristics
 --------------------------
 
-The wake-up and supply-dip rows of this table are from the CI run of commit c130ce0 (``signoff run signoff/cotbias.toml``). The other rows are from ``signoff run signoff/cotbias.toml`` at commit 6b6537f, on the old output stage and the old bias, and have not yet been redrawn. The figures of the current circuit for every row are in the README's Results table. Typ is the tt corner (1.8 V, 27 °C). Min and Max are the worst over tt, ss_cold (1.62 V, −40 °C, resistors and capacitors high) and ff_hot (1.98 V, 85 °C, resistors and capacitors low), and over the mismatch samples where a row has them. Conditions not stated are the corner's supply and temperature, trim code 8 and outputs at 0.3 and 1.1 V. "Extracted core" means pnp_pair, res_r1r2 and ota_ptat from their C-only extraction, with the other blocks and the sequencer from their netlists, estimated wire loads included. The specification's limits are in signoff/cotbias.limits.toml.
+Every row of this table except the trim step is from the CI run of commit a9e42e7 (``signoff run signoff/cotbias.toml``). The trim step is from the model sweep of the tt fit at commit 3797563 (scripts/model_sweep.py), because the trim DAC has not changed since. Typ is the tt corner (1.8 V, 27 °C). Min and Max are the worst over tt, ss_cold (1.62 V, −40 °C, resistors and capacitors high) and ff_hot (1.98 V, 85 °C, resistors and capacitors low), and over the mismatch samples where a row has them. Conditions not stated are the corner's supply and temperature, trim code 8 and outputs at 0.3 and 1.1 V. "Extracted core" means pnp_pair, res_r1r2 and ota_ptat from their C-only extraction, with the other blocks and the sequencer from their netlists, estimated wire loads included. The specification's limits are in signoff/cotbias.limits.toml.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,7 @@ The wake-up and supply-dip rows of this table are from the CI run of commit c130
    * - Output current error at code 8, untrimmed
      - tt
      -
-     - 2.26
+     - 0.073
      -
      - %
      - extracted core
@@ -213,28 +213,28 @@ The wake-up and supply-dip rows of this table are from the CI run of commit c130
      - every corner
      -
      -
-     - 19.2
+     - 15.1
      - %
      - extracted core
    * - Output current error after a 27 °C trim
      - −40 to 85 °C, 1.62 to 1.98 V, outputs at 0.3 and 1.1 V, 12 mismatch samples a corner
      -
      -
-     - 3.05
+     - 2.62
      - %
      - extracted core
    * - Untrimmed spread, same conditions
      - 12 mismatch samples a corner
-     - 1.56
+     - 1.28
      -
-     - 22.9
+     - 19.0
      - %
      - extracted core
    * - Output current ripple, peak-to-peak
      - 100 mV peak-to-peak, 1 MHz on VDDA
      -
+     - 0.11
      - 0.20
-     - 0.32
      - %
      - extracted core
    * - EN rising to READY rising
@@ -267,8 +267,8 @@ The wake-up and supply-dip rows of this table are from the CI run of commit c130
      - extracted core
    * - Least output current after a 1 ms VDDA ramp
      - EN high
-     - 0.89
-     - 1.02
+     - 0.88
+     - 1.00
      -
      - µA
      - extracted core
@@ -276,56 +276,56 @@ The wake-up and supply-dip rows of this table are from the CI run of commit c130
      - ff, 85 °C, 1.98 V
      -
      -
-     - 7.6
+     - 9.7
      - nA
      - extracted core
    * - VDDA current, enabled
      - tt
      -
-     - 26.5
+     - 39.0
      -
      - µA
      - extracted core
    * - Phase margin, PTAT loop (A1)
      -
-     - 61.8
-     - 61.8
+     - 79.3
+     - 79.8
      -
      - °
      - extracted core
    * - Phase margin, CTAT loop (A2)
      -
-     - 79.8
-     - 82.2
+     - 70.1
+     - 73.3
      -
      - °
      - extracted core
    * - READY low time, VDDA dip to 1.05 V for 10 µs
      - EN high
-     - 14
-     - 14
+     - 16
+     - 17
      -
      - µs
      - extracted core
    * - Output error when READY rises after the dip
      - against the current before the dip
      -
-     - 0.25
-     - 0.44
+     - 0.070
+     - 0.135
      - %
      - extracted core
    * - Model against the transistors, −40 to 85 °C
      - tt, code 8
      -
-     - 0.11
+     - 0.18
      -
      - %
      - model and extracted core
    * - Drift after trim, box method, −40 to 85 °C
      -
      -
-     - 81
-     - 115
+     - 56
+     - 68
      - ppm/°C
      - model
    * - Trim step, against the code below
@@ -339,7 +339,7 @@ The wake-up and supply-dip rows of this table are from the CI run of commit c130
 Typical curves
 --------------
 
-The temperature, wake-up and ripple plots are drawn by scripts/plots.py from the run folders of the CI run of commit c130ce0 (``signoff run signoff/cotbias.toml``, extracted core). The trim plot is from the model sweep of the tt fit at commit 3797563 (scripts/model_sweep.py) and was not redrawn, because the trim DAC did not change.
+The temperature, wake-up and ripple plots are drawn by scripts/plots.py from the run folders of the CI run of commit a9e42e7 (``signoff run signoff/cotbias.toml``, extracted core). The trim plot is from the model sweep of the tt fit at commit 3797563 (scripts/model_sweep.py) and was not redrawn, because the trim DAC did not change.
 
 .. figure:: temperature.png
 
@@ -380,11 +380,11 @@ The model's trimmed drift is the box drift at the code nearest 1 µA at 27 °C a
 Sequencer
 ---------
 
-The sequencer (rtl/seq.sv) is synthesised by Yosys to 31 sky130_fd_sc_hd cells, 13 of them flip-flops with asynchronous reset. Yosys writes its SPICE netlist, which every macro bench simulates with the kit's cell models on VDDD.
+The sequencer (rtl/seq.sv) is synthesised by Yosys to 33 sky130_fd_sc_hd cells, 16 of them flip-flops with asynchronous reset. Yosys writes its SPICE netlist, which every macro bench simulates with the kit's cell models on VDDD.
 
-A self-checking SystemVerilog testbench runs the sequencer against a behavioural model of avdd_ok and core_ok in Icarus, on the RTL and on the gate netlist. Its 16 scenarios cover the wake-up edge by edge, EN falling and rising again mid-sequence, avdd_ok dropping, core_ok late (after edges 11, 12, 14 and 25) or lost before and after READY, and a monitor that READY is never high while CLAMP_N is low. Each view made 561 checks with no failure (logic_bench). A reset test starts every flip-flop unknown and holds four combinations of EN, AVDD_OK and CLK in reset. No output was unknown (logic_reset).
+A self-checking SystemVerilog testbench runs the sequencer against a behavioural model of avdd_ok and core_ok in Icarus, on the RTL and on the gate netlist. Its 16 scenarios cover the wake-up edge by edge, EN falling and rising again mid-sequence, avdd_ok dropping, core_ok late (after edges 11, 12, 14 and 25) or lost before and after READY, and a monitor that READY is never high while CLAMP_N is low. Each view made 596 checks with no failure (logic_bench in the CI run of commit a9e42e7). A reset test starts every flip-flop unknown and holds four combinations of EN, AVDD_OK and CLK in reset. No output was unknown (logic_reset).
 
-The stock OpenROAD flow takes the RTL through placement and routing on sky130hd in a 46 µm × 46 µm die, with the ss 100 °C 1.60 V and ff −40 °C 1.95 V libraries repaired together and a 5% derate on every delay (flow/seq, scripts/seqflow.py). EN, AVDD_OK and CORE_OK are asynchronous and enter through synchronisers, so no path from them is timed. After routing, the worst setup slack is 797.5 ns at the slow corner and the worst hold slack 0.16 ns at the fast corner, with no routing, DRC or antenna violation.
+The stock OpenROAD flow takes the RTL through placement and routing on sky130hd in a 46 µm × 46 µm die, with the ss 100 °C 1.60 V and ff −40 °C 1.95 V libraries repaired together and a 5% derate on every delay (flow/seq, scripts/seqflow.py). EN, AVDD_OK and CORE_OK are asynchronous and enter through synchronisers, so no path from them is timed. After routing, the worst setup slack is 797.6 ns at the slow corner and the worst hold slack 0.17 ns at the fast corner (CI run of commit a9e42e7), with no routing, DRC or antenna violation.
 
 .. figure:: seqflow.png
 
@@ -402,13 +402,13 @@ The PNP pair, R1 and R2 and A1 are drawn by layout/core.py (gdstk). Q1 and Q2 si
 Known limits
 ------------
 
-Over the whole range the wake-up rows were met at every one of the 60 corners at commit bb24bb8 (``make range-wake``, see the README), one device before the signed-off circuit. The margins that are thinnest or not yet shown:
+Over the whole range the wake-up rows were met at every one of the 60 corners at commit 627f98c (``make range-wake``), and the output and core headroom, A1's folding ratio, A2's tail, the detectors, both phase margins and the ripple at commit a9e42e7 (``make range-bias``, see the README). The margins that are thinnest or not yet shown:
 
-- After a VDDA dip to 1.05 V with ss devices, −40 °C, 1.98 V and high resistors, READY returns with an output 1.18% off its current before the dip (crossing_dip_return, listed as unmet in signoff/pending).
-- The settle error at READY is 0.517% from EN with fs devices, low resistors, 85 °C and 1.62 V, against the limit of 1% and the design's own 0.8%.
-- The ITRIM headroom check's copy is only 1.5 to 1.7 times its reference (detectors bench, design review row 41), against the factor of two that the IP and IC detectors keep.
-- The core mirror's headroom, A1's folding ratio, A2's tail, the detectors, stability and ripple over the whole range were not run again after the VCP diode change of commit 9547deb (``make range-bias``). A1's DC loop gain there is 57 dB with fs devices at 85 °C and 1.98 V in a run on a copy.
-- Ripple on the outputs at 1.1 V was 0.393% with fs devices, low resistors, 85 °C and VDDA 1.62 V over the range before the bias changes, against the limit of 0.5% and the design's own 0.4%. CI holds that point (crossing_ripple_margin).
+- The settle error at READY is 0.510% from EN with fs devices, low resistors, 85 °C and 1.62 V, against the limit of 1% and the design's own 0.8%.
+- The output source devices keep 50.06 mV above their VDSsat at the ripple trough with ss devices, low resistors, 85 °C and 1.62 V, against the design's 50 mV, and the output cascodes sit 6.6 mV below theirs with fs devices, high resistors, 85 °C and 1.62 V.
+- Ripple reaches 0.388% with fs devices, low resistors, 85 °C and 1.62 V, against the limit of 0.5% and the design's own 0.4%.
+- The ITRIM headroom check's copy is only 1.5 to 1.7 times its reference (itrim_detector_margin, listed as unmet in signoff/pending, design review row 41), against the factor of two that the IP and IC detectors keep.
+- The supply current at tt is 39.0 µA against the limit of 40 µA.
 - The code 8 error is up to 17.8% with ss devices, low resistors, −40 °C and 1.62 V (function_corners, limit 20%), because the resistors alone move code 8 by about −12% and +20%.
 - A 100-sample accuracy row is run by ``make montecarlo`` outside CI, not by CI, and was last run before the bias changes (see the README).
 - READY can rise before VDDA gives outputs at 1.1 V their headroom on a slow VDDA ramp (design review rows 32 and 34).

@@ -19,7 +19,7 @@ Cotbias is a power-gated bias macro for a SKY130 microcontroller. It sources fou
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-23 at commit c130ce0 (8 cores; the later commits change only the README and the datasheet), at the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). signoff/core.toml and signoff/cotbias.toml were SIGNOFF PASS in that run, and the crossings are in the Crossings section. Every analog row simulates the drawn core (pnp_pair, res_r1r2 and ota_ptat) from its C-only extraction with the other blocks as schematics and estimated wire loads; signoff marks such rows "met on the schematic", because not every block is drawn. Accuracy rows hold 12 mismatch samples a corner. Only SIGNOFF PASS is signed off.
+The figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-24 at commit a9e42e7, with nothing else running on the 8 cores: exit 0 in 1605 s (26.8 min). The corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). signoff/core.toml and signoff/crossings.toml were SIGNOFF PASS in that run. signoff/cotbias.toml was SIGNOFF OPEN: every row but itrim_detector_margin was met and every planted fault was caught, and that row stands in signoff/pending. The crossings are in the Crossings section. Every analog row simulates the drawn core (pnp_pair, res_r1r2 and ota_ptat) from its C-only extraction with the other blocks as schematics and estimated wire loads; signoff marks such rows "met on the schematic", because not every block is drawn. Accuracy rows hold 12 mismatch samples a corner. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst over the corners | Met |
 |---|---|---|---|
@@ -42,12 +42,15 @@ The figures below come from `.ci/run` on a clean clone with an empty HOME on 202
 | logic_bench, logic_reset | 0 | 0 | yes |
 | flow_setup_slack, flow_hold_slack | ≥ 0 ns | 797.5 ns, 0.16 ns | yes |
 | flow_violations | 0 | 0 | yes |
-| dip_ready_falls (own row) | ≥ 1 µs | 14 µs (tt) | yes |
-| dip_return_settle (own row), and the design's 0.8% | 1% | 0.442% (ss_cold) | yes |
+| dip_ready_falls (own row) | ≥ 1 µs | 16 µs (ff_hot) | yes |
+| dip_return_settle (own row), and the design's 0.8% | 1% | 0.135% (ss_cold) | yes |
 | ready_enable_falls, ready_ripple_falls (own rows) | 0 | 0 | yes |
-| detector_margin (own row), 12 samples a corner | ≥ 2 | 5.92 | yes |
+| detector_margin (own row), 12 samples at tt | ≥ 2 | 5.92 | yes |
+| itrim_detector_margin (own row), 12 samples at tt | ≥ 2 | 1.59 | no, in signoff/pending |
 | core_mirror_headroom (own row) | ≥ 50 mV | 94.1 mV (ss_cold) | yes |
 | a2_tail (own row) | 0.17 to 0.23 µA | 0.196 µA | yes |
+
+The detector rows were judged at tt alone in that run. They are judged at every locked corner from commit 5421290 on, and `signoff sim signoff/cotbias.toml detectors --corner tt,ss_cold,ff_hot` at commit cbd2b23 (the same DC circuit) gave detector_margin 5.44 at worst (ff_hot) and itrim_ratio 1.51 to 1.68.
 
 The supply current grew from 26.4 to 39.0 µA at tt with A1's larger folding current and the bias block's stacked references (VBP's diode alone carries 5.6 µA), and keeps only 2.4% of margin to its limit.
 
@@ -68,7 +71,7 @@ The drawn core is judged in its own configuration, `signoff run signoff/core.tom
 
 ## Monte Carlo
 
-The run below was made before the bias and start-up changes of this release and has not been repeated on them. CI's 12-sample accuracy row holds on the new circuit (Results).
+The run below was made before the bias and start-up changes of the last two releases and has not been repeated on them. CI's 12-sample accuracy row holds on the new circuit (Results).
 
 `make montecarlo` runs the accuracy bench with 100 mismatch samples at each locked corner (seed 7, samples 70001 to 70100) and writes build/montecarlo/summary.txt and samples.csv. The run of 2026-12-23 at commit 3797563 (extracted core, 54.5 min on 8 cores, 300 of 300 samples ran) gave these figures. dev is each output's deviation from the mean of the four at 27 °C, pooled over the four outputs.
 
@@ -101,7 +104,7 @@ function_typical, a tt row, reads as missed at the crossings whose code 8 curren
 
 Five more crossing corners hold the start-up and wake-up cases of the design review's rows 39 to 45, with rows in signoff/crossings.toml: the VDDA ramp with tt and fs devices at −40 °C, 1.62 V and high resistors (tt_high_m40_162, fs_high_m40_162), the wake-up, READY falls, ripple and both phase margins with ff and sf devices at −40 °C, 1.98 V and high resistors (ff_high_m40_198, sf_high_m40_198), and power-down with fs devices at 85 °C, 1.98 V and low resistors (fs_low_85_198). Every settle figure also has a row of the design's own at 0.8% at each locked and crossing corner where it is held.
 
-In the CI run of commit c130ce0, signoff/crossings.toml met 14 of its 16 rows: ripple at most 0.388% (fs_hot_low, against 0.5% and the design's 0.4%), the settle error at most 0.158% from EN (ff_res_high) and 0.191% from the ramp (ff_res_high), 0.033% from the ramp at tt_high_m40_162 and fs_high_m40_162, no READY fall at ff_high_m40_198 and sf_high_m40_198, phase margins of at least 80.0° and 69.8° there, and 29.5 nA in power-down at fs_low_85_198. The return after a VDDA dip missed at ss_cold_high with 1.18% (limit 1%, the design's 0.8%), and both rows stand in signoff/pending.
+In the CI run of commit a9e42e7, signoff/crossings.toml met all 16 of its rows: ripple at most 0.388% (fs_hot_low, against 0.5% and the design's 0.4%), the settle error at most 0.158% from EN (ff_res_high) and 0.191% from the ramp (ff_res_high), 0.033% from the ramp at tt_high_m40_162 and fs_high_m40_162, no READY fall at ff_high_m40_198 and sf_high_m40_198, phase margins of at least 80.0° and 69.8° there, 29.5 nA in power-down at fs_low_85_198, and an output error of 0.380% when READY returns after a VDDA dip at ss_cold_high (1.18% in the CI run of commit c130ce0, before READY waited on four held edges after a loss).
 
 ## Whole range
 
