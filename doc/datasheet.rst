@@ -149,7 +149,41 @@ core_ok is asserted when the IP and IC sense copies each carry more than their d
 Trim
 ~~~~
 
-Each output current is half of (30 + code)/39 of ISUM. A step is 2.2 to 3.2% of the current at the code below, 2.7% on average, and codes 0 and 15 sit at −20.7% and +18.1% of the code 8 current (model sweep at tt, see Typical curves). The trim is chosen at 27 °C and 1.8 V for each part, as the code whose output current lies nearest 1 µA. The unit count of 39 centres code 8 over the process and resistor corners, which move the code 8 current by about −12% and +20%, mostly through the resistors. In the Monte Carlo run below the chosen code ranged over CODES, so no part reached the end of the span.
+Each output current is half of (30 + code)/39 of ISUM. A step is 2.2 to 3.2% of the current at the code below, 2.7% on average, and codes 0 and 15 sit at −20.7% and +18.1% of the code 8 current (model sweep at tt, see Typical curves). The trim is chosen at 27 °C and 1.8 V for each part, as the code whose output current lies nearest 1 µA, by the tester or by the self-trim search below. The unit count of 39 centres code 8 over the process and resistor corners, which move the code 8 current by about −12% and +20%, mostly through the resistors. In the Monte Carlo run below the chosen code ranged over CODES, so no part reached the end of the span.
+
+Self-trim
+~~~~~~~~~
+
+With CAL high at a wake-up, the sequencer searches the code whose output lies nearest the tester's reference current IREF before it releases the outputs. The comparison block weighs an output-unit copy against a mirror of IREF, and its bit CMP is high when the copy carries more. During each comparison HALF adds half a DAC unit, so code c is weighed at c + ½. The search ends on the smallest code whose output at c + ½ exceeds IREF, so IREF lies between c − ½ and c + ½. A 4-bit successive approximation finds the highest code that stays below IREF, and a fifth comparison at that code decides between it and the next code up. If even code 15 + ½ stays below IREF the result is 15, and if code 0 + ½ is already above it the result is 0.
+
+The edges below are counted as in the wake-up table, with core_ok held in time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Edge
+     - Action
+   * - 1
+     - CAL is sampled. The mode is fixed at edge 3 from this sample.
+   * - 3
+     - CMP_EN high and CODE at 8, the first trial, while the core starts. clamp_n stays low.
+   * - 16
+     - The edge at which READY would rise. HALF high, and the first comparison starts.
+   * - 24 to 48
+     - Every eighth edge takes one successive-approximation decision and applies the next trial code.
+   * - 56
+     - Fifth decision. CODE and TRIMQ take the found code and SPAN_END is set if it is 0 or 15. HALF and CMP_EN fall, and clamp_n rises.
+   * - 60
+     - READY high, four edges after the clamp release as in a normal wake-up.
+
+Each comparison lasts eight clock periods (COMPARE_CYCLES in rtl/trim_search.sv). CMP enters through a two-flop synchroniser and is sampled by its first stage six periods after the code changes, so the DAC, the 20 pF output gate line and the comparison node must settle within 6 µs. The largest code step during the search is four units. The search takes 40 clock periods, and READY rises 44 periods later than in a normal wake-up, 60 µs after EN at 1 MHz.
+
+TRIMQ holds the code in use. It follows TRIM except after a finished search, when it holds the found code until EN or avdd_ok falls, so the microcontroller must read it while EN is high. SPAN_END high means that IREF may lie at or beyond the end of the trim span.
+
+A loss of core_ok during the search sets CODE back to 8 with HALF low, and the search starts again from its first comparison once core_ok has held for two edges, as READY would. EN or avdd_ok low resets the search with the rest of the sequencer. CAL is meant to stay high through the search. If it is seen low before the search has finished, the sequencer finishes as if CAL had been low: CODE and TRIMQ return to TRIM, HALF and CMP_EN fall, the clamp opens at that edge and READY follows four edges later. A drop seen before edge 12 therefore gives exactly the normal wake-up timing. CAL raised after edge 1 has no effect until the next wake-up.
+
+With CAL low at edge 1, CODE and TRIMQ equal TRIM from edge 3 on, HALF, CMP_EN and SPAN_END stay low, and the wake-up timing does not change. CODE and TRIMQ read 0 while the sequencer is held in reset.
 
 Supply events
 ~~~~~~~~~~~~~
@@ -380,11 +414,43 @@ The model's trimmed drift is the box drift at the code nearest 1 µA at 27 °C a
 Sequencer
 ---------
 
-The sequencer (rtl/seq.sv) is synthesised by Yosys to 31 sky130_fd_sc_hd cells, 13 of them flip-flops with asynchronous reset. Yosys writes its SPICE netlist, which every macro bench simulates with the kit's cell models on VDDD.
+The sequencer (rtl/seq.sv, with the self-trim search in rtl/trim_search.sv) is synthesised by Yosys to 173 sky130_fd_sc_hd cells, 50 of them flip-flops with asynchronous reset. Yosys writes its SPICE netlist, which every macro bench simulates with the kit's cell models on VDDD. The netlist's bus bits are named without brackets (TRIM0 to TRIM3). Its ports beside the wake-up signals are listed below.
 
-A self-checking SystemVerilog testbench runs the sequencer against a behavioural model of avdd_ok and core_ok in Icarus, on the RTL and on the gate netlist. Its 16 scenarios cover the wake-up edge by edge, EN falling and rising again mid-sequence, avdd_ok dropping, core_ok late (after edges 11, 12, 14 and 25) or lost before and after READY, and a monitor that READY is never high while CLAMP_N is low. Each view made 561 checks with no failure (logic_bench). A reset test starts every flip-flop unknown and holds four combinations of EN, AVDD_OK and CLK in reset. No output was unknown (logic_reset).
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
 
-The stock OpenROAD flow takes the RTL through placement and routing on sky130hd in a 46 µm × 46 µm die, with the ss 100 °C 1.60 V and ff −40 °C 1.95 V libraries repaired together and a 5% derate on every delay (flow/seq, scripts/seqflow.py). EN, AVDD_OK and CORE_OK are asynchronous and enter through synchronisers, so no path from them is timed. After routing, the worst setup slack is 797.5 ns at the slow corner and the worst hold slack 0.16 ns at the fast corner, with no routing, DRC or antenna violation.
+   * - Port
+     - Direction
+     - Function
+   * - CAL
+     - input
+     - Self-trim request, asynchronous
+   * - CMP
+     - input
+     - Comparison bit, high when the output copy carries more than IREF, asynchronous
+   * - TRIM[3:0]
+     - input
+     - Trim pins, static
+   * - CODE[3:0]
+     - output
+     - Code on the trim DAC
+   * - HALF
+     - output
+     - Adds half a DAC unit during a comparison
+   * - CMP_EN
+     - output
+     - Enables the comparison block
+   * - TRIMQ[3:0]
+     - output
+     - Code in use, for the microcontroller to store
+   * - SPAN_END
+     - output
+     - The finished search ended on code 0 or 15
+
+A self-checking SystemVerilog testbench runs the sequencer against behavioural models of avdd_ok, core_ok and the comparator in Icarus, on the RTL and on the gate netlist. The comparator follows a reference code (high when code + ½·HALF exceeds it) and answers 4 µs after its inputs change, or reads always high, always low, or alternating from one comparison to the next. The 36 scenarios cover the wake-up edge by edge, EN falling and rising again mid-sequence, avdd_ok dropping, core_ok late (after edges 11, 12, 14 and 25) or lost before and after READY, and self-trim with the reference between codes, on a half code, below code 0 and above code 15, with each faulty comparator, with CAL dropped or raised, EN or avdd_ok low mid-search, core_ok late, lost mid-search or lost after READY. A per-edge reference model predicts every output, each self-trim scenario checks its found code, and a monitor checks that READY is never high while CLAMP_N is low. Each view made 3989 checks with no failure (logic_bench). A reset test starts every flip-flop unknown and holds four combinations of EN, AVDD_OK and CLK in reset, with CAL, CMP and TRIM high, low or unknown. None of the 60 outputs was unknown (logic_reset).
+
+The stock OpenROAD flow takes the RTL through placement and routing on sky130hd in an 80 µm × 80 µm die, with the ss 100 °C 1.60 V and ff −40 °C 1.95 V libraries repaired together and a 5% derate on every delay (flow/seq, scripts/seqflow.py). EN, AVDD_OK, CORE_OK, CAL, CMP and TRIM are asynchronous and enter through synchronisers, so no path from them is timed. After routing, the cells fill 56% of the core, the worst setup slack is 797.4 ns at the slow corner and the worst hold slack 0.15 ns at the fast corner, with no routing, DRC or antenna violation.
 
 .. figure:: seqflow.png
 
@@ -412,3 +478,4 @@ Over the whole range the wake-up rows were met at every one of the 60 corners at
 - The code 8 error is up to 17.8% with ss devices, low resistors, −40 °C and 1.62 V (function_corners, limit 20%), because the resistors alone move code 8 by about −12% and +20%.
 - A 100-sample accuracy row is run by ``make montecarlo`` outside CI, not by CI, and was last run before the bias changes (see the README).
 - READY can rise before VDDA gives outputs at 1.1 V their headroom on a slow VDDA ramp (design review rows 32 and 34).
+- Self-trim is verified on the sequencer alone. The comparison block, the CAL, IREF and TRIMQ pins and the sequencer's new ports are not yet in the macro netlist, and the 6 µs that each comparison leaves the analog to settle has not been checked on transistors.

@@ -450,3 +450,13 @@ Attempt
    The reference halved to ISUM/8 (each quarter unit drawn as two in series) on a copy of commit cbd2b23. In ``signoff sim signoff/cotbias.toml vdda_dip`` at tt, ss_cold and ff_hot, READY no longer fell in the dip to 1.05 V (dip_ready_falls 0 µs) and the outputs were 7.3 to 39% off when the dip ended. The check's trip fell below the dip, and no other detector caught it.
 Status
    Open, listed in signoff/pending as itrim_detector_margin. The headroom decision belongs to a VDDA-good detector; with that in place the check can weigh presence against ISUM/8.
+
+Gate netlist with escaped bus ports
+-----------------------------------
+
+Symptom
+   With TRIM, CODE and TRIMQ as buses, the gate view of the sequencer bench failed to elaborate. seq.v declared the ports as ``\TRIM[0]`` and so on, which the bench's ``.TRIM(TRIM)`` could not connect.
+Cause
+   ``splitnets -ports`` in scripts/seq_synth.ys split every bus port into escaped single-bit ports before write_verilog.
+Fix
+   Synthesis splits internal nets only, so seq.v keeps the buses. scripts/seq_spice.tcl splits the ports itself and renames each bit (TRIM0), because the SPICE decks take plain node names.

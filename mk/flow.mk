@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 
 FLOW_BUILD := build/seqflow
-FLOW_SOURCES := rtl/seq.sv flow/seq/config.mk flow/seq/constraint.sdc flow/seq/sta.tcl scripts/seqflow.py
+FLOW_SOURCES := rtl/seq.sv rtl/trim_search.sv flow/seq/config.mk flow/seq/constraint.sdc flow/seq/sta.tcl scripts/seqflow.py
 
 .PHONY: seqflow
 

@@ -5,7 +5,8 @@ YOSYS ?= yosys
 SEQ_BUILD := build/seq
 SEQ_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIBERTY := sky130_fd_sc_hd__tt_025C_1v80.lib
-SEQ_PORTS := CLK EN AVDD_OK CORE_OK BIAS_EN STARTUP_EN CLAMP_N READY
+SEQ_PORTS := CLK EN AVDD_OK CORE_OK BIAS_EN STARTUP_EN CLAMP_N READY CAL CMP TRIM0 TRIM1 TRIM2 TRIM3 \
+	CODE0 CODE1 CODE2 CODE3 HALF CMP_EN TRIMQ0 TRIMQ1 TRIMQ2 TRIMQ3 SPAN_END
 
 .PHONY: seq seq-sim
 
@@ -17,7 +18,7 @@ $(SEQ_BUILD)/$(SEQ_LIBERTY):
 	ln -sfn $(SEQ_KIT)/lib/$(SEQ_LIBERTY) $@
 
 # abc can hang with the default TMPDIR
-$(SEQ_BUILD)/seq.v: rtl/seq.sv scripts/seq_synth.ys | $(SEQ_BUILD)/$(SEQ_LIBERTY)
+$(SEQ_BUILD)/seq.v: rtl/seq.sv rtl/trim_search.sv scripts/seq_synth.ys | $(SEQ_BUILD)/$(SEQ_LIBERTY)
 	TMPDIR=/tmp $(YOSYS) -q -l $(SEQ_BUILD)/synth.log -s scripts/seq_synth.ys
 
 # blackbox cells in the kit's spice pin order, for write_spice

@@ -1,14 +1,22 @@
 `timescale 1ns/1ps
 
 module seq (
-    input  logic CLK,
-    input  logic EN,
-    input  logic AVDD_OK,
-    input  logic CORE_OK,
-    output logic BIAS_EN,
-    output logic STARTUP_EN,
-    output logic CLAMP_N,
-    output logic READY
+    input  logic       CLK,
+    input  logic       EN,
+    input  logic       AVDD_OK,
+    input  logic       CORE_OK,
+    output logic       BIAS_EN,
+    output logic       STARTUP_EN,
+    output logic       CLAMP_N,
+    output logic       READY,
+    input  logic       CAL,
+    input  logic       CMP,
+    input  logic [3:0] TRIM,
+    output logic [3:0] CODE,
+    output logic       HALF,
+    output logic       CMP_EN,
+    output logic [3:0] TRIMQ,
+    output logic       SPAN_END
 );
 
     localparam int unsigned CLAMP_EDGE = 12;
@@ -21,9 +29,19 @@ module seq (
     logic [3:0] core_held;
     logic       woken;
     logic [3:0] count;
+    logic       cal_meta;
+    logic       cal_sync;
+    logic       cmp_meta;
+    logic       cmp_sync;
+    logic [3:0] trim_meta;
+    logic [3:0] trim_sync;
+    logic       settled;
+    logic       hold_clamp;
+    logic       hold_ready;
 
     // The release of reset_n is not synchronised for the other flops. That is safe because
-    // each of them, except the two first stages, has its reset value on D when reset_n rises.
+    // each of them, except the synchronisers' first stages, has its reset value on D when
+    // reset_n rises.
     assign reset_n = EN & AVDD_OK;
 
     // reset synchroniser
@@ -47,6 +65,26 @@ module seq (
         end else begin
             core_meta <= CORE_OK;
             core_sync <= core_meta;
+        end
+    end
+
+    // cal, cmp and trim synchronisers
+    // TRIM is static while EN is high, so each bit has a synchroniser of its own.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            cal_meta  <= 1'b0;
+            cal_sync  <= 1'b0;
+            cmp_meta  <= 1'b0;
+            cmp_sync  <= 1'b0;
+            trim_meta <= '0;
+            trim_sync <= '0;
+        end else begin
+            cal_meta  <= CAL;
+            cal_sync  <= cal_meta;
+            cmp_meta  <= CMP;
+            cmp_sync  <= cmp_meta;
+            trim_meta <= TRIM;
+            trim_sync <= trim_meta;
         end
     end
 
@@ -80,6 +118,29 @@ module seq (
             count <= count + 4'd1;
     end
 
+    assign settled = count >= 4'(READY_EDGE - 3) && core_sync && &core_held[1:0]
+                     && (!woken || &core_held[3:2]);
+
+    // self-trim
+    // The mode is loaded while STARTUP_EN is low, so CAL counts as sampled at edge 1.
+    trim_search search (
+        .clk       (CLK),
+        .reset_n   (reset_n),
+        .load      (!STARTUP_EN),
+        .calibrate (cal_sync),
+        .settled   (settled),
+        .core_ok   (core_sync),
+        .above     (cmp_sync),
+        .trim      (trim_sync),
+        .code      (CODE),
+        .trimq     (TRIMQ),
+        .half      (HALF),
+        .compare_en(CMP_EN),
+        .span_end  (SPAN_END),
+        .hold_clamp(hold_clamp),
+        .hold_ready(hold_ready)
+    );
+
     // registered outputs
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
@@ -88,9 +149,8 @@ module seq (
             READY      <= 1'b0;
         end else begin
             STARTUP_EN <= BIAS_EN;
-            CLAMP_N    <= count >= 4'(CLAMP_EDGE - 3);
-            READY      <= count >= 4'(READY_EDGE - 3) && core_sync && &core_held[1:0]
-                          && (!woken || &core_held[3:2]);
+            CLAMP_N    <= count >= 4'(CLAMP_EDGE - 3) && !hold_clamp;
+            READY      <= settled && !hold_ready;
         end
     end
 

@@ -16,9 +16,18 @@ select -assert-none t:$* p:*
 splitnets -ports
 opt_clean -purge
 
+# bus bits become plain names (TRIM[0] is TRIM0), so that no bracket reaches the decks
 set listed {}
 foreach line [split [yosys tee -q -s result.string portlist $top] "\n"] {
-    if {[llength $line] == 3} { lappend listed [lindex $line 2] }
+    if {[llength $line] != 3} { continue }
+    set name [lindex $line 2]
+    if {[regexp {^(\w+)\[(\d+)\]$} $name -> bus bit]} {
+        yosys cd $top
+        yosys rename "\\$name" $bus$bit
+        yosys cd ..
+        set name $bus$bit
+    }
+    lappend listed $name
 }
 if {$listed ne $ports} {
     error "ports of $top ($listed) differ from $ports"

@@ -14,8 +14,8 @@ DESIGN = ROOT / "flow" / "seq"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
-# the false paths from EN, AVDD_OK and CORE_OK leave these D pins untimed
-FIRST_STAGES = ("enable_meta", "core_meta")
+# the false paths from the asynchronous inputs leave these D pins untimed
+FIRST_STAGES = ("enable_meta", "core_meta", "cal_meta", "cmp_meta", "trim_meta")
 
 ROUTER_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 ANTENNA_COUNT = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$")

@@ -12,6 +12,16 @@ module seq_tb;
     localparam int CLAMP_EDGE   = 12;
     localparam int READY_EDGE   = 16;
 
+    localparam int COMPARE_CYCLES = 8;
+    localparam int RELEASE_CYCLES = 4;
+    localparam int SEARCH_CYCLES  = 5 * COMPARE_CYCLES;
+
+    // compare_mode values of seq_flags
+    localparam int THRESHOLD   = 0;
+    localparam int ALWAYS_HIGH = 1;
+    localparam int ALWAYS_LOW  = 2;
+    localparam int ALTERNATING = 3;
+
     logic    CLK = 1'b0;
     logic    EN = 1'b0;
     logic    vdda = 1'b0;
@@ -24,6 +34,17 @@ module seq_tb;
     wire     STARTUP_EN;
     wire     CLAMP_N;
     wire     READY;
+    logic       CAL = 1'b0;
+    logic [3:0] TRIM = 4'd6;
+    int         compare_mode = THRESHOLD;
+    real        reference = 7.3;
+    realtime    compare_delay = 4000;
+    wire        CMP;
+    wire  [3:0] CODE;
+    wire        HALF;
+    wire        CMP_EN;
+    wire  [3:0] TRIMQ;
+    wire        SPAN_END;
 
     seq dut (
         .CLK       (CLK),
@@ -33,7 +54,15 @@ module seq_tb;
         .BIAS_EN   (BIAS_EN),
         .STARTUP_EN(STARTUP_EN),
         .CLAMP_N   (CLAMP_N),
-        .READY     (READY)
+        .READY     (READY),
+        .CAL       (CAL),
+        .CMP       (CMP),
+        .TRIM      (TRIM),
+        .CODE      (CODE),
+        .HALF      (HALF),
+        .CMP_EN    (CMP_EN),
+        .TRIMQ     (TRIMQ),
+        .SPAN_END  (SPAN_END)
     );
 
     seq_flags flags (
@@ -43,8 +72,16 @@ module seq_tb;
         .core_fault(core_fault),
         .avdd_delay(avdd_delay),
         .core_delay(core_delay),
+        .code      (CODE),
+        .half      (HALF),
+        .cmp_en    (CMP_EN),
+        .compare_mode(compare_mode),
+        .reference (reference),
+        .compare_delay(compare_delay),
+        .alternate_period(COMPARE_CYCLES * PERIOD),
         .avdd_ok   (AVDD_OK),
-        .core_ok   (CORE_OK)
+        .core_ok   (CORE_OK),
+        .cmp       (CMP)
     );
 
     always #(PERIOD / 2) CLK = ~CLK;
@@ -84,45 +121,144 @@ module seq_tb;
         return {BIAS_EN, STARTUP_EN, CLAMP_N, READY};
     endfunction
 
+    function automatic logic [10:0] trim_outputs();
+        return {CODE, TRIMQ, HALF, CMP_EN, SPAN_END};
+    endfunction
+
     // reference
     // Edge 1 is the first rising edge at which EN and AVDD_OK are both sampled high.
     // Bit n of core_ok_at holds CORE_OK as sampled n edges ago. READY at edge n needs CORE_OK
     // sampled high at edges n - 2, n - 3 and n - 4: two synchroniser stages and two held edges.
     // Once READY has risen since the reset (woken), it needs n - 5 and n - 6 as well.
+    // The sequencer acts at edge n on CAL, CMP and TRIM as sampled at edge n - 2, bit 2 of
+    // their histories (bits 11 to 8 for TRIM). The self-trim mode is CAL as seen at edge 3.
+    // approx holds the decided bits of the search, and the trial adds the bit under test.
+    typedef enum {NONE, PENDING, COMPARING, RELEASING} phase_t;
+
     int         edge_number = 0;
     logic [6:0] core_ok_at = '0;
     logic       woken = 1'b0;
     logic       ready_before;
+    logic       ready_due;
     logic [3:0] expected = '0;
+    logic [2:0] cal_at = '0;
+    logic [2:0] cmp_at = '0;
+    logic [11:0] trim_at = '0;
+    phase_t     phase = NONE;
+    int         tick = 0;
+    int         approx = 0;
+    int         weight = 0;
+    int         trial = 0;
+    int         chosen = 0;
+    logic       found = 1'b0;
+    logic [10:0] expected_trim = '0;
     int         rise_bias, rise_startup, rise_clamp, rise_ready;
 
-    always @(negedge EN or negedge AVDD_OK) begin
+    task automatic clear_model();
         edge_number = 0;
         core_ok_at = '0;
         woken = 1'b0;
         expected = '0;
+        cal_at = '0;
+        cmp_at = '0;
+        trim_at = '0;
+        phase = NONE;
+        found = 1'b0;
+        expected_trim = '0;
+    endtask
+
+    task automatic release_after(input bit with_code);
+        phase = RELEASING;
+        tick = 0;
+        found = with_code;
+    endtask
+
+    task automatic step_search(input logic due);
+        if (edge_number <= STARTUP_EDGE) begin
+            if (cal_at[2])
+                phase = PENDING;
+            else
+                phase = NONE;
+            return;
+        end
+        case (phase)
+            PENDING:
+                if (!cal_at[2]) begin
+                    release_after(1'b0);
+                end else if (due) begin
+                    phase = COMPARING;
+                    tick = 0;
+                    approx = 0;
+                    weight = 8;
+                    trial = 8;
+                end
+            COMPARING:
+                if (!cal_at[2]) begin
+                    release_after(1'b0);
+                end else if (!core_ok_at[2]) begin
+                    phase = PENDING;
+                end else if (++tick == COMPARE_CYCLES) begin
+                    tick = 0;
+                    if (weight > 0) begin
+                        if (!cmp_at[2])
+                            approx += weight;
+                        weight /= 2;
+                        trial = approx + weight;
+                    end else begin
+                        chosen = cmp_at[2] ? approx : approx == 15 ? 15 : approx + 1;
+                        release_after(1'b1);
+                    end
+                end
+            RELEASING:
+                if (++tick == RELEASE_CYCLES)
+                    phase = NONE;
+            default: ;
+        endcase
+    endtask
+
+    function automatic logic [10:0] predicted_trim();
+        logic [3:0] code;
+        logic [3:0] kept;
+        kept = found ? 4'(chosen) : trim_at[11:8];
+        code = phase == PENDING ? 4'd8 : phase == COMPARING ? 4'(trial) : kept;
+        return {code, kept, phase == COMPARING, phase == PENDING || phase == COMPARING,
+                found && (chosen == 0 || chosen == 15)};
+    endfunction
+
+    always @(negedge EN or negedge AVDD_OK) begin
+        clear_model();
         #CLEAR;
         check(outputs() === 4'b0000, $sformatf("outputs %b %0d ns after the reset", outputs(), CLEAR));
+        check(trim_outputs() === '0,
+              $sformatf("CODE TRIMQ HALF CMP_EN SPAN_END %b %0d ns after the reset", trim_outputs(), CLEAR));
     end
 
     always @(posedge CLK) begin
         if (EN === 1'b1 && AVDD_OK === 1'b1) begin
             edge_number++;
             core_ok_at = {core_ok_at[5:0], CORE_OK === 1'b1};
+            cal_at = {cal_at[1:0], CAL === 1'b1};
+            cmp_at = {cmp_at[1:0], CMP === 1'b1};
+            trim_at = {trim_at[7:0], TRIM};
         end else begin
-            edge_number = 0;
-            core_ok_at = '0;
-            woken = 1'b0;
-            expected = '0;
+            clear_model();
         end
         ready_before = expected[0];
-        expected = {edge_number >= BIAS_EDGE, edge_number >= STARTUP_EDGE, edge_number >= CLAMP_EDGE,
-                    edge_number >= READY_EDGE && &core_ok_at[4:2] && (!woken || &core_ok_at[6:5])};
+        ready_due = edge_number >= READY_EDGE && &core_ok_at[4:2] && (!woken || &core_ok_at[6:5]);
+        if (edge_number > 0)
+            step_search(ready_due);
+        expected = {edge_number >= BIAS_EDGE, edge_number >= STARTUP_EDGE,
+                    edge_number >= CLAMP_EDGE && phase != PENDING && phase != COMPARING,
+                    ready_due && phase == NONE};
+        expected_trim = predicted_trim();
         woken = woken || ready_before;
         #SETTLE;
         check(outputs() === expected,
               $sformatf("edge %0d: BIAS_EN STARTUP_EN CLAMP_N READY = %b, expected %b",
                         edge_number, outputs(), expected));
+        check(trim_outputs() === expected_trim,
+              $sformatf("edge %0d: CODE TRIMQ HALF CMP_EN SPAN_END = %b, expected %b",
+                        edge_number, trim_outputs(), expected_trim));
         if (BIAS_EN === 1'b1 && rise_bias == 0)       rise_bias    = edge_number;
         if (STARTUP_EN === 1'b1 && rise_startup == 0) rise_startup = edge_number;
         if (CLAMP_N === 1'b1 && rise_clamp == 0)      rise_clamp   = edge_number;
@@ -172,6 +308,18 @@ module seq_tb;
         return (n - STARTUP_EDGE + 0.5) * PERIOD;
     endfunction
 
+    // with CORE_OK on time the search starts at edge 16
+    localparam int TRIM_CLAMP_EDGE = READY_EDGE + SEARCH_CYCLES;
+    localparam int TRIM_READY_EDGE = TRIM_CLAMP_EDGE + RELEASE_CYCLES;
+
+    task automatic check_search(input int code, input bit span);
+        check(CODE === 4'(code) && TRIMQ === 4'(code),
+              $sformatf("CODE %0d and TRIMQ %0d after the search, expected %0d", CODE, TRIMQ, code));
+        check(SPAN_END === span, $sformatf("SPAN_END %b after the search, expected %b", SPAN_END, span));
+        check(HALF === 1'b0 && CMP_EN === 1'b0,
+              $sformatf("HALF %b and CMP_EN %b after the search", HALF, CMP_EN));
+    endtask
+
     task automatic enable(input int count);
         clear_rises();
         EN = 1'b1;
@@ -182,6 +330,18 @@ module seq_tb;
         EN = 1'b0;
         edges(3);
         check(CORE_OK === 1'b0, "CORE_OK still high with the core in power-down");
+    endtask
+
+    task automatic self_trim(input int mode, input real level, input int code, input bit span);
+        compare_mode = mode;
+        reference = level;
+        CAL = 1'b1;
+        enable(TRIM_READY_EDGE + 2);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, TRIM_CLAMP_EDGE, TRIM_READY_EDGE);
+        check_search(code, span);
+        disable_and_wait();
+        CAL = 1'b0;
+        compare_mode = THRESHOLD;
     endtask
 
     initial begin
@@ -314,9 +474,135 @@ module seq_tb;
         disable_and_wait();
         core_fault = 1'b0;
 
+        begin_scenario("self-trim, reference 7.3");
+        self_trim(THRESHOLD, 7.3, 7, 1'b0);
+
+        begin_scenario("self-trim, reference 7.7");
+        self_trim(THRESHOLD, 7.7, 8, 1'b0);
+
+        begin_scenario("self-trim, reference on the half code 7.5");
+        self_trim(THRESHOLD, 7.5, 8, 1'b0);
+
+        begin_scenario("self-trim, reference 0.6");
+        self_trim(THRESHOLD, 0.6, 1, 1'b0);
+
+        begin_scenario("self-trim, reference 0.2");
+        self_trim(THRESHOLD, 0.2, 0, 1'b1);
+
+        begin_scenario("self-trim, reference below code 0");
+        self_trim(THRESHOLD, -0.8, 0, 1'b1);
+
+        begin_scenario("self-trim, reference 14.4");
+        self_trim(THRESHOLD, 14.4, 14, 1'b0);
+
+        begin_scenario("self-trim, reference 14.6");
+        self_trim(THRESHOLD, 14.6, 15, 1'b1);
+
+        begin_scenario("self-trim, reference above code 15");
+        self_trim(THRESHOLD, 16.2, 15, 1'b1);
+
+        begin_scenario("self-trim, comparator always high");
+        self_trim(ALWAYS_HIGH, 0.0, 0, 1'b1);
+
+        begin_scenario("self-trim, comparator always low");
+        self_trim(ALWAYS_LOW, 0.0, 15, 1'b1);
+
+        // high, low, high, low, high: 8 down, 4 up, 6 down, 5 up, then 5 is above
+        begin_scenario("self-trim, comparator alternating");
+        self_trim(ALTERNATING, 0.0, 5, 1'b0);
+
+        begin_scenario("self-trim, CAL dropped mid-search");
+        compare_mode = THRESHOLD;
+        reference = 11.2;
+        CAL = 1'b1;
+        enable(30);
+        CAL = 1'b0;
+        edges(10);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, 33, 37);
+        check_search(6, 1'b0);
+        disable_and_wait();
+
+        begin_scenario("self-trim, CAL dropped before the clamp edge");
+        CAL = 1'b1;
+        enable(6);
+        CAL = 1'b0;
+        edges(14);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        check_search(6, 1'b0);
+        disable_and_wait();
+
+        begin_scenario("self-trim, CAL raised after edge 5");
+        enable(5);
+        CAL = 1'b1;
+        edges(15);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        check_search(6, 1'b0);
+        disable_and_wait();
+        CAL = 1'b0;
+
+        begin_scenario("self-trim, EN low mid-search");
+        CAL = 1'b1;
+        enable(30);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, 0, 0);
+        disable_and_wait();
+        self_trim(THRESHOLD, 11.2, 11, 1'b0);
+
+        begin_scenario("self-trim, AVDD_OK low mid-search");
+        reference = 3.3;
+        CAL = 1'b1;
+        enable(30);
+        vdda = 1'b0;
+        edges(2);
+        clear_rises();
+        vdda = 1'b1;
+        edges(TRIM_READY_EDGE + 6);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, TRIM_CLAMP_EDGE, TRIM_READY_EDGE);
+        check_search(3, 1'b0);
+        disable_and_wait();
+
+        // the loss is seen at edge 33 and CORE_OK is back between edges 39 and 40,
+        // so the search starts again at edge 44
+        begin_scenario("self-trim, CORE_OK lost mid-search");
+        reference = 9.4;
+        enable(30);
+        core_fault = 1'b1;
+        edges(5);
+        core_fault = 1'b0;
+        edges(60);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, 44 + SEARCH_CYCLES, 44 + SEARCH_CYCLES + RELEASE_CYCLES);
+        check_search(9, 1'b0);
+        disable_and_wait();
+
+        begin_scenario("self-trim, CORE_OK after edge 25");
+        core_delay = core_between(25);
+        reference = 12.9;
+        enable(80);
+        check_rises(BIAS_EDGE, STARTUP_EDGE, 30 + SEARCH_CYCLES, 30 + SEARCH_CYCLES + RELEASE_CYCLES);
+        check_search(13, 1'b0);
+        disable_and_wait();
+        core_delay = core_between(7);
+
+        begin_scenario("self-trim, CORE_OK lost after READY");
+        reference = 2.2;
+        enable(TRIM_READY_EDGE + 2);
+        core_fault = 1'b1;
+        edges(3);
+        check(READY === 1'b0 && CLAMP_N === 1'b1, "READY still high three edges after CORE_OK fell");
+        core_fault = 1'b0;
+        edges(12);
+        check(READY === 1'b1, "READY did not return with CORE_OK");
+        check_search(2, 1'b0);
+        disable_and_wait();
+        CAL = 1'b0;
+
         begin_scenario("wake-up at the end");
+        TRIM = 4'd12;
         enable(20);
         check_rises(BIAS_EDGE, STARTUP_EDGE, CLAMP_EDGE, READY_EDGE);
+        check_search(12, 1'b0);
+        TRIM = 4'd3;
+        edges(4);
+        check_search(3, 1'b0);
         disable_and_wait();
         end_scenario();
 
@@ -326,8 +612,8 @@ module seq_tb;
 
     // watchdog, counted in clock periods, leaves the bench with no summary
     initial begin
-        #(PERIOD * 1000);
-        $display("FAIL: the bench did not finish in 1000 periods");
+        #(PERIOD * 3000);
+        $display("FAIL: the bench did not finish in 3000 periods");
         $finish(0);
     end
 

@@ -12,7 +12,8 @@ CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "seq"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd")
 CELLS = KIT / "spice" / "sky130_fd_sc_hd.spice"
-PORTS = "CLK EN AVDD_OK CORE_OK BIAS_EN STARTUP_EN CLAMP_N READY"
+PORTS = ("CLK EN AVDD_OK CORE_OK BIAS_EN STARTUP_EN CLAMP_N READY CAL CMP TRIM0 TRIM1 TRIM2 TRIM3 "
+         "CODE0 CODE1 CODE2 CODE3 HALF CMP_EN TRIMQ0 TRIMQ1 TRIMQ2 TRIMQ3 SPAN_END")
 TINY_PORTS = "CK A B RN Q S"
 RAILS = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDDD", "VPWR": "VDDD"}
 
@@ -113,6 +114,21 @@ def test_known_answer(tmp_path):
     result = convert(CASES / "seq_known.v", out)
     assert result.returncode == 0, result.stderr
     assert subcircuit(out.read_text()) == subcircuit((CASES / "seq_known.spice").read_text())
+
+
+def test_bus_ports_are_renamed(tmp_path):
+    out = tmp_path / "bus.spice"
+    result = convert(CASES / "seq_bus_known.v", out, ports="CK A0 A1 RN Q0 Q1")
+    assert result.returncode == 0, result.stderr
+    assert subcircuit(out.read_text()) == subcircuit((CASES / "seq_bus_known.spice").read_text())
+
+
+def test_bus_ports_keep_their_order(tmp_path):
+    out = tmp_path / "bus.spice"
+    result = convert(CASES / "seq_bus_known.v", out, ports="CK A1 A0 RN Q0 Q1")
+    assert result.returncode != 0
+    assert "differ" in result.stdout + result.stderr
+    assert not out.exists()
 
 
 def test_port_order_is_enforced(tmp_path):

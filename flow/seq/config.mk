@@ -1,7 +1,7 @@
 export DESIGN_NAME = seq
 export PLATFORM    = sky130hd
 
-export VERILOG_FILES = $(SEQ_HOME)/rtl/seq.sv
+export VERILOG_FILES = $(SEQ_HOME)/rtl/seq.sv $(SEQ_HOME)/rtl/trim_search.sv
 export SDC_FILE      = $(SEQ_HOME)/flow/seq/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -14,8 +14,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
-export DIE_AREA  = 0 0 46 46
-export CORE_AREA = 5.52 5.44 40.48 40.80
+export DIE_AREA  = 0 0 80 80
+export CORE_AREA = 5.52 5.44 74.52 73.44
 export PLACE_DENSITY = 0.5
 
 export OR_SEED = 7

@@ -138,6 +138,7 @@ A kit device drawn as N parallel units is simulated with m=N mult=N, because the
 | spice/ | One block a file, and the levels cotbias_analog and cotbias |
 | layout/ | gdstk script of the drawn core and its picture (doc/layout.png) |
 | rtl/seq.sv | Wake-up sequencer |
+| rtl/trim_search.sv | Self-trim search, instanced by the sequencer |
 | model/ | Verilog-A model of the output currents (OpenVAF) |
 | flow/seq/ | Configuration, constraints and timing script of the sequencer in the stock OpenROAD flow |
 | benches/ | ngspice testbenches, one a row group, and block benches under benches/blocks/: the drawn core, and the output stack's headroom (out_tb.sp) |
