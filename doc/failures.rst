@@ -450,3 +450,33 @@ Attempt
    The reference halved to ISUM/8 (each quarter unit drawn as two in series) on a copy of commit cbd2b23. In ``signoff sim signoff/cotbias.toml vdda_dip`` at tt, ss_cold and ff_hot, READY no longer fell in the dip to 1.05 V (dip_ready_falls 0 µs) and the outputs were 7.3 to 39% off when the dip ended. The check's trip fell below the dip, and no other detector caught it.
 Status
    Open, listed in signoff/pending as itrim_detector_margin. The headroom decision belongs to a VDDA-good detector; with that in place the check can weigh presence against ISUM/8.
+
+Self-trim decision slowed by the IREF line
+------------------------------------------
+
+Symptom
+   In the first compare_tb run at tt, a 1% step of the output current against IREF took 8.5 µs to reach RESULT, although the comparison node slewed at about 10 nA into 40 fF.
+Cause
+   With the copy below IREF the node fell to 0.26 V and took the sink's cascode and stack out of saturation. Their channel charge moved iref_in by 0.6 mV on the way back, 0.4% of the mirrored current, and that line recovers slowly through the diode's gm with the pin's 10 pF and the stacks' gates on it.
+Fix
+   A copy of the sink's cascode from VDDA holds the node near the cascode's source, and the cascodes are 4/1 instead of 8/1. A 1% step now reaches RESULT in 4.1 to 5.1 µs over tt, ss_cold and ff_hot, of which about 2.5 µs is the output gate line settling after the ISUM step.
+
+Compare block leaking with ENABLE low
+-------------------------------------
+
+Symptom
+   With ENABLE low and the macro running, compare_tb read 8.9 nA from VDDA at ff_hot against its 1 nA bound, and 2.4 nA after the first fix.
+Cause
+   The copy's cascode gate at VDDA still leaves an 8/1 pfet_01v8_lvt across the whole supply while the node is held at VSS. The first comparator stage then had an lvt pfet with the node at VDDA, which leaked the rest.
+Fix
+   The node is held at VDDA while disabled, so the copy has no drain voltage, and RESULT is forced low by a NOR with ENABLE_B instead. The first stage uses a pfet_01v8. VDDA then draws 0.013 to 0.036 nA and IREF 0.002 to 0.011 nA at the three locked corners.
+
+Self-trim offset above its aim
+------------------------------
+
+Symptom
+   Over 30 mismatch samples at tt (seeds 1 to 30, compare_tb), the trip point error against the mean of the four outputs had σ 0.40% (mean −0.05%, worst 0.85%), so 3σ is 1.19% against the aim of 0.5%.
+Cause
+   The copy is one output unit, and two units differ by σ 0.31% at tt (40 samples), so the copy alone sits σ 0.25% from the mean of the four. The 960 µm² NMOS mirror adds σ 0.15% (40 samples), and the quadrature sum of the two, 0.29%, leaves part of the measured 0.40% unexplained at this sample count.
+Status
+   Open. More area in the NMOS mirror cannot bring 3σ below 0.75% while the copy is a single unit. Several copies in parallel against a scaled mirror would average it down, at the price of 5 pF more on the output gate line for each copy.

@@ -88,7 +88,7 @@ def block_deck(header, netlist, vdda, vddd, points):
     for code in TRIM_CODES:
         bits = " ".join(f"{vddd if code >> bit & 1 else 0}" for bit in range(4))
         nodes = " ".join(f"TB{code}_{bit}" for bit in range(4))
-        lines += [f"xsum{code} IS{code} IT{code} {nodes} 0 sum_trim", f"fs{code} 0 IS{code} vmsum 1",
+        lines += [f"xsum{code} IS{code} IT{code} {nodes} 0 0 sum_trim", f"fs{code} 0 IS{code} vmsum 1",
                   f"vmt{code} VGOH IT{code} 0"]
         lines += [f"vtb{code}_{bit} TB{code}_{bit} 0 {level}" for bit, level in enumerate(bits.split())]
     lines += ["egoh VGOH 0 VCO 0 1"]

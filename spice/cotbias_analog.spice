@@ -21,7 +21,7 @@ XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM VBN ISTP ISTC ICP core_mirror
 XBIAS VDDA VSS VBN VBP VCP VCN ICP VBT bias
 
 * trim and outputs
-XSUM ISUM VCO TRIM0 TRIM1 TRIM2 TRIM3 VSS sum_trim
+XSUM ISUM VCO TRIM0 TRIM1 TRIM2 TRIM3 VSS VSS sum_trim
 XOUT VDDA VSS VGO VCO CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
 
 * start-up and power control

@@ -9,7 +9,7 @@ vlo TLO 0 0
 vhi THI 0 {vdd}
 iisum VDDA ISUM 2u
 
-xsum ISUM VCO TLO TLO TLO THI 0 sum_trim
+xsum ISUM VCO TLO TLO TLO THI TLO 0 sum_trim
 xout VDDA 0 VGO VCO TLO ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
 
 * outputs held at the top of their range, the start-up sense copy at its resistor's level
