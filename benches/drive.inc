@@ -12,6 +12,11 @@ rtr0 tr0s TRIM0 1k
 rtr1 tr1s TRIM1 1k
 rtr2 tr2s TRIM2 1k
 rtr3 tr3s TRIM3 1k
+
+* self-trim off, iref pin open
+vcals cals 0 0
+rcal cals CAL 1k
+rirf IREF 0 1g
 vdddsrc vddds 0 {vddd}
 rvddd vddds VDDD 1
 cvddd VDDD 0 10p

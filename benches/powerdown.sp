@@ -9,7 +9,7 @@ vddas vddas 0 {vdd}
 rvdda vddas VDDA 1
 cvdda VDDA 0 10p
 ren 0 EN 1k
-xdut VDDA VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 READY OUT0 OUT1 OUT2 OUT3 cotbias
+xdut VDDA VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 READY OUT0 OUT1 OUT2 OUT3 CAL IREF TRIMQ0 TRIMQ1 TRIMQ2 TRIMQ3 SPAN_END cotbias
 
 * vddd at 0 V, vdda on
 vddas2 vddas2 0 {vdd}
@@ -18,7 +18,8 @@ cvdda2 VDDA2 0 10p
 rvddd2 0 VDDD2 1
 ren2 0 EN2 1k
 rclk2 0 CLK2 1k
-xdut2 VDDA2 VDDD2 0 EN2 CLK2 0 0 0 0 READY2 P0 P1 P2 P3 cotbias
+xdut2 VDDA2 VDDD2 0 EN2 CLK2 0 0 0 0 READY2 P0 P1 P2 P3 0 IREF2 Q0 Q1 Q2 Q3 SPAN2 cotbias
+rirf2 IREF2 0 1g
 vp0 P0 q0 0
 xq0 q0 q0 low 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cp1 P1 0 100f

@@ -11,7 +11,7 @@ ren vddds BIAS_EN 1k
 rst vddds STARTUP_EN 1k
 rcl vddds CLAMP_N 1k
 
-xdut VDDA VDDD 0 BIAS_EN STARTUP_EN CLAMP_N AVDD_OK CORE_OK TRIM0 TRIM1 TRIM2 TRIM3 OUT0 OUT1 OUT2 OUT3 cotbias_analog
+xdut VDDA VDDD 0 BIAS_EN STARTUP_EN CLAMP_N AVDD_OK CORE_OK TRIM0 TRIM1 TRIM2 TRIM3 OUT0 OUT1 OUT2 OUT3 0 0 IREF CMP cotbias_analog
 cak AVDD_OK 0 5f
 cck CORE_OK 0 5f
 

@@ -10,7 +10,7 @@ cvdda VDDA 0 10p
 vens ens 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
 ren ens EN 1k
 
-xdut VDDA VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 READY OUT0 OUT1 OUT2 OUT3 cotbias
+xdut VDDA VDDD 0 EN CLK TRIM0 TRIM1 TRIM2 TRIM3 READY OUT0 OUT1 OUT2 OUT3 CAL IREF TRIMQ0 TRIMQ1 TRIMQ2 TRIMQ3 SPAN_END cotbias
 
 .control
 set num_threads=1

@@ -34,8 +34,8 @@ def deck(header, netlist, vddd, points):
              *(f"v{name} {name} 0 {vddd}" for name in ("BIAS_EN", "STARTUP_EN", "CLAMP_N")),
              *(f"vtr{bit} TRIM{bit} 0 0" for bit in range(4)),
              f"vo0 OUT0 0 {OUT_LOW}", f"vo1 OUT1 0 {OUT_HIGH}", f"vo2 OUT2 0 {OUT_LOW}", f"vo3 OUT3 0 {OUT_HIGH}",
-             "cak AVDD_OK 0 5f", "cck CORE_OK 0 5f",
-             "xdut VDDA VDDD 0 BIAS_EN STARTUP_EN CLAMP_N AVDD_OK CORE_OK TRIM0 TRIM1 TRIM2 TRIM3 OUT0 OUT1 OUT2 OUT3 cotbias_analog",
+             "cak AVDD_OK 0 5f", "cck CORE_OK 0 5f", "rirf IREF 0 1g",
+             "xdut VDDA VDDD 0 BIAS_EN STARTUP_EN CLAMP_N AVDD_OK CORE_OK TRIM0 TRIM1 TRIM2 TRIM3 OUT0 OUT1 OUT2 OUT3 0 0 IREF CMP cotbias_analog",
              ".nodeset v(xdut.VGP)=1 v(xdut.VGC)=1 v(xdut.VGO)=1 v(xdut.E1F)=0.7 v(xdut.R1F)=0.7 v(xdut.R2F)=0.7",
              ".control", "set num_threads=1"]
     lines += point_lines(vddd, points) + [".endc", ".end", ""]

@@ -9,8 +9,10 @@
 .include sum_trim.spice
 .include out_mirror.spice
 .include pwr.spice
+.include trim_compare.spice
 
 .subckt cotbias_analog VDDA VDDD VSS BIAS_EN STARTUP_EN CLAMP_N AVDD_OK_D CORE_OK_D TRIM0 TRIM1 TRIM2 TRIM3 OUT0 OUT1 OUT2 OUT3
++ HALF CMP_EN IREF CMP_D
 
 * front end
 XPNP E1F E1S E2 VSS pnp_pair
@@ -21,8 +23,12 @@ XCORE VDDA VGP VGC VCP E1F R1F R2F ISUM VBN ISTP ISTC ICP core_mirror
 XBIAS VDDA VSS VBN VBP VCP VCN ICP VBT bias
 
 * trim and outputs
-XSUM ISUM VCO TRIM0 TRIM1 TRIM2 TRIM3 VSS VSS sum_trim
+XSUM ISUM VCO TRIM0 TRIM1 TRIM2 TRIM3 HALF VSS sum_trim
 XOUT VDDA VSS VGO VCO CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
+
+* self-trim comparison
+XCMPS VDDA VSS CMP_EN CMP_ON CMP_ON_B pwr_shift
+XCMP VDDA VDDD VSS VGO VCO IREF CMP_ON CMP_ON_B CMP_D trim_compare
 
 * start-up and power control
 XSTART VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK CLAMP startup

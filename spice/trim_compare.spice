@@ -4,7 +4,16 @@
 * output unit copy
 * The cascode gate is switched rather than the drain, so the copy's drain meets the comparison node
 * exactly as an output meets its load.
-XCOPY VDDA VGO vco_copy CMP out_mirror_unit
+XCOPY VDDA vgo_copy vco_copy CMP out_mirror_unit
+
+* source gate switch
+* The copy's 960 um2 of gate would add some 5 pF to the output gate line and slow every wake-up,
+* so its gate leaves VGO and sits at VDDA while the block is off.
+XTNG VGO ENABLE vgo_copy VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTPG VGO ENABLE_B vgo_copy VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPG vgo_copy ENABLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* cascode gate switch
 * transmission gate, no dc current; it only charges the cascode gate
 XTNC VCO ENABLE vco_copy VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTPC VCO ENABLE_B vco_copy VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

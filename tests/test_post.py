@@ -262,3 +262,67 @@ def test_vdda_dip_missing_column_fails(tmp_path):
     path.write_text(path.read_text().replace("v(xdut.core_ok)", "v(xdut.other)"))
     code, _ = run_post(tmp_path, "vdda_dip")
     assert code != 0
+
+
+def write_selftrim(path, final=(1.012e-6, 1.008e-6, 1.010e-6, 1.010e-6), code=9, span_end=0.0,
+                   search=(18e-6, 58e-6), drop=()):
+    names = ["v(en)", "v(ready)", "i(vm0)", "i(vm1)", "i(vm2)", "i(vm3)", "v(xdut.cmp_en)", "v(xdut.cmp)",
+             "v(trimq0)", "v(trimq1)", "v(trimq2)", "v(trimq3)", "v(span_end)"]
+    names = [name for name in names if name not in drop]
+    rows = []
+    for index in range(901):
+        t = index * 1e-7
+        enable = 1.8 if t >= 2e-6 else 0.0
+        cmp_en = 1.8 if search[0] <= t < search[1] else 0.0
+        ready = 1.8 if t >= 62e-6 else 0.0
+        currents = list(final) if t >= 58e-6 else [0.0] * 4
+        bits = [1.8 if t >= 58e-6 and code >> bit & 1 else 0.0 for bit in range(4)]
+        values = {"v(en)": enable, "v(ready)": ready, "v(xdut.cmp_en)": cmp_en, "v(xdut.cmp)": 0.0,
+                  "v(span_end)": span_end if t >= 58e-6 else 0.0,
+                  **{f"i(vm{k})": currents[k] for k in range(4)}, **{f"v(trimq{k})": bits[k] for k in range(4)}}
+        rows.append([t, *(values[name] for name in names)])
+    text = " time " + " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.10e}" for v in row) for row in rows) + "\n"
+    path.write_text(text)
+
+
+def test_selftrim_known_answer(tmp_path):
+    write_selftrim(tmp_path / "selftrim.txt")
+    code, figures = run_post(tmp_path, "selftrim")
+    assert code == 0
+    assert figures["code"] == 9
+    assert figures["span_end"] == 0
+    assert figures["code_distance"] == 0
+    assert figures["trim_err_pct"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["mean_err_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["search_us"] == pytest.approx(40.0, abs=0.2)
+    assert figures["ready_us"] == pytest.approx(60.0, abs=0.2)
+
+
+def test_selftrim_a_code_away(tmp_path):
+    # 3% high at code 6 is a step of 1/36 and more above the reference, so code 5 is nearer
+    write_selftrim(tmp_path / "selftrim.txt", final=(1.03e-6,) * 4, code=6, span_end=1.8)
+    code, figures = run_post(tmp_path, "selftrim")
+    assert code == 0
+    assert figures["code"] == 6
+    assert figures["span_end"] == 1
+    assert figures["code_distance"] == 1
+
+
+def test_selftrim_worst_in_either_order(tmp_path):
+    for final in ((0.985e-6, 1.012e-6, 1.0e-6, 1.0e-6), (1.012e-6, 0.985e-6, 1.0e-6, 1.0e-6)):
+        write_selftrim(tmp_path / "selftrim.txt", final=final)
+        code, figures = run_post(tmp_path, "selftrim")
+        assert code == 0
+        assert figures["trim_err_pct"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_selftrim_search_never_ends_fails(tmp_path):
+    write_selftrim(tmp_path / "selftrim.txt", search=(18e-6, 1.0))
+    code, _ = run_post(tmp_path, "selftrim")
+    assert code != 0
+
+
+def test_selftrim_missing_column_fails(tmp_path):
+    write_selftrim(tmp_path / "selftrim.txt", drop=("v(trimq2)",))
+    code, _ = run_post(tmp_path, "selftrim")
+    assert code != 0
