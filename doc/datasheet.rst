@@ -183,7 +183,7 @@ TRIMQ holds the code in use. It follows TRIM except after a finished search, whe
 
 A loss of core_ok during the search sets CODE back to 8 with HALF low, and the search starts again from its first comparison once core_ok has held for two edges, as READY would. EN or avdd_ok low resets the search with the rest of the sequencer. CAL is meant to stay high through the search. If it is seen low before the search has finished, the sequencer finishes as if CAL had been low: CODE and TRIMQ return to TRIM, HALF and CMP_EN fall, the clamp opens at that edge and READY follows four edges later. A drop seen before edge 12 therefore gives exactly the normal wake-up timing. CAL raised after edge 1 has no effect until the next wake-up.
 
-With CAL low at edge 1, CODE and TRIMQ equal TRIM from edge 3 on, HALF, CMP_EN and SPAN_END stay low, and the wake-up timing does not change. CODE and TRIMQ read 0 while the sequencer is held in reset.
+With CAL low at edge 1, CODE and TRIMQ equal TRIM from edge 3 on, HALF, CMP_EN and SPAN_END stay low, and the wake-up timing does not change. CODE and TRIMQ read 0 while the sequencer is held in reset. TRIM has no synchroniser, because it is static while EN is high, so CODE and TRIMQ follow a change on TRIM through gates only.
 
 Supply events
 ~~~~~~~~~~~~~
@@ -414,7 +414,32 @@ The model's trimmed drift is the box drift at the code nearest 1 µA at 27 °C a
 Sequencer
 ---------
 
-The sequencer (rtl/seq.sv, with the self-trim search in rtl/trim_search.sv) is synthesised by Yosys to 173 sky130_fd_sc_hd cells, 50 of them flip-flops with asynchronous reset. Yosys writes its SPICE netlist, which every macro bench simulates with the kit's cell models on VDDD. The netlist's bus bits are named without brackets (TRIM0 to TRIM3). Its ports beside the wake-up signals are listed below.
+The sequencer (rtl/seq.sv, with the self-trim search in rtl/trim_search.sv) is synthesised by Yosys to 127 sky130_fd_sc_hd cells, 30 of them flip-flops with asynchronous reset. The search's 12 flip-flops, its CMP synchroniser included, are clocked through the kit's latch-based clock gate (sky130_fd_sc_hd__dlclkp_1). The gate passes CLK only at the edge that loads CAL high and while a search is pending, running or releasing, so with CAL low at the wake-up these flip-flops see no clock edge. The other 18 run on CLK. Yosys writes the SPICE netlist, which every macro bench simulates with the kit's cell models on VDDD.
+
+The netlist's cost in ngspice is measured by ``make models seq-cost``, which runs benches/blocks/seq_cost.sp: the netlist alone at tt with reltol 1e-4 as in the benches, CLK at 1 MHz, EN raised at 2 µs, CAL low, for 50 µs. Every version below raised READY at 17.5 µs. The CPU times are from one run each on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Sequencer
+     - Cells
+     - Flip-flops
+     - CPU time
+   * - Wake-up only, before the self-trim (commit 0310793)
+     - 33
+     - 16
+     - 39.5 s
+   * - Self-trim with every flip-flop on CLK (commit 50bdb93)
+     - 173
+     - 50
+     - 368 s
+   * - Self-trim with the gated search clock
+     - 127
+     - 30
+     - 157 and 197 s (two runs)
+
+ngspice evaluates every device at every time step, and the steps are set by CLK, so the cost follows the device count more than the clock activity. The gated search still costs four to five times the wake-up logic alone. The netlist's bus bits are named without brackets (TRIM0 to TRIM3). Its ports beside the wake-up signals are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -450,7 +475,7 @@ The sequencer (rtl/seq.sv, with the self-trim search in rtl/trim_search.sv) is s
 
 A self-checking SystemVerilog testbench runs the sequencer against behavioural models of avdd_ok, core_ok and the comparator in Icarus, on the RTL and on the gate netlist. The comparator follows a reference code (high when code + ½·HALF exceeds it) and answers 4 µs after its inputs change, or reads always high, always low, or alternating from one comparison to the next. The 36 scenarios cover the wake-up edge by edge, EN falling and rising again mid-sequence, avdd_ok dropping, core_ok late (after edges 11, 12, 14 and 25) or lost before and after READY, and self-trim with the reference between codes, on a half code, below code 0 and above code 15, with each faulty comparator, with CAL dropped or raised, EN or avdd_ok low mid-search, core_ok late, lost mid-search or lost after READY. A per-edge reference model predicts every output, each self-trim scenario checks its found code, and a monitor checks that READY is never high while CLAMP_N is low. Each view made 3989 checks with no failure (logic_bench). A reset test starts every flip-flop unknown and holds four combinations of EN, AVDD_OK and CLK in reset, with CAL, CMP and TRIM high, low or unknown. None of the 60 outputs was unknown (logic_reset).
 
-The stock OpenROAD flow takes the RTL through placement and routing on sky130hd in an 80 µm × 80 µm die, with the ss 100 °C 1.60 V and ff −40 °C 1.95 V libraries repaired together and a 5% derate on every delay (flow/seq, scripts/seqflow.py). EN, AVDD_OK, CORE_OK, CAL, CMP and TRIM are asynchronous and enter through synchronisers, so no path from them is timed. After routing, the cells fill 56% of the core, the worst setup slack is 797.4 ns at the slow corner and the worst hold slack 0.15 ns at the fast corner, with no routing, DRC or antenna violation.
+The stock OpenROAD flow takes the RTL through placement and routing on sky130hd in an 80 µm × 80 µm die, with the ss 100 °C 1.60 V and ff −40 °C 1.95 V libraries repaired together and a 5% derate on every delay (flow/seq, scripts/seqflow.py). EN, AVDD_OK, CORE_OK, CAL and CMP are asynchronous and enter through synchronisers, and TRIM is static, so no path from them is timed. Clock tree synthesis builds the gated search clock as a net of its own behind the clock gate. After routing, the cells fill 43% of the core, the worst setup slack is 794.7 ns at the slow corner and the worst hold slack 0.15 ns at the fast corner, with no routing, DRC or antenna violation.
 
 .. figure:: seqflow.png
 

@@ -460,3 +460,23 @@ Cause
    ``splitnets -ports`` in scripts/seq_synth.ys split every bus port into escaped single-bit ports before write_verilog.
 Fix
    Synthesis splits internal nets only, so seq.v keeps the buses. scripts/seq_spice.tcl splits the ports itself and renames each bit (TRIM0), because the SPICE decks take plain node names.
+
+Macro benches slowed by the self-trim search
+--------------------------------------------
+
+Symptom
+   With the self-trim search the sequencer grew from 33 cells (16 flip-flops) to 173 cells (50 flip-flops), and every whole-macro bench became at least four times slower. The wake-up bench at tt went from 90 s to more than 6 min of CPU. The sequencer alone took 368 s of CPU against 39.5 s before (``make models seq-cost`` on both netlists).
+Cause
+   Every flip-flop ran on CLK, TRIM passed through two flip-flops a bit, CODE and TRIMQ had registers of their own, and ngspice evaluates each cell's devices at every time step.
+Fix
+   CODE, TRIMQ and the trial share one register, the bit under test is the lowest one set in the trial, the state lives in HALF, CMP_EN and the comparison counter, TRIM has no synchroniser, and the search and its CMP synchroniser are clocked through sky130_fd_sc_hd__dlclkp_1, only while a search is pending, running or releasing. The netlist has 127 cells (30 flip-flops) and takes 157 to 197 s of CPU in the same deck (two runs), still four to five times the wake-up logic alone. The aim of about 90 cells was not reached.
+
+Standalone sequencer deck at the default tolerance
+--------------------------------------------------
+
+Symptom
+   The 33-cell sequencer netlist, simulated alone at tt, raised CLAMP_N and READY together at the tenth edge. Its edge counter jumped from 6 to 15.
+Cause
+   The deck ran at ngspice's default reltol of 1e-3, where the counter's flip-flops took their new inputs at the same edge. The benches run at 1e-4.
+Fix
+   benches/blocks/seq_cost.sp sets reltol=1e-4, and READY rises at edge 16 (17.5 µs) with every netlist.

@@ -8,7 +8,7 @@ SEQ_LIBERTY := sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_PORTS := CLK EN AVDD_OK CORE_OK BIAS_EN STARTUP_EN CLAMP_N READY CAL CMP TRIM0 TRIM1 TRIM2 TRIM3 \
 	CODE0 CODE1 CODE2 CODE3 HALF CMP_EN TRIMQ0 TRIMQ1 TRIMQ2 TRIMQ3 SPAN_END
 
-.PHONY: seq seq-sim
+.PHONY: seq seq-sim seq-cost
 
 seq: $(SEQ_BUILD)/seq.spice
 
@@ -30,3 +30,14 @@ $(SEQ_BUILD)/seq.spice: $(SEQ_BUILD)/seq.v $(SEQ_BUILD)/seq_cells.v scripts/seq_
 
 seq-sim: $(SEQ_BUILD)/seq.v
 	$(PYTHON) scripts/seqbench.py --dir $(SEQ_BUILD)/bench
+
+# gate netlist alone at tt, woken with CAL low; prints ngspice's CPU time
+SEQ_COST := $(SEQ_BUILD)/cost
+seq-cost: $(SEQ_BUILD)/seq.spice benches/blocks/seq_cost.sp
+	mkdir -p $(SEQ_COST)
+	{ echo "* seq_cost at tt"; echo ".include $(CURDIR)/build/models/tt.spice"; \
+	  echo ".include $(SEQ_KIT)/spice/sky130_fd_sc_hd.spice"; \
+	  sed -e '1d' -e "s|\.\./\.\./build/|$(CURDIR)/build/|" benches/blocks/seq_cost.sp; } > $(SEQ_COST)/run.sp
+	cd $(SEQ_COST) && /usr/bin/time -f "cpu_s = %U" -o time.txt ngspice -b run.sp > run.log 2>&1
+	grep -h "^ready_at\|^code3" $(SEQ_COST)/run.log
+	cat $(SEQ_COST)/time.txt

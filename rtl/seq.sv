@@ -31,17 +31,13 @@ module seq (
     logic [3:0] count;
     logic       cal_meta;
     logic       cal_sync;
-    logic       cmp_meta;
-    logic       cmp_sync;
-    logic [3:0] trim_meta;
-    logic [3:0] trim_sync;
     logic       settled;
     logic       hold_clamp;
     logic       hold_ready;
 
     // The release of reset_n is not synchronised for the other flops. That is safe because
     // each of them, except the synchronisers' first stages, has its reset value on D when
-    // reset_n rises.
+    // reset_n rises, or, in the search, gets no clock edge until CAL has been loaded.
     assign reset_n = EN & AVDD_OK;
 
     // reset synchroniser
@@ -68,23 +64,14 @@ module seq (
         end
     end
 
-    // cal, cmp and trim synchronisers
-    // TRIM is static while EN is high, so each bit has a synchroniser of its own.
+    // cal synchroniser
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
-            cal_meta  <= 1'b0;
-            cal_sync  <= 1'b0;
-            cmp_meta  <= 1'b0;
-            cmp_sync  <= 1'b0;
-            trim_meta <= '0;
-            trim_sync <= '0;
+            cal_meta <= 1'b0;
+            cal_sync <= 1'b0;
         end else begin
-            cal_meta  <= CAL;
-            cal_sync  <= cal_meta;
-            cmp_meta  <= CMP;
-            cmp_sync  <= cmp_meta;
-            trim_meta <= TRIM;
-            trim_sync <= trim_meta;
+            cal_meta <= CAL;
+            cal_sync <= cal_meta;
         end
     end
 
@@ -130,8 +117,8 @@ module seq (
         .calibrate (cal_sync),
         .settled   (settled),
         .core_ok   (core_sync),
-        .above     (cmp_sync),
-        .trim      (trim_sync),
+        .cmp       (CMP),
+        .trim      (TRIM),
         .code      (CODE),
         .trimq     (TRIMQ),
         .half      (HALF),

@@ -13,7 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
 
 VIEWS = {
-    "rtl": ([], [ROOT / "rtl" / "seq.sv", ROOT / "rtl" / "trim_search.sv"]),
+    "rtl": (["-DFUNCTIONAL"],
+            [KIT / "primitives.v", KIT / "sky130_fd_sc_hd.v", ROOT / "rtl" / "seq.sv", ROOT / "rtl" / "trim_search.sv"]),
     "gate": (["-DFUNCTIONAL", "-DUNIT_DELAY=#1"],
              [KIT / "primitives.v", KIT / "sky130_fd_sc_hd.v", ROOT / "build" / "seq" / "seq.v"]),
 }

@@ -15,7 +15,7 @@ CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
 # the false paths from the asynchronous inputs leave these D pins untimed
-FIRST_STAGES = ("enable_meta", "core_meta", "cal_meta", "cmp_meta", "trim_meta")
+FIRST_STAGES = ("enable_meta", "core_meta", "cal_meta", "search.cmp_meta")
 
 ROUTER_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 ANTENNA_COUNT = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$")
@@ -52,7 +52,7 @@ def check_unconstrained(lines):
         raise ReportError("unreadable list of unconstrained endpoints")
     for line in lines[1:]:
         endpoint = line.strip()
-        if not re.match(rf"({'|'.join(FIRST_STAGES)})\W", endpoint):
+        if not re.match(rf"({'|'.join(map(re.escape, FIRST_STAGES))})\W", endpoint):
             raise ReportError(f"unconstrained endpoint {endpoint}")
 
 

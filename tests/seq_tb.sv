@@ -130,8 +130,9 @@ module seq_tb;
     // Bit n of core_ok_at holds CORE_OK as sampled n edges ago. READY at edge n needs CORE_OK
     // sampled high at edges n - 2, n - 3 and n - 4: two synchroniser stages and two held edges.
     // Once READY has risen since the reset (woken), it needs n - 5 and n - 6 as well.
-    // The sequencer acts at edge n on CAL, CMP and TRIM as sampled at edge n - 2, bit 2 of
-    // their histories (bits 11 to 8 for TRIM). The self-trim mode is CAL as seen at edge 3.
+    // The sequencer acts at edge n on CAL and CMP as sampled at edge n - 2, bit 2 of their
+    // histories. TRIM is read as it stands, from edge 3 on. The self-trim mode is CAL as seen
+    // at edge 3.
     // approx holds the decided bits of the search, and the trial adds the bit under test.
     typedef enum {NONE, PENDING, COMPARING, RELEASING} phase_t;
 
@@ -143,7 +144,6 @@ module seq_tb;
     logic [3:0] expected = '0;
     logic [2:0] cal_at = '0;
     logic [2:0] cmp_at = '0;
-    logic [11:0] trim_at = '0;
     phase_t     phase = NONE;
     int         tick = 0;
     int         approx = 0;
@@ -161,7 +161,6 @@ module seq_tb;
         expected = '0;
         cal_at = '0;
         cmp_at = '0;
-        trim_at = '0;
         phase = NONE;
         found = 1'b0;
         expected_trim = '0;
@@ -219,7 +218,7 @@ module seq_tb;
     function automatic logic [10:0] predicted_trim();
         logic [3:0] code;
         logic [3:0] kept;
-        kept = found ? 4'(chosen) : trim_at[11:8];
+        kept = found ? 4'(chosen) : edge_number >= STARTUP_EDGE ? TRIM : 4'd0;
         code = phase == PENDING ? 4'd8 : phase == COMPARING ? 4'(trial) : kept;
         return {code, kept, phase == COMPARING, phase == PENDING || phase == COMPARING,
                 found && (chosen == 0 || chosen == 15)};
@@ -239,7 +238,6 @@ module seq_tb;
             core_ok_at = {core_ok_at[5:0], CORE_OK === 1'b1};
             cal_at = {cal_at[1:0], CAL === 1'b1};
             cmp_at = {cmp_at[1:0], CMP === 1'b1};
-            trim_at = {trim_at[7:0], TRIM};
         end else begin
             clear_model();
         end

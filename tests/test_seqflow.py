@@ -38,13 +38,19 @@ def test_timing_missing_corner():
 def test_timing_synchroniser_endpoints():
     text = case("seqflow_sta_known.rpt").replace(
         "There are 2 unconstrained endpoints.\n",
-        "There are 4 unconstrained endpoints.\n  cal_meta$_DFF_PN0_/D\n  trim_meta[3]$_DFF_PN0_/D\n")
+        "There are 4 unconstrained endpoints.\n  cal_meta$_DFF_PN0_/D\n  search.cmp_meta$_DFF_PN0_/D\n")
     assert seqflow.parse_timing(text) == (797.5037, 0.1601)
 
 
 def test_timing_unexpected_unconstrained_endpoint():
     text = case("seqflow_sta_known.rpt").replace("core_meta$_DFF_PN0_/D", "count[0]$_DFFE_PN0P_/D")
     with pytest.raises(ReportError, match="count"):
+        seqflow.parse_timing(text)
+
+
+def test_timing_search_endpoint_outside_synchroniser():
+    text = case("seqflow_sta_known.rpt").replace("core_meta$_DFF_PN0_/D", "search.tick[0]$_DFF_PN0_/D")
+    with pytest.raises(ReportError, match="tick"):
         seqflow.parse_timing(text)
 
 
