@@ -450,3 +450,23 @@ Attempt
    The reference halved to ISUM/8 (each quarter unit drawn as two in series) on a copy of commit cbd2b23. In ``signoff sim signoff/cotbias.toml vdda_dip`` at tt, ss_cold and ff_hot, READY no longer fell in the dip to 1.05 V (dip_ready_falls 0 µs) and the outputs were 7.3 to 39% off when the dip ended. The check's trip fell below the dip, and no other detector caught it.
 Status
    Open, listed in signoff/pending as itrim_detector_margin. The headroom decision belongs to a VDDA-good detector; with that in place the check can weigh presence against ISUM/8.
+
+VDDA-good thresholds late on a slow ramp
+----------------------------------------
+
+Symptom
+   The first vdda_good, with a 4/16 nfet_01v8 as its second stage's input, rose at 1.502 V and fell at 1.411 V at tt (benches/blocks/vdda_good_tb.sp, 1.25 mV/µs), 91 mV apart against the 27 mV that its divider sets. The tap crossed the reference at 1.462 V.
+Cause
+   The first stage's output carried the 64 µm² gate of the second stage, about 0.5 pF. Near the crossing the pair gives only about 1 nA of difference current, so the output took some 40 µs to swing, and the ramp moved on by 50 mV in that time.
+Fix
+   The second stage's input is a 0.42/1 device. Rise and fall then moved to 1.518 and 1.485 V at tt, 34 mV apart.
+
+VDDA-good threshold drifting with temperature
+---------------------------------------------
+
+Symptom
+   With equal eighths of IP and IC in its reference, the detector fell at 1.485 V at tt and 27 °C, 1.521 V at 85 °C and 1.442 V with ss devices and high resistors at −40 °C. The outputs' own headroom limit is 1.465 V at worst (fs devices, low resistors, 85 °C), so no single setting kept the fall above it at −40 °C and the rise below 1.60 V at 85 °C with room for mismatch.
+Cause
+   IP + IC is flat as a current. Through a res_high_po resistor the drop keeps the resistor's +514 ppm/K.
+Fix
+   The reference takes an eighth of IP and a sixth of IC, which gives the drop a small negative coefficient in place of the resistor's. At tt the detector then rose at 1.551 V and fell at 1.515 V at −40 °C, and rose at 1.553 V and fell at 1.522 V at 85 °C.
