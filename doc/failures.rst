@@ -470,3 +470,23 @@ Cause
    IP + IC is flat as a current. Through a res_high_po resistor the drop keeps the resistor's +514 ppm/K.
 Fix
    The reference takes an eighth of IP and a sixth of IC, which gives the drop a small negative coefficient in place of the resistor's. At tt the detector then rose at 1.551 V and fell at 1.515 V at −40 °C, and rose at 1.553 V and fell at 1.522 V at 85 °C.
+
+VDDA-good comparator stuck with fs devices at 85 °C
+---------------------------------------------------
+
+Symptom
+   In ``signoff run signoff/parts/vdda_good.toml -j 2`` at commit dc1329a, GOOD never rose at the six fs corners at 85 °C, and rose late with ff devices at 85 °C (1.591 V with low resistors, against 1.553 V with tt devices).
+Cause
+   The input pair sits at the 0.3 V reference. With fs devices at 85 °C the pfet_01v8_lvt pair needs only 0.23 V of VSG, so its source (CS) sits near 0.53 V while the nfet_01v8 mirror diode needs 0.50 V. The pair is left with about 30 mV across it, A can't rise above 0.53 V, and the 0.42/1 second stage never takes B low (fs_low_85_162 at 1.8 V: TAP 0.349 V, REF 0.297 V, A 0.534 V, DA 0.504 V, B 1.667 V).
+Status
+   Open. The pair's common mode must rise, for example a reference near 0.5 V with the divider ratio raised to match, or the mirror drawn in nfet_01v8_lvt.
+
+VDDA-good threshold spread with mismatch
+----------------------------------------
+
+Symptom
+   20 mismatch samples with tt devices at 85 °C in the same run spread the rising threshold from 1.534 to 1.593 V and the falling one from 1.503 to 1.563 V, against 1.553 and 1.522 V without mismatch.
+Cause
+   The divider multiplies the comparator's input offset by about five, and the reference copies add their own spread.
+Status
+   Open. Together with the offset above, the rising threshold would pass 1.60 V at 3σ with ff devices at 85 °C.
