@@ -22,7 +22,7 @@ XBIAS VDDA 0 VBN VBP VCP VCN ICP VBT bias
 XSUM ISUM VCO TRIM0 TRIM1 TRIM2 TRIM3 0 0 sum_trim
 XOUT VDDA 0 VGO VCO CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
 XCMPS VDDA 0 0 CMP_ON CMP_ON_B pwr_shift
-XCMP VDDA VDDD 0 VGO VCO IREF CMP_ON CMP_ON_B CMP trim_compare
+XCMP VDDA 0 VGO VCO IREF CMP_ON CMP_ON_B CMP trim_compare
 XSTART VDDA 0 ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK CLAMP startup
 XPWR VDDA VDDD 0 BIAS_EN STARTUP_EN CLAMP_N CORE_OK AVDD_OK CORE_OK_D ST_EN ST_EN_B CLAMP VGP VGC VGO ISUM VBP VBN VCP VCN pwr
 CWVGP VGP 0 10f

@@ -10,7 +10,7 @@ SEQ_PORTS := CLK EN AVDD_OK CORE_OK BIAS_EN STARTUP_EN CLAMP_N READY CAL CMP TRI
 
 .PHONY: seq seq-sim seq-cost
 
-seq: $(SEQ_BUILD)/seq.spice
+seq: $(SEQ_BUILD)/seq.spice $(SEQ_BUILD)/seq_event.spice
 
 # yosys scripts can't read the environment, so the liberty is linked in
 $(SEQ_BUILD)/$(SEQ_LIBERTY):
@@ -27,6 +27,15 @@ $(SEQ_BUILD)/seq_cells.v: $(SEQ_BUILD)/seq.v scripts/seq_cells.py
 
 $(SEQ_BUILD)/seq.spice: $(SEQ_BUILD)/seq.v $(SEQ_BUILD)/seq_cells.v scripts/seq_spice.tcl
 	$(YOSYS) -q -c scripts/seq_spice.tcl -- $< $(SEQ_BUILD)/seq_cells.v $@ seq $(SEQ_PORTS)
+
+# gate netlist in Icarus for the macro benches, under ngspice's d_cosim
+# ngspice loads the image by its path from each run folder, so the path is absolute.
+$(SEQ_BUILD)/seq_event.vvp: benches/seq_event.v $(SEQ_BUILD)/seq.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_event -o $@ $^ \
+		$(SEQ_KIT)/verilog/primitives.v $(SEQ_KIT)/verilog/sky130_fd_sc_hd.v
+
+$(SEQ_BUILD)/seq_event.spice: benches/seq_event.spice.in $(SEQ_BUILD)/seq_event.vvp
+	sed "s|@VVP@|$(CURDIR)/$(SEQ_BUILD)/seq_event.vvp|" $< > $@
 
 seq-sim: $(SEQ_BUILD)/seq.v
 	$(PYTHON) scripts/seqbench.py --dir $(SEQ_BUILD)/bench

@@ -200,34 +200,9 @@ def vdda_dip(folder, vddd, vdd):
     emit("end_err_pct", error_at(stop))
 
 
-def selftrim(folder, vddd, vdd):
-    """Self-trim against 1 uA in IREF: the code found, its distance from the nearest code, the outputs' error
-    with it, the search's duration and READY's delay from EN."""
-    bits = [f"v(trimq{bit})" for bit in range(4)]
-    data = measure.read_wrdata(folder / "selftrim.txt",
-                               ["v(en)", "v(ready)", *OUTPUTS, "v(xdut.cmp_en)", *bits, "v(span_end)"])
-    times = data["time"]
-    stop = times[-1]
-    start = measure.crossing(times, data["v(en)"], vddd / 2, True)
-    enabled = measure.crossing(times, data["v(xdut.cmp_en)"], vddd / 2, True, start)
-    disabled = measure.crossing(times, data["v(xdut.cmp_en)"], vddd / 2, False, enabled)
-    ready = measure.crossing(times, data["v(ready)"], vddd / 2, True, start)
-    code = sum(1 << bit for bit, name in enumerate(bits) if data[name][-1] > vddd / 2)
-    final = finals(data, stop)
-    mean = sum(abs(current) for current in final) / len(final)
-    emit("code", code)
-    emit("span_end", 1 if data["v(span_end)"][-1] > vddd / 2 else 0)
-    # each code moves the outputs by 1/(30 + code) of their current
-    emit("code_distance", abs(round((mean / measure.NOMINAL - 1) * (30 + code))))
-    emit("trim_err_pct", abs(measure.worst([measure.error_pct(current) for current in final])))
-    emit("mean_err_pct", measure.error_pct(mean))
-    emit("search_us", (disabled - enabled) * 1e6)
-    emit("ready_us", (ready - start) * 1e6)
-
-
 BENCHES = {name: function for name, function in globals().items() if name in
            ("wakeup", "rampup", "ripple", "startup", "powerdown", "supply", "stability", "slowramp",
-            "vdda_dip", "selftrim")}
+            "vdda_dip")}
 
 
 def main(argv):

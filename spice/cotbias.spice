@@ -1,6 +1,6 @@
 * cotbias
 .include cotbias_analog.spice
-.include ../build/seq/seq.spice
+.include ../build/seq/seq_event.spice
 
 .subckt cotbias VDDA VDDD VSS EN CLK TRIM0 TRIM1 TRIM2 TRIM3 READY OUT0 OUT1 OUT2 OUT3 CAL IREF TRIMQ0 TRIMQ1 TRIMQ2 TRIMQ3 SPAN_END
 XANALOG VDDA VDDD VSS BIAS_EN STARTUP_EN CLAMP_N AVDD_OK CORE_OK CODE0 CODE1 CODE2 CODE3 OUT0 OUT1 OUT2 OUT3 HALF CMP_EN IREF CMP cotbias_analog

@@ -28,7 +28,8 @@ XOUT VDDA VSS VGO VCO CLAMP ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
 
 * self-trim comparison
 XCMPS VDDA VSS CMP_EN CMP_ON CMP_ON_B pwr_shift
-XCMP VDDA VDDD VSS VGO VCO IREF CMP_ON CMP_ON_B CMP_D trim_compare
+XCMP VDDA VSS VGO VCO IREF CMP_ON CMP_ON_B CMP_A trim_compare
+XCMPR VDDD VSS CMP_A CMP_D pwr_schmitt
 
 * start-up and power control
 XSTART VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK CLAMP startup

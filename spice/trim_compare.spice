@@ -1,10 +1,13 @@
 * trim_compare
-.subckt trim_compare VDDA VDDD VSS VGO VCO IREF ENABLE ENABLE_B RESULT
+.subckt trim_compare VDDA VSS VGO VCO IREF ENABLE ENABLE_B RESULT
 
 * output unit copy
 * The cascode gate is switched rather than the drain, so the copy's drain meets the comparison node
 * exactly as an output meets its load.
-XCOPY VDDA vgo_copy vco_copy CMP out_mirror_unit
+* the devices of out_mirror_unit, drawn beside the outputs' array
+XCS1 copy_src vgo_copy VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=16 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XCS2 copy_mid vgo_copy copy_src VDDA sky130_fd_pr__pfet_01v8_lvt w=30 l=16 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XCC CMP vco_copy copy_mid VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=0.58 as=0.58 pd=0.58 ps=4.58
 
 * source gate switch
 * The copy's 960 um2 of gate would add some 5 pF to the output gate line and slow every wake-up,
@@ -63,10 +66,8 @@ XPR CMP ENABLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 
 XP1 cmp_b CMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1 cmp_b CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2 nor_mid cmp_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-XP3 cmp_out ENABLE_B nor_mid VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
-XN2 cmp_out cmp_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3 cmp_out ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3 RESULT ENABLE_B nor_mid VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
+XN2 RESULT cmp_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 RESULT ENABLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* result into VDDD
-Xresult VDDD VSS cmp_out RESULT pwr_schmitt
 .ends trim_compare

@@ -51,14 +51,16 @@ ren ens EN 1k
 renb enbs ENB 1k
 
 vmon VDDA VDDA_ON 0
-xcmp VDDA_ON VDDD 0 VGO VCO IREF EN ENB RESULT trim_compare
+xcmp VDDA_ON 0 VGO VCO IREF EN ENB RESULT_A trim_compare
+xres VDDD 0 RESULT_A RESULT pwr_schmitt
 cres RESULT 0 5f
 
 * second copy held off, pin forced to VDDA
 vmoff VDDA VDDA_OFF 0
 voffpin IREF_OFF 0 {vdd}
 vlow OFF_LO 0 0
-xoff VDDA_OFF VDDD 0 VGO VCO IREF_OFF OFF_LO VDDA RESULT_OFF trim_compare
+xoff VDDA_OFF 0 VGO VCO IREF_OFF OFF_LO VDDA RESULT_A_OFF trim_compare
+xresoff VDDD 0 RESULT_A_OFF RESULT_OFF pwr_schmitt
 
 .control
 set num_threads=1
