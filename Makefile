@@ -7,7 +7,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 
-.PHONY: all gmid models test sim slowramp crossings montecarlo range range-wake range-bias plots clean
+.PHONY: all gmid models test sim slowramp crossings montecarlo range range-wake range-bias trim-span plots clean
 
 all: seq gmid models layout
 
@@ -28,23 +28,10 @@ test: seq
 sim: seq
 	signoff sim signoff/cotbias.toml wakeup --corner tt
 
-# 1 ms vdda ramp with en high through the whole macro; records the vdda at which ready rises
-SLOWRAMP_CORNERS := tt:1.8 ss:1.62 ff:1.98
-SLOWRAMP_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-slowramp: seq models
-	mkdir -p build/slowramp
-	rm -f build/slowramp/results.txt
-	for entry in $(SLOWRAMP_CORNERS); do \
-		corner=$${entry%%:*}; supply=$${entry##*:}; mkdir -p build/slowramp/$$corner; \
-		{ echo "* slowramp at $$corner"; echo ".include $(CURDIR)/build/models/$$corner.spice"; \
-		  echo ".include $(SLOWRAMP_CELLS)"; echo ".param vdd=$$supply"; \
-		  sed -e '1d' -e "s|\.\./spice/|$(CURDIR)/spice/|" -e "s|^\.include \([a-z]*\.inc\)|.include $(CURDIR)/benches/\1|" \
-			benches/slowramp.sp; } > build/slowramp/$$corner/run.sp; \
-		(cd build/slowramp/$$corner && ngspice -b run.sp > run.log 2>&1 && \
-			SIGNOFF_DIR=. SIGNOFF_VDDD=1.8 SIGNOFF_VDD=$$supply $(PYTHON) $(CURDIR)/scripts/post.py slowramp > result.txt) || exit 1; \
-		sed "s/^/$$corner: /" build/slowramp/$$corner/result.txt >> build/slowramp/results.txt; \
-	done
-	cat build/slowramp/results.txt
+# 1 ms vdda ramp with en high through the whole macro at every corner of the whole range, outside ci
+slowramp: JOBS = 8
+slowramp: seq layout
+	signoff run signoff/parts/slowramp.toml -j $(JOBS)
 
 # every macro bench once at the crossings of the specification's ranges, outside ci
 crossings: seq
@@ -81,6 +68,11 @@ range-wake: seq layout
 range-bias: JOBS = 8
 range-bias: seq layout
 	signoff run signoff/parts/range_bias.toml -j $(JOBS)
+
+# trim span's margin at every process and resistor corner, 30 mismatch samples each, outside ci
+trim-span: JOBS = 8
+trim-span: seq layout
+	signoff run signoff/parts/trim_span.toml -j $(JOBS)
 
 # datasheet plots from the last sign-off run and the model sweep, outside ci
 plots:

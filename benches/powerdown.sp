@@ -16,9 +16,12 @@ vddas2 vddas2 0 {vdd}
 rvdda2 vddas2 VDDA2 1
 cvdda2 VDDA2 0 10p
 rvddd2 0 VDDD2 1
-ren2 0 EN2 1k
-rclk2 0 CLK2 1k
-xdut2 VDDA2 VDDD2 0 EN2 CLK2 0 0 0 0 READY2 P0 P1 P2 P3 0 IREF2 Q0 Q1 Q2 Q3 SPAN2 cotbias
+* The analog level alone: the unpowered sequencer's outputs sit at VDDD2, which is VSS. The
+* sequencer's logic view can be instanced once a run.
+xdut2 VDDA2 VDDD2 0 VDDD2 VDDD2 VDDD2 AVDD_OK2 CORE_OK2 VDDD2 VDDD2 VDDD2 VDDD2 P0 P1 P2 P3 VDDD2 VDDD2 IREF2 CMP2 cotbias_analog
+cak2 AVDD_OK2 0 5f
+cck2 CORE_OK2 0 5f
+ccmp2 CMP2 0 5f
 rirf2 IREF2 0 1g
 vp0 P0 q0 0
 xq0 q0 q0 low 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -37,7 +37,7 @@ alter vcals dc = $&calhigh
 * the tester's own resistance stands in for the open pin's
 alter rirf = 1e15
 save i(vo0) i(vo1) i(vo2) i(vo3) v(EN) v(READY) v(xdut.cmp_en) v(TRIMQ0) v(TRIMQ1) v(TRIMQ2) v(TRIMQ3) v(SPAN_END)
-tran 10n 90u 0 20n
+tran 10n 68u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata selftrim.txt v(EN) v(READY) i(vo0) i(vo1) i(vo2) i(vo3) v(xdut.cmp_en) v(TRIMQ0) v(TRIMQ1) v(TRIMQ2) v(TRIMQ3) v(SPAN_END)

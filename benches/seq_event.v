@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // gate netlist under ngspice's d_cosim, scalar ports in the order of the spice wrapper
 module seq_event (

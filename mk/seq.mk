@@ -29,10 +29,15 @@ $(SEQ_BUILD)/seq.spice: $(SEQ_BUILD)/seq.v $(SEQ_BUILD)/seq_cells.v scripts/seq_
 	$(YOSYS) -q -c scripts/seq_spice.tcl -- $< $(SEQ_BUILD)/seq_cells.v $@ seq $(SEQ_PORTS)
 
 # gate netlist in Icarus for the macro benches, under ngspice's d_cosim
+# The kit's cell models are taken at 1 ns precision. At 1 ps, a transient step that ngspice
+# rejects just after an input edge is reported by the shim as a time reversal and fails the run.
 # ngspice loads the image by its path from each run folder, so the path is absolute.
-$(SEQ_BUILD)/seq_event.vvp: benches/seq_event.v $(SEQ_BUILD)/seq.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_event -o $@ $^ \
-		$(SEQ_KIT)/verilog/primitives.v $(SEQ_KIT)/verilog/sky130_fd_sc_hd.v
+$(SEQ_BUILD)/cells_1ns.v: $(SEQ_KIT)/verilog/primitives.v $(SEQ_KIT)/verilog/sky130_fd_sc_hd.v
+	mkdir -p $(@D)
+	sed 's|^`timescale 1ns / 1ps|`timescale 1ns / 1ns|' $^ > $@
+
+$(SEQ_BUILD)/seq_event.vvp: benches/seq_event.v $(SEQ_BUILD)/seq.v $(SEQ_BUILD)/cells_1ns.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_event -o $@ $^
 
 $(SEQ_BUILD)/seq_event.spice: benches/seq_event.spice.in $(SEQ_BUILD)/seq_event.vvp
 	sed "s|@VVP@|$(CURDIR)/$(SEQ_BUILD)/seq_event.vvp|" $< > $@

@@ -101,6 +101,7 @@ def main():
                   for index, (temp, vdda) in enumerate(conditions)]
         points += [(f"drift_{index}", code, temp, TRIM_VDDA) for index, temp in enumerate(TEMPS)]
         sweep = simulate(folder, "sweep", header, netlist, vddd, points)
+        span_low, span_high = measure.span_margins(means)
         output_spread = measure.spread_pct(search[f"code{code}"])
         deviations = measure.deviation_pct(search[f"code{code}"])
         drift = measure.worst_drift_ppm(TEMPS, [[sweep[f"drift_{index}"][output] for index in range(len(TEMPS))]
@@ -109,6 +110,8 @@ def main():
         raise SystemExit(f"accuracy: {error}")
     print(f"trim_code = {code}")
     print(f"iout_code8_ua = {means[REFERENCE_CODE] * 1e6:.6g}")
+    print(f"span_low_pct = {span_low:.6g}")
+    print(f"span_high_pct = {span_high:.6g}")
     print(f"err_pct = {spread({k: v for k, v in sweep.items() if k.startswith(('trim', 'drift'))}):.6g}")
     print(f"untrimmed_pct = {spread({k: v for k, v in sweep.items() if k.startswith('ref')}):.6g}")
     print(f"output_spread_pct = {output_spread:.6g}")

@@ -152,6 +152,17 @@ def best_code(currents, target=NOMINAL):
     return min(sorted(currents), key=lambda code: abs(abs(currents[code]) - target))
 
 
+def span_margins(currents, target=NOMINAL):
+    """How far the target lies inside the trim span, in percent of it: above the lowest code's
+    current and below the highest code's. A negative margin means that the target is beyond that end."""
+    if len(currents) < 2:
+        raise MeasureError("the trim span needs two codes or more")
+    low, high = abs(currents[min(currents)]), abs(currents[max(currents)])
+    if not low < high:
+        raise MeasureError("the highest code's current is not above the lowest code's")
+    return (1 - low / target) * 100.0, (high / target - 1) * 100.0
+
+
 def _finite(values, what):
     values = list(values)
     if any(not isinstance(value, (int, float)) or not math.isfinite(value) for value in values):

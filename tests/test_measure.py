@@ -134,3 +134,25 @@ def test_falls_after_rise_counts_only_with_enable_high():
 def test_falls_after_rise_without_rise_fails():
     with pytest.raises(MeasureError):
         measure.falls_after_rise([0, 1, 2], [0, 0, 0], 0.5, 0, [1, 1, 1], 0.5)
+
+
+def test_span_margins_known_answer():
+    low, high = measure.span_margins({code: 0.8e-6 + code * 0.03e-6 for code in range(16)})
+    assert low == pytest.approx(20.0)
+    assert high == pytest.approx(25.0)
+
+
+def test_span_margins_beyond_an_end():
+    low, high = measure.span_margins({0: 1.05e-6, 15: 1.5e-6})
+    assert low == pytest.approx(-5.0)
+    assert high == pytest.approx(50.0)
+    low, high = measure.span_margins({15: 0.98e-6, 0: 0.6e-6})
+    assert low == pytest.approx(40.0)
+    assert high == pytest.approx(-2.0)
+
+
+def test_span_margins_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.span_margins({8: 1e-6})
+    with pytest.raises(measure.MeasureError):
+        measure.span_margins({0: 1.2e-6, 15: 0.9e-6})

@@ -12,7 +12,6 @@ cak AVDD_OK 0 5f
 cck CORE_OK 0 5f
 
 xdut VDDA VDDD 0 BIAS_EN STARTUP_EN CLAMP_N AVDD_OK CORE_OK TRIM0 TRIM1 TRIM2 TRIM3 OUT0 OUT1 OUT2 OUT3 0 0 IREF CMP cotbias_analog
-rirf IREF 0 1g
 .nodeset v(xdut.VGP)={vdd-0.8} v(xdut.VGC)={vdd-0.8} v(xdut.VGO)={vdd-0.8} v(xdut.E1F)=0.7 v(xdut.R1F)=0.7 v(xdut.R2F)=0.7
 .nodeset v(xdut.VBN)=0.6 v(xdut.ICP)=0.65 v(xdut.VCN)=1 v(xdut.VCP)={vdd-0.95} v(xdut.VBP)={vdd-1.3}
 
