@@ -87,7 +87,9 @@ def spread(currents):
     return abs(measure.worst([measure.error_pct(current) for values in currents.values() for current in values]))
 
 
-def main():
+def main(argv):
+    if argv[1:] not in ([], ["--span"]):
+        raise SystemExit(f"usage: {argv[0]} [--span]")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.8"))
@@ -96,12 +98,17 @@ def main():
                           [(f"code{code}", code, TRIM_TEMP, TRIM_VDDA) for code in range(16)])
         means = {code: sum(search[f"code{code}"]) / 4 for code in range(16)}
         code = measure.best_code(means)
+        span_low, span_high = measure.span_margins(means)
+        if argv[1:] == ["--span"]:
+            print(f"trim_code = {code}")
+            print(f"span_low_pct = {span_low:.6g}")
+            print(f"span_high_pct = {span_high:.6g}")
+            return
         conditions = [(temp, vdda) for temp in TEMPS for vdda in SUPPLIES]
         points = [(f"{label}_{index}", chosen, temp, vdda) for label, chosen in (("trim", code), ("ref", REFERENCE_CODE))
                   for index, (temp, vdda) in enumerate(conditions)]
         points += [(f"drift_{index}", code, temp, TRIM_VDDA) for index, temp in enumerate(TEMPS)]
         sweep = simulate(folder, "sweep", header, netlist, vddd, points)
-        span_low, span_high = measure.span_margins(means)
         output_spread = measure.spread_pct(search[f"code{code}"])
         deviations = measure.deviation_pct(search[f"code{code}"])
         drift = measure.worst_drift_ppm(TEMPS, [[sweep[f"drift_{index}"][output] for index in range(len(TEMPS))]
@@ -122,4 +129,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
