@@ -67,6 +67,22 @@ Pins
      - output
      - VDDA
      - 1 µA sourced into a diode load at 0.3 to 1.1 V
+   * - CAL
+     - input
+     - VDDD
+     - Self-trim request, sampled at the first clock edge of a wake-up. Low for normal use.
+   * - IREF
+     - input
+     - VDDA
+     - Reference current of 1 µA that the tester drives into the pin during a self-trim. Open otherwise.
+   * - TRIMQ[3:0]
+     - output
+     - VDDD
+     - Trim code in use: TRIM, or the code found by the last self-trim until EN falls
+   * - SPAN_END
+     - output
+     - VDDD
+     - High after a self-trim that ended on code 0 or 15
 
 Operating conditions
 --------------------

@@ -550,3 +550,43 @@ Cause
    The divider multiplies the comparator's input offset by about five, and the reference copies add their own spread.
 Status
    Open. Together with the offset above, the rising threshold would pass 1.60 V at 3σ with ff devices at 85 °C.
+
+Macro benches slowed by the grown sequencer
+-------------------------------------------
+
+Symptom
+   With the self-trim search the sequencer grew from 33 cells to 127, and the wakeup bench at tt took 365 s of wall time on transistor cells against 137 s before (239 s with KLU), so CI would have run well past 30 minutes.
+Cause
+   About 2,500 cell transistors are solved at every step, and every clock edge forces short steps through all of them.
+Fix
+   The macro benches run the same gate netlist as logic in Icarus under ngspice's d_cosim, with the kit's functional cell models and unit delays, behind bridges at half of VDDD. wakeup at tt takes 55 s, with the same settle error (0.0076%) and READY time (15.50 µs). On the sequencer alone with CAL high and CMP low, the transistor cells and the logic view both end on code 15 with SPAN_END high, and READY rises at 61.5008 and 61.5051 µs. ``make seq-cost`` keeps the transistor-cell run.
+
+Time reversal in the Icarus shim
+--------------------------------
+
+Symptom
+   The rampup bench failed at ss_cold with ``Error: time reversal (6.5025e-06->6.502468762e-06) in Icarus Shim VPI!``.
+Cause
+   ngspice rejected a step just after a clock edge, once the logic had already advanced to the step's end. The 31 ps step back exceeded the kit models' 1 ps precision, which the shim takes as its tolerance.
+Fix
+   The logic view is compiled from the kit's cell models at 1 ns precision. The unit delays are still 1 ns.
+
+Second logic instance in one run
+--------------------------------
+
+Symptom
+   The powerdown bench failed with ``mismatched XSPICE/co-simulator input counts: 10/0`` on its second macro instance.
+Cause
+   Icarus runs one simulation a process, so a deck can hold only one d_cosim instance of the sequencer.
+Fix
+   The instance with VDDD at 0 V is the analog level alone, with the unpowered sequencer's outputs at VSS, which is where unpowered cells leave them.
+
+Core bench stopped by a duplicate load
+--------------------------------------
+
+Symptom
+   The core bench gave no value at any corner: ``device already exists, bail out: rirf iref 0 1g``.
+Cause
+   The bench kept its own 1 GΩ load on IREF after the shared drive file gained the same one with the IREF pin.
+Fix
+   The bench's own load was removed.

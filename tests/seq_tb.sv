@@ -330,6 +330,27 @@ module seq_tb;
         check(CORE_OK === 1'b0, "CORE_OK still high with the core in power-down");
     endtask
 
+    // self-trim cases: comparator mode, reference in codes, expected code and SPAN_END
+    // alternating is high, low, high, low, high: 8 down, 4 up, 6 down, 5 up, then 5 is above
+    localparam int TRIM_CASES = 12;
+    string trim_case_name [TRIM_CASES] = '{
+            "reference 7.3",
+            "reference 7.7",
+            "reference on the half code 7.5",
+            "reference 0.6",
+            "reference 0.2",
+            "reference below code 0",
+            "reference 14.4",
+            "reference 14.6",
+            "reference above code 15",
+            "comparator always high",
+            "comparator always low",
+            "comparator alternating"};
+    int    trim_case_mode [TRIM_CASES] = '{THRESHOLD, THRESHOLD, THRESHOLD, THRESHOLD, THRESHOLD, THRESHOLD, THRESHOLD, THRESHOLD, THRESHOLD, ALWAYS_HIGH, ALWAYS_LOW, ALTERNATING};
+    real   trim_case_level[TRIM_CASES] = '{7.3, 7.7, 7.5, 0.6, 0.2, -0.8, 14.4, 14.6, 16.2, 0.0, 0.0, 0.0};
+    int    trim_case_code [TRIM_CASES] = '{7, 8, 8, 1, 0, 0, 14, 15, 15, 0, 15, 5};
+    bit    trim_case_span [TRIM_CASES] = '{0, 0, 0, 0, 1, 1, 0, 1, 1, 1, 1, 0};
+
     task automatic self_trim(input int mode, input real level, input int code, input bit span);
         compare_mode = mode;
         reference = level;
@@ -472,42 +493,10 @@ module seq_tb;
         disable_and_wait();
         core_fault = 1'b0;
 
-        begin_scenario("self-trim, reference 7.3");
-        self_trim(THRESHOLD, 7.3, 7, 1'b0);
-
-        begin_scenario("self-trim, reference 7.7");
-        self_trim(THRESHOLD, 7.7, 8, 1'b0);
-
-        begin_scenario("self-trim, reference on the half code 7.5");
-        self_trim(THRESHOLD, 7.5, 8, 1'b0);
-
-        begin_scenario("self-trim, reference 0.6");
-        self_trim(THRESHOLD, 0.6, 1, 1'b0);
-
-        begin_scenario("self-trim, reference 0.2");
-        self_trim(THRESHOLD, 0.2, 0, 1'b1);
-
-        begin_scenario("self-trim, reference below code 0");
-        self_trim(THRESHOLD, -0.8, 0, 1'b1);
-
-        begin_scenario("self-trim, reference 14.4");
-        self_trim(THRESHOLD, 14.4, 14, 1'b0);
-
-        begin_scenario("self-trim, reference 14.6");
-        self_trim(THRESHOLD, 14.6, 15, 1'b1);
-
-        begin_scenario("self-trim, reference above code 15");
-        self_trim(THRESHOLD, 16.2, 15, 1'b1);
-
-        begin_scenario("self-trim, comparator always high");
-        self_trim(ALWAYS_HIGH, 0.0, 0, 1'b1);
-
-        begin_scenario("self-trim, comparator always low");
-        self_trim(ALWAYS_LOW, 0.0, 15, 1'b1);
-
-        // high, low, high, low, high: 8 down, 4 up, 6 down, 5 up, then 5 is above
-        begin_scenario("self-trim, comparator alternating");
-        self_trim(ALTERNATING, 0.0, 5, 1'b0);
+        for (int index = 0; index < TRIM_CASES; index++) begin
+            begin_scenario({"self-trim, ", trim_case_name[index]});
+            self_trim(trim_case_mode[index], trim_case_level[index], trim_case_code[index], trim_case_span[index]);
+        end
 
         begin_scenario("self-trim, CAL dropped mid-search");
         compare_mode = THRESHOLD;

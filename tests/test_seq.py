@@ -123,17 +123,13 @@ def test_bus_ports_are_renamed(tmp_path):
     assert subcircuit(out.read_text()) == subcircuit((CASES / "seq_bus_known.spice").read_text())
 
 
-def test_bus_ports_keep_their_order(tmp_path):
-    out = tmp_path / "bus.spice"
-    result = convert(CASES / "seq_bus_known.v", out, ports="CK A1 A0 RN Q0 Q1")
-    assert result.returncode != 0
-    assert "differ" in result.stdout + result.stderr
-    assert not out.exists()
-
-
-def test_port_order_is_enforced(tmp_path):
-    out = tmp_path / "known.spice"
-    result = convert(CASES / "seq_known.v", out, ports="A B CK RN Q S")
+@pytest.mark.parametrize("case, ports", [
+    ("seq_bus_known", "CK A1 A0 RN Q0 Q1"),
+    ("seq_known", "A B CK RN Q S"),
+])
+def test_port_order_is_enforced(tmp_path, case, ports):
+    out = tmp_path / f"{case}.spice"
+    result = convert(CASES / f"{case}.v", out, ports=ports)
     assert result.returncode != 0
     assert "differ" in result.stdout + result.stderr
     assert not out.exists()
