@@ -172,6 +172,27 @@ Self-trim
 
 With CAL high at a wake-up, the sequencer searches the code whose output lies nearest the tester's reference current IREF before it releases the outputs. The comparison block weighs an output-unit copy against a mirror of IREF, and its bit CMP is high when the copy carries more. During each comparison HALF adds half a DAC unit, so code c is weighed at c + ½. The search ends on the smallest code whose output at c + ½ exceeds IREF, so IREF lies between c − ½ and c + ½. A 4-bit successive approximation finds the highest code that stays below IREF, and a fifth comparison at that code decides between it and the next code up. If even code 15 + ½ stays below IREF the result is 15, and if code 0 + ½ is already above it the result is 0.
 
+The search is run at wafer or final test under the conditions below. The microcontroller then stores the code from TRIMQ and applies it on TRIM with CAL low at every later wake-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 48
+
+   * - Condition
+     - Value
+   * - Temperature
+     - 27 °C
+   * - VDDA
+     - 1.8 V
+   * - IREF
+     - 1 µA from a source of at least 1 GΩ, with up to 12 pF on the pin and its probe
+   * - CAL
+     - High before the first clock edge after EN rises, and held until READY
+   * - EN, CLK
+     - EN high and CLK running at 1 MHz until TRIMQ has been read
+   * - Outputs
+     - Connected as in use, each between 0.3 and 1.1 V
+
 The edges below are counted as in the wake-up table, with core_ok held in time.
 
 .. list-table::

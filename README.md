@@ -164,6 +164,6 @@ Run the tests and the sign-off, as CI does:
 
 `make gmid` writes the gm/ID tables that the device comments cite to build/gmid/. `make slowramp` ramps VDDA over 1 ms with EN high through the whole macro at each corner and records the VDDA at which READY rises. It runs outside CI. `make crossings` runs every macro bench at the twelve crossing corners and writes build/crossings/results.txt, also outside CI. `make range-wake` and `make range-bias` run `signoff run` on signoff/parts/range_wake.toml and signoff/parts/range_bias.toml, whose rows hold the wake-up, the core bias, the start-up detectors, stability and ripple at the 60 corners of the whole range, outside CI. `make montecarlo` runs the accuracy bench with 100 samples at each locked corner (SAMPLES, SEED and MC_CORNERS change that) and prints each target as met or missed. `make range` runs chosen benches (RANGE_BENCHES, by default ripple and stability; headroom is the output stack's block bench) at the 60 corners of signoff/parts/range_corners.toml, which scripts/range_corners.py generates, and writes build/range/summary.txt with the worst of each figure. Both run outside CI. `make layout` draws the core into build/layout/, and `make layout-png` renders doc/layout.png.
 
-`make models seq-cost` runs the sequencer's gate netlist alone at tt for 50 µs with CAL low (benches/blocks/seq_cost.sp) and prints ngspice's CPU time, outside CI.
+The macro benches run the sequencer's gate netlist as logic: Icarus simulates it with the kit's functional cell models and unit delays inside ngspice's d_cosim, behind bridges at half of VDDD (benches/seq_event.v and benches/seq_event.spice.in, built into build/seq/). On transistor cells the 127-cell netlist made each macro bench two to three times slower. `make models seq-cost` runs the gate netlist alone on transistor cells at tt for 50 µs with CAL low (benches/blocks/seq_cost.sp) and prints ngspice's CPU time, outside CI. On the same netlist with CAL high and CMP low, both views ended on code 15 with SPAN_END high and raised READY at 61.501 µs (cells) and 61.505 µs (logic).
 
 `make modelsweep` fits the model at tt and sweeps every trim code over −40 to 85 °C and 1.62, 1.8 and 1.98 V on it, into build/modelsweep/trim.csv (current, step and drift for each code) and grid.csv. `make seqflow` takes the sequencer through the stock flow into build/seqflow/ and renders doc/seqflow.png. `make plots` draws the datasheet's plots from the last sign-off run and the model sweep. The three run outside CI.
