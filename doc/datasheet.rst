@@ -192,6 +192,57 @@ core_ok needs the ITRIM sense copy to carry its share of current into 1.2 MΩ, a
 
 On a 1 ms VDDA ramp with EN high, READY rose at VDDA = 1.32 V at tt, 1.31 V at ss and 1.36 V at ff on the old output stage (``make slowramp`` at commit 0b6fca1, not run again since), below the 1.5 V that outputs at 1.1 V need. This is why the ramp condition above applies.
 
+VDDA-good detector
+~~~~~~~~~~~~~~~~~~
+
+The VDDA-good detector (spice/vdda_good.spice) compares a fixed fraction of VDDA with a reference made from the core's own currents. An eighth of IP and a sixth of IC, copied from the core's gate lines under its cascode line, flow into 70 segments of R1's res_high_po unit, about 0.5 V. IP and IC are set by R1 and R2, so the reference rests on resistor ratios, VBE and ΔVBE rather than on the sheet resistance, and the larger share of IC cancels the resistor's own temperature coefficient. A res_xhigh_po divider of 0.69/400 units brings VDDA down by about 3.1 onto a pfet_01v8_lvt pair with an nfet_01v8_lvt mirror, followed by one gain stage and a NOR with ENABLE_B. While GOOD is high a short piece at the foot of the divider is no longer shorted, which lowers the falling threshold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - VDDA, VSS
+     - supply
+     - Analog supply and ground.
+   * - VGP, VGC, VCP
+     - input
+     - The core's IP and IC gate lines and its pmos cascode line.
+   * - ENABLE, ENABLE_B
+     - input
+     - VDDA-domain enable and its complement.
+   * - GOOD
+     - output
+     - High while VDDA is above the threshold, low while ENABLE is low.
+
+With ENABLE low the divider is cut off at VDDA, the comparator's nodes are parked and GOOD is held low. The reference copies, the tail and the second stage's load hang on VGP and VGC, so the detector draws nothing once the core's gate lines are parked in power-down.
+
+The thresholds are measured on the running core with VDDA ramped at 1.25 mV/µs (benches/blocks/vdda_good_tb.sp). The rising threshold must stay below 1.60 V, so that GOOD is up at 1.62 V, and GOOD must stay high through 100 mV peak-to-peak 1 MHz ripple about 1.62 V. The falling threshold must stay above 1.465 V, the highest VDDA at which an output at 1.1 V has lost 1% of its current (benches/blocks/headroom_sweep.sp, fs devices, low resistors, 85 °C). Part of the 45 to 50 mV between the two thresholds is the comparator's lag on the ramp. ``signoff run signoff/parts/vdda_good.toml -j 2`` judges every process corner with low, nominal and high resistors at −40 and 85 °C, and the results without mismatch are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Figure
+     - Limit
+     - Range over the 30 corners
+   * - Rising threshold
+     - ≤ 1.60 V
+     - 1.544 V (fs, low resistors, 85 °C) to 1.567 V (sf, low resistors, −40 °C)
+   * - Falling threshold
+     - ≥ 1.465 V
+     - 1.498 V (fs, high resistors, 85 °C) to 1.523 V (sf, low resistors, −40 °C)
+   * - GOOD low during the ripple
+     - 0
+     - 0 at every corner
+   * - Own current at VDDA 1.8 V
+     - ≤ 0.6 µA
+     - 0.383 µA (high resistors) to 0.532 µA (ff, low resistors, 85 °C)
+
+With mismatch the thresholds are not yet met at 3σ. Over 30 samples the rise with sf devices, low resistors and −40 °C had mean 1.569 V and σ 22.6 mV (mean + 3σ 1.637 V), and the fall with fs devices, high resistors and 85 °C had mean 1.499 V and σ 16.5 mV (mean − 3σ 1.449 V). Most of the spread comes from the core's own currents. The detector is not yet instanced in cotbias_analog, so READY does not depend on it.
+
 Error budget
 ~~~~~~~~~~~~
 

@@ -538,8 +538,8 @@ Symptom
    In ``signoff run signoff/parts/vdda_good.toml -j 2`` at commit dc1329a, GOOD never rose at the six fs corners at 85 °C, and rose late with ff devices at 85 °C (1.591 V with low resistors, against 1.553 V with tt devices).
 Cause
    The input pair sits at the 0.3 V reference. With fs devices at 85 °C the pfet_01v8_lvt pair needs only 0.23 V of VSG, so its source (CS) sits near 0.53 V while the nfet_01v8 mirror diode needs 0.50 V. The pair is left with about 30 mV across it, A can't rise above 0.53 V, and the 0.42/1 second stage never takes B low (fs_low_85_162 at 1.8 V: TAP 0.349 V, REF 0.297 V, A 0.534 V, DA 0.504 V, B 1.667 V).
-Status
-   Open. The pair's common mode must rise, for example a reference near 0.5 V with the divider ratio raised to match, or the mirror drawn in nfet_01v8_lvt.
+Fix
+   The reference runs into 70 segments in place of 42, about 0.5 V, and the divider's ratio is near 1/3, so the divider multiplies the pair's offset by about 3. The mirror and the second stage's input are nfet_01v8_lvt. With fs devices, low resistors and 85 °C, GOOD then rises at 1.544 V and falls at 1.500 V, and every one of the 30 corners at 1.62 V holds its rise, fall, ripple and current rows.
 
 VDDA-good threshold spread with mismatch
 ----------------------------------------
@@ -550,3 +550,43 @@ Cause
    The divider multiplies the comparator's input offset by about five, and the reference copies add their own spread.
 Status
    Open. Together with the offset above, the rising threshold would pass 1.60 V at 3σ with ff devices at 85 °C.
+
+VDDA-good benches stopped by the DAC's new port
+-----------------------------------------------
+
+Symptom
+   After the self-trim merge, benches/blocks/vdda_good_tb.sp and benches/blocks/headroom_sweep.sp stopped at once with "Too few parameters for subcircuit type sum_trim".
+Cause
+   sum_trim gained its HALF input with the self-trim search, and both decks still gave it seven nodes.
+Fix
+   HALF is tied low in both decks, as in out_tb.sp.
+
+VDDA-good current over its bound with a wider divider
+-----------------------------------------------------
+
+Symptom
+   With the reference raised to 0.5 V and the divider redrawn in 0.69/200 res_xhigh_po units, the detector drew 0.648 µA at 1.8 V with fs devices, low resistors and 85 °C, against 0.6 µA (0.555 µA at tt).
+Cause
+   The low resistor corner raises IP and IC, and with them every copy, while the divider's own resistance falls. The 22 wider units came to about 13 MΩ and drew 0.14 µA.
+Fix
+   The units are 0.69/400, so the divider draws about 0.07 µA, and the second stage's load is a thirty-second of IP in place of a sixteenth. ff devices with low resistors at 85 °C then drew 0.53 µA.
+
+VDDA-good thresholds outside their bounds at 3σ of mismatch
+------------------------------------------------------------
+
+Symptom
+   In ``signoff run signoff/parts/vdda_good.toml -j 2`` with 30 mismatch samples, the rise at sf devices, low resistors and −40 °C had mean 1.569 V and σ 22.6 mV, so mean + 3σ is 1.637 V against 1.60 V. The fall at fs devices, high resistors and 85 °C had mean 1.499 V and σ 16.5 mV, so mean − 3σ is 1.449 V against 1.465 V. Without mismatch every one of the 30 corners met its rows.
+Cause
+   The reference itself moves with the core's own mismatch. In four samples at the sf corner REF at 1.8 V moved by −1.6% to +1.3% and the rise by −2.0% to +1.8%. Alone at the same corner (24 samples), the two reference copies spread by σ 0.37% and the pair with its mirror by σ 2.0 mV at the input (0.39% of REF), so most of the spread comes from IP and IC themselves. A1's offset (σ 0.36 mV at tt) alone moves IP by about 0.9% against the ΔVBE of 39 mV at −40 °C. The rest of the core's share has not been separated.
+Status
+   Open. Larger copies, pair and mirror can take the detector's own part down to about 0.4%, but with the core's part the rise and fall need some 100 mV for ±3σ besides the 69 mV between the highest rise and the lowest fall over the corners, against the 135 mV between 1.465 and 1.60 V. A reference that does not carry A1's offset, or a window that allows it, is needed.
+
+VDDA-good runs voided by the divider's resistor model
+-----------------------------------------------------
+
+Symptom
+   Two of the 30 mismatch samples at sf devices, low resistors and −40 °C (samples 8 and 18) were voided by "Error: -4.40736e+158, 2 out of range for ^ in line b.xdet.xb5.brbody" before the transient started.
+Cause
+   The res_xhigh_po model's voltage-dependent body is evaluated at the divider's nodes while the operating point is still far from a solution, and ngspice reports the overflow as an error, although the run went on and printed every figure.
+Status
+   Open. A nodeset on the divider's nodes, or a divider started from VDDA near its initial value, should keep the operating point search inside the model's range.

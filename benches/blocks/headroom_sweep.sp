@@ -10,7 +10,7 @@ vlo TLO 0 0
 vhi THI 0 1.8
 iisum VDDA ISUM 2u
 
-xsum ISUM VCO TLO TLO TLO THI 0 sum_trim
+xsum ISUM VCO TLO TLO TLO THI TLO 0 sum_trim
 xout VDDA 0 VGO VCO TLO ISTO OUT0 OUT1 OUT2 OUT3 out_mirror
 
 vo0 OUT0 0 1.1
