@@ -7,7 +7,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 
-.PHONY: all gmid models test sim slowramp crossings montecarlo range range-wake range-bias trim-span plots clean
+.PHONY: all gmid models test sim slowramp crossings montecarlo range range-wake range-bias vdda-good trim-span plots clean
 
 all: seq gmid models layout
 
@@ -68,6 +68,11 @@ range-wake: seq layout
 range-bias: JOBS = 8
 range-bias: seq layout
 	signoff run signoff/parts/range_bias.toml -j $(JOBS)
+
+# vdda-good detector's thresholds at every corner of the whole range and with mismatch, outside ci
+vdda-good: JOBS = 8
+vdda-good: seq layout
+	signoff run signoff/parts/vdda_good.toml -j $(JOBS)
 
 # trim span's margin at every process and resistor corner, 30 mismatch samples each, outside ci
 trim-span: JOBS = 8

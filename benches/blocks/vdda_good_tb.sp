@@ -4,7 +4,6 @@
 * throughout.
 .param vddd = 1.8
 .include ../../spice/cotbias_analog.spice
-.include ../../spice/vdda_good.spice
 .include ../drive.inc
 .include ../loads.inc
 
