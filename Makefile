@@ -74,10 +74,11 @@ vdda-good: JOBS = 8
 vdda-good: seq layout
 	signoff run signoff/parts/vdda_good.toml -j $(JOBS)
 
-# trim span's margin at every process and resistor corner, 30 mismatch samples each, outside ci
+# trim span's margin at every process and resistor corner, and the self-trim at its ends, with mismatch, outside ci
 trim-span: JOBS = 8
 trim-span: seq layout
 	signoff run signoff/parts/trim_span.toml -j $(JOBS)
+	signoff run signoff/parts/selftrim_span.toml -j $(JOBS)
 
 # datasheet plots from the last sign-off run and the model sweep, outside ci
 plots:
