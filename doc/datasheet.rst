@@ -256,7 +256,7 @@ The VDDA-good detector (spice/vdda_good.spice) compares a fixed fraction of VDDA
 
 With ENABLE low the divider is cut off at VDDA, the comparator's nodes are parked and GOOD is held low. The reference copies, the tail and the second stage's load hang on VGP and VGC, so the detector draws nothing once the core's gate lines are parked in power-down.
 
-The thresholds are measured on the running core with VDDA ramped at 1.25 mV/µs (benches/blocks/vdda_good_tb.sp). The rising threshold must stay below 1.60 V, so that GOOD is up at 1.62 V, and GOOD must stay high through 100 mV peak-to-peak 1 MHz ripple about 1.62 V. The falling threshold must stay above 1.465 V, the highest VDDA at which an output at 1.1 V has lost 1% of its current (benches/blocks/headroom_sweep.sp, fs devices, low resistors, 85 °C). Part of the 45 to 50 mV between the two thresholds is the comparator's lag on the ramp. ``signoff run signoff/parts/vdda_good.toml -j 2`` judges every process corner with low, nominal and high resistors at −40 and 85 °C, and the results without mismatch are below.
+The thresholds are measured on the running core with VDDA ramped at 1.25 mV/µs (benches/blocks/vdda_good_tb.sp). The rising threshold must stay below 1.60 V, so that GOOD is up at 1.62 V, and GOOD must stay high through 100 mV peak-to-peak 1 MHz ripple about 1.62 V. The falling threshold must stay above 1.465 V, the highest VDDA at which an output at 1.1 V has lost 1% of its current (benches/blocks/headroom_sweep.sp, fs devices, low resistors, 85 °C). Part of the 45 to 50 mV between the two thresholds is the comparator's lag on the ramp. ``make vdda-good`` (``signoff run signoff/parts/vdda_good.toml``) judges every process corner with low, nominal and high resistors at −40 and 85 °C. Its run at commit de40e11 gave the results without mismatch below.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,9 @@ The thresholds are measured on the running core with VDDA ramped at 1.25 mV/µs 
      - ≤ 0.6 µA
      - 0.383 µA (high resistors) to 0.532 µA (ff, low resistors, 85 °C)
 
-With mismatch the thresholds are not yet met at 3σ. Over 30 samples the rise with sf devices, low resistors and −40 °C had mean 1.569 V and σ 22.6 mV (mean + 3σ 1.637 V), and the fall with fs devices, high resistors and 85 °C had mean 1.499 V and σ 16.5 mV (mean − 3σ 1.449 V). Most of the spread comes from the core's own currents. The detector is not yet instanced in cotbias_analog, so READY does not depend on it.
+With mismatch the thresholds are not yet met at 3σ. Over 30 samples the rise with sf devices, low resistors and −40 °C had mean 1.569 V and σ 22.6 mV (mean + 3σ 1.637 V), and the fall with fs devices, high resistors and 85 °C had mean 1.499 V and σ 16.5 mV (mean − 3σ 1.449 V). Most of the spread comes from the reference, which copies the untrimmed IP and IC. Both rows stand in signoff/pending.
+
+In cotbias_analog the detector is enabled with the start-up, and GOOD and the start-up's own core_ok pass through an AND in the VDDA domain before the level shift, so READY waits for both and falls with either.
 
 Error budget
 ~~~~~~~~~~~~
@@ -306,6 +308,12 @@ Each line names the run that gives it. The lines add linearly to 3.3%, against 3
      - estimate by hand from a block bench that was not kept
    * - Total of the lines above (limit 5; measured worst 3.63%)
      - 3.3
+     -
+   * - Self-trim only: offset of the comparison block and its copy's mismatch against the outputs, 3σ
+     - 1.19
+     - benches/blocks/compare_tb.sp, 30 samples at tt (seeds 1 to 30)
+   * - Total for a self-trimmed part, besides the error of the tester's IREF, which adds directly
+     - 4.5
      -
 
 Electrical characteristics

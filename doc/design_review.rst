@@ -225,8 +225,8 @@ The macro signed off at commit ccf1087 was read as netlists, logs and waveforms 
    * - 34
      - READY can rise before VDDA gives the outputs headroom, and a VDDA-good flag now fits.
      - moderate
-     - Open.
-     - ``make slowramp`` records the VDDA at which READY rises
+     - A VDDA-good detector (spice/vdda_good.spice) gates core_ok. Its thresholds come from IP/8 and IC/6 in R1's resistor unit. Both thresholds hold at every corner without mismatch, and both mismatch rows are open in signoff/pending (row 53).
+     - vdda_good_rise, vdda_good_fall, vdda_good_ripple and vdda_good_current at the locked corners; ``make vdda-good``; ``make slowramp`` (slowramp_ready_vdda, min 1.465 V)
    * - 35
      - The start-up detectors sit near their thresholds with fast NMOS devices, cold, at 1.98 V, and READY chattered. The latch of row 29 stops the chatter in the ripple bench at those corners (0.07% with ff and 0.10% with sf devices), but the factor-of-two margin is not there.
      - serious
@@ -275,8 +275,8 @@ The macro at commit 8e7fc20 was read as netlists, CI waveforms and logs, with ru
    * - 41
      - The ITRIM headroom check weighs the ITRIM sense copy (ITRIM/2) against ISUM/4, so its copy-to-reference ratio is 2(30 + code)/39 at best, 1.5 to 1.7 at the locked corners in the detectors bench.
      - moderate
-     - Open, listed in signoff/pending. The check decides on a voltage (the copy's drain near 1.2 V). A reference of ISUM/8, run on a copy, lowered its trip below the 1.05 V dip, so READY stayed high through it (doc/failures.rst). The VDDA-good detector of row 34 is the place for the headroom decision.
-     - detectors (itrim_detector_margin, min 2, 12 samples at each locked corner, in signoff/pending)
+     - The VDDA-good detector of row 34 now makes the headroom decision, so the check stands for presence and weighs the copy against ISUM/8: 3.2 to 3.4 at the locked corners. A reference of ISUM/8 without the detector had left READY high through the 1.05 V dip (doc/failures.rst). With it, READY is low for 17 to 25 µs in that dip.
+     - detectors (itrim_detector_margin, min 2, 12 samples at each locked corner); vdda_dip (dip_ready_falls)
    * - 42
      - core_ok rises when each copy passes about half its current, so the 1% at READY rests on the fixed clock count.
      - moderate
