@@ -50,7 +50,7 @@ The figures below come from `.ci/run` on a clean clone with an empty HOME on 202
 | core_mirror_headroom (own row) | ≥ 50 mV | 94.1 mV (ss_cold) | yes |
 | a2_tail (own row) | 0.17 to 0.23 µA | 0.196 µA | yes |
 
-The detector rows were judged at tt alone in that run. They are judged at every locked corner from commit 5421290 on, and `signoff sim signoff/cotbias.toml detectors --corner tt,ss_cold,ff_hot` at commit cbd2b23 (the same DC circuit) gave detector_margin 5.44 at worst (ff_hot) and itrim_ratio 1.51 to 1.68.
+The detector rows were judged at tt alone in that run. They are judged at every locked corner from commit 5421290 on: in a later `.ci/run` of that commit on a clean clone (exit 0, its time not a clean figure, because other simulations ran beside it), detector_margin read 5.44 at worst (ff_hot sample 11) over 36 samples, and itrim_detector_margin 1.51 to 1.68 (ss_cold lowest), still listed in signoff/pending.
 
 The supply current grew from 26.4 to 39.0 µA at tt with A1's larger folding current and the bias block's stacked references (VBP's diode alone carries 5.6 µA), and keeps only 2.4% of margin to its limit.
 
