@@ -142,7 +142,7 @@ EN low, or avdd_ok low, holds the sequencer in reset, which parks every analog b
 
 The kick ends once the IP copy passes the detector's start level, a series stack that draws 0.26 to 0.97 µA over the range, so that the tied lines start close to their final values. VBP, the gate of A1's folding sources, is held at VSS while IP, IC or the ITRIM sense copy is absent, at wake-up and after a supply dip. The folding sources then carry more than the tails, and the VBP diode brings VBP up from below. A1's folding sources, the VBP diode and the copy that sets A1's tail are stacks of one pfet_01v8 unit, so each folding source carries 1.4 times A1's whole tail at every corner.
 
-Once IP, IC and the ITRIM sense copy are first all present, or at the latest at the clamp release, a latch (DONE) opens the pre-charge ties and keeps them open until startup_en falls, so that a supply dip does not tie the lines again. The same latch turns the start level off. From then on each IP or IC detector weighs its copy against an eighth of the current on the copy's own gate line, set by device ratios, plus a floor of 24 to 55 nA that holds the zero-current state low. The copy is 5.01 to 6.92 times its reference over the whole range (detectors bench of ``make range-bias`` at commit a9e42e7).
+Once IP, IC and the ITRIM sense copy are first all present, or at the latest at the clamp release, a latch (DONE) opens the pre-charge ties and keeps them open until startup_en falls, so that a supply dip does not tie the lines again. The same latch turns the start level off. From then on each IP or IC detector weighs its copy against an eighth of the current on the copy's own gate line, set by device ratios, plus a floor of 24 to 55 nA that holds the zero-current state low. The copy is 5.01 to 6.92 times its reference over the whole range without mismatch (detectors bench of ``make range-bias`` at commit a9e42e7), and at least 5.44 times over 12 mismatch samples at each locked corner (CI run of commit 5421290).
 
 core_ok is asserted when the IP and IC sense copies each carry more than their detectors' references and the ITRIM sense copy carries at least ISUM/4 into 1.2 MΩ over a diode, that is with its drain near 1.2 V, as an output near the top of its range. core_ok therefore says that the core is running with output headroom, not that it has settled. The 1% at READY rests on the clock count, because the gate and bias lines settle well before the 16th edge (wakeup and rampup print each line's settle time). avdd_ok and core_ok enter the VDDD domain through Schmitt inputs. READY falls at once when EN falls, and at the third CLK edge after core_ok falls. It returns six edges after the first edge that samples core_ok high again (two for the synchroniser, four held), which leaves A1's loop and the 20 pF output gate line four more clock periods to settle after a VDDA dip. At the wake-up READY needs only two held edges, and its edge does not move.
 

@@ -110,7 +110,7 @@ In the CI run of commit a9e42e7, signoff/crossings.toml met all 16 of its rows: 
 
 `make range-wake` runs `signoff run signoff/parts/range_wake.toml`, whose rows hold the wakeup and rampup benches at the 60 corners of signoff/parts/range_corners.toml (tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V). The run of 2026-12-24 at commit 627f98c (extracted core, 120 runs, 1581 s on 8 jobs) gave SIGNOFF PASS. READY rose 15.5 µs after EN and 13.0 to 14.0 µs after the ramp's 1.62 V mark at every corner, the settle error at READY was at most 0.510% from EN (fs, low resistors, 85 °C, 1.62 V) and 0.283% from the ramp (fs, high resistors, 85 °C, 1.62 V), and READY never fell after its first rise. The same run at commit cbd2b23, with A1's compensation at 4.2 pF, gave SIGNOFF FAIL: 1.11% from EN at that corner (doc/failures.rst).
 
-`make range-bias` runs `signoff run signoff/parts/range_bias.toml` with the block benches (the output stack's headroom at the ripple trough, A1's folding ratio, the core mirror's headroom, A2's tail, the start-up detectors), the stability bench and the ripple bench at the same 60 corners. The run of 2026-12-24 at commit a9e42e7 (420 runs, 1164 s on 8 jobs) gave SIGNOFF PASS:
+`make range-bias` runs `signoff run signoff/parts/range_bias.toml` with the block benches (the output stack's headroom at the ripple trough, A1's folding ratio, the core mirror's headroom, A2's tail, the start-up detectors), the stability bench and the ripple bench at the same 60 corners. The run of 2026-12-24 at commit a9e42e7 (420 runs, 1164 s on 8 jobs; the drawn core from its extraction wherever a bench holds it, every other block from its schematic) gave SIGNOFF PASS:
 
 | Row | Worst over the 60 corners | Where | Limit |
 |---|---|---|---|
