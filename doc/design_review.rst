@@ -275,8 +275,8 @@ The macro at commit 8e7fc20 was read as netlists, CI waveforms and logs, with ru
    * - 41
      - The ITRIM headroom check weighs the ITRIM sense copy (ITRIM/2) against ISUM/4, so its copy-to-reference ratio is 2(30 + code)/39 at best, 1.5 to 1.7 at the locked corners in the detectors bench.
      - moderate
-     - The VDDA-good detector of row 34 now makes the headroom decision, so the check stands for presence and weighs the copy against ISUM/8: 3.2 to 3.4 at the locked corners. A reference of ISUM/8 without the detector had left READY high through the 1.05 V dip (doc/failures.rst). With it, READY is low for 17 to 25 µs in that dip.
-     - detectors (itrim_detector_margin, min 2, 12 samples at each locked corner); vdda_dip (dip_ready_falls)
+     - Open, listed in signoff/pending. A reference of ISUM/8 gave 3.2 to 3.4, and with the VDDA-good detector READY still fell in the 1.05 V dip. On a 1 ms VDDA ramp, though, READY then rose at 0.93 to 1.31 V with tt devices, because the detector's reference is not valid below about 1.2 V and reads as a high VDDA there (row 57). The check at ISUM/4 is the only guard below that, so it stays.
+     - detectors (itrim_detector_margin, min 2, 12 samples at each locked corner, in signoff/pending); ``make slowramp``
    * - 42
      - core_ok rises when each copy passes about half its current, so the 1% at READY rests on the fixed clock count.
      - moderate
@@ -312,3 +312,63 @@ The macro at commit 8e7fc20 was read as netlists, CI waveforms and logs, with ru
      - serious
      - Once READY has risen, the sequencer waits on four held edges of core_ok instead of two before READY returns, which gives A1's loop (crossover 77.5 kHz at ss_cold_high) 6.5 µs after VDDA is back instead of 4.5 µs: 0.380% at ss_cold_high. A smaller compensation capacitor (4.2 pF) gave 0.714% but slowed the wake-up with fs devices at 85 °C and 1.62 V to 1.11% (doc/failures.rst).
      - crossing_dip_return and crossing_dip_return_margin in signoff/crossings.toml (ss_cold_high, fs_hot_low); logic_bench (per-edge reference with the four held edges after a loss); ``make range-wake``
+
+Review of the self-trim and VDDA-good modes
+-------------------------------------------
+
+The self-trim search, its comparison block and the VDDA-good detector were reviewed by working cases through the logic bench, the block benches and short runs of the macro benches. Each row names the run or row that covers it. ``make trim-span`` runs signoff/parts/trim_span.toml and signoff/parts/selftrim_span.toml, ``make vdda-good`` runs signoff/parts/vdda_good.toml, and ``make slowramp`` runs signoff/parts/slowramp.toml, all outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - A successive approximation that keeps the last code below IREF can end a whole step (2.7%) from the nearest code.
+     - serious
+     - Each comparison adds half a DAC unit (HALF), so code c is weighed at c + ½, and a fifth comparison decides between the approximation's result and the next code up.
+     - logic_bench (self-trim cases at references 7.3, 7.5, 7.7, 0.2, 0.6, 14.4 and 14.6 and beyond both ends); selftrim_code (at most 1, six samples at each locked corner), whose bench finds the nearest code by a DC search on the same mismatch draw (selftrim_same_draw)
+   * - 50
+     - The comparison's copy sat on the output gate line at all times and added some 5 pF to it, and the wake-up settle error at tt went from 0.008% to 0.075%.
+     - moderate
+     - The copy's gate leaves VGO and is held at VDDA while the block is off.
+     - wakeup (ready_enable_settle and its margin row)
+   * - 51
+     - The comparison's offset and its single copy's mismatch against the four outputs add to the trimmed error of a self-trimmed part: 3σ 1.19% at tt.
+     - moderate
+     - The term is in the datasheet's error budget, 4.5% in total for a self-trimmed part.
+     - benches/blocks/compare_tb.sp (30 samples at tt); selftrim_accuracy (at most 5%, six samples at each locked corner); ``make trim-span`` (20 samples at the span's ends)
+   * - 52
+     - A part at ff devices and high resistors can need more than code 15 (mean − 3σ of code 15's margin −1.81% over 20 samples), and one at ss devices and low resistors nearly less than code 0.
+     - serious
+     - SPAN_END is raised when the search ends on code 0 or 15. The span's margin is in the datasheet. The top end stays open in signoff/pending, because a wider span needs a coarser step or a fifth trim bit.
+     - selftrim_span_end; logic_bench (references beyond both ends); ``make trim-span`` (trim_span_low and trim_span_high, 20 samples at every process and resistor corner and 100 at the ends' worst)
+   * - 53
+     - The VDDA-good thresholds spread by σ 16.5 to 22.6 mV with mismatch, so they leave the window from 1.465 to 1.60 V at 3σ. The reference copies the untrimmed IP and IC.
+     - serious
+     - Open, in signoff/pending. Both thresholds hold at every corner without mismatch.
+     - ``make vdda-good`` (vdda_good_rise_mismatch, vdda_good_fall_mismatch, 30 samples, 3σ)
+   * - 54
+     - With the detector in core_ok, READY rises up to three edges later at 1.62 V with high resistors, where the comparator's overdrive is small.
+     - moderate
+     - None needed: READY still rises within 20 µs.
+     - ``make range-wake`` (range_enable_time, range_ramp_time)
+   * - 55
+     - A slip in the comparison block or in the search's last step must be caught.
+     - moderate
+     - tests/faults/compare_decision_inverted.patch and tests/faults/search_final_comparison_ignored.patch.
+     - selftrim_code and logic_bench, each with its [[fault]] in the configurations
+   * - 56
+     - The macro benches run the sequencer's gate netlist as logic in Icarus, so its cells' drive into the level shifters and its VDDD current are not simulated there.
+     - minor
+     - The level shifters' inputs are gates, and no row is on VDDD. ``make seq-cost`` simulates the netlist on transistor cells, and on the self-trim case both views gave the same code and READY within 5 ns.
+     - ``make seq-cost``; logic_bench on the gate netlist; the flow's timing rows
+   * - 57
+     - The VDDA-good detector's reference copies lose their headroom below about 1.2 V, the reference collapses and the comparator reads a high VDDA, so GOOD alone does not keep READY low on a slow ramp.
+     - serious
+     - Open. The ITRIM check at ISUM/4 keeps READY low up to its trip near 1.3 V. A qualifier that holds GOOD low while the reference is not valid is still to be designed.
+     - ``make slowramp`` (slowramp_ready_vdda, min 1.465 V)

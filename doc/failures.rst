@@ -629,3 +629,13 @@ Cause
    The res_xhigh_po model's voltage-dependent body is evaluated at the divider's nodes while the operating point is still far from a solution, and ngspice reports the overflow as an error, although the run went on and printed every figure.
 Status
    Open. A nodeset on the divider's nodes, or a divider started from VDDA near its initial value, should keep the operating point search inside the model's range.
+
+VDDA-good detector fooled by its own reference on a slow ramp
+-------------------------------------------------------------
+
+Symptom
+   With the ITRIM check at ISUM/8 and the VDDA-good detector in core_ok, ``make slowramp`` at commit 86df1a6 raised READY at VDDA 0.93 to 1.31 V with tt devices (16 corners finished before the run was stopped), below the outputs' headroom limit.
+Cause
+   The reference copies lose their headroom below about 1.2 V at tt, the reference falls from 0.5 V towards VSS while the divided VDDA does not, and the comparator then reads a high VDDA. The start-up's own detectors weigh copies against references from the same starved currents, so they pass too.
+Fix
+   The ITRIM check is back at ISUM/4, whose trip near 1.3 V holds READY low below the range where the reference is valid. The detector itself must still hold GOOD low while its reference is not valid.

@@ -5,9 +5,10 @@
 XDP ISTP VGP ST_EN_B DONE_B VDDA VSS startup_sink
 XDC ISTC VGC ST_EN_B DONE_B VDDA VSS startup_sink
 
-* itrim check
-* The itrim sense copy feeds 1.2 Mohm over an nmos diode. Its mirrored current is weighed against
-* isum/8 twice. DETF rises within about a microsecond once the copy loses. DETS carries
+* itrim headroom check
+* The itrim sense copy feeds 1.2 Mohm over an nmos diode, so it must carry half its current with
+* its drain near 1.2 V, as an output at the top of its range does. Its mirrored current is weighed
+* against isum/4 twice. DETF rises within about a microsecond once the copy loses. DETS carries
 * 1.5 pF and falls a few microseconds after the copy wins again, so that after a supply dip core_ok
 * returns only once the gate lines have recovered.
 * four 300 kohm segments (res_high_po w=0.35)
@@ -16,21 +17,16 @@ XRH2 RH1 RH2 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRH3 RH2 RH3 VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XRH4 RH3 OD VSS sky130_fd_pr__res_high_po w=0.35 l=300
 * weak inversion, 0.3 uA/um at 0.6 uA (nfet_01v8_lvt L=2): vgs 0.56 V ss, 0.47 V tt, 0.42 V ff.
-* With isum/8 the copy loses once its drop in 1.2 Mohm falls to about 0.3 V, near VDDA 1.0 V.
+* With the drop of isum/4 in 1.2 Mohm (about 0.6 V, set by a resistor ratio), the trip point
+* sits near 1.2 V, a little higher when cold.
 XOD OD OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOMF DETF OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOMS DETS OD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* an eighth unit on vgp and one on vgc, isum/8 or about a quarter of itrim, flat over temperature
-* The check stands for presence, as the ip and ic detectors do. The headroom decision is the VDDA-good
-* detector's, so the reference leaves the copy a factor of three.
-XORFP DETF VGP ORF_P VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XORFP2 ORF_P VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XORFC DETF VGC ORF_C VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XORFC2 ORF_C VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XORSP DETS VGP ORS_P VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XORSP2 ORS_P VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XORSC DETS VGC ORS_C VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XORSC2 ORS_C VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+* a quarter unit on vgp and one on vgc, isum/4 or about half of itrim, flat over temperature
+XORFP DETF VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XORFC DETF VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XORSP DETS VGP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XORSC DETS VGC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=8 ad=0.218 as=0.218 pd=2.08 ps=2.08
 XCH DETS VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * both held high while the start-up is off
 XOPF DETF ST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -108,20 +108,20 @@ In the CI run of commit a9e42e7, signoff/crossings.toml met all 16 of its rows: 
 
 ## Whole range
 
-`make range-wake` runs `signoff run signoff/parts/range_wake.toml`, whose rows hold the wakeup and rampup benches at the 60 corners of signoff/parts/range_corners.toml (tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V). The run of 2026-12-24 at commit 627f98c (extracted core, 120 runs, 1581 s on 8 jobs) gave SIGNOFF PASS. READY rose 15.5 µs after EN and 13.0 to 14.0 µs after the ramp's 1.62 V mark at every corner, the settle error at READY was at most 0.510% from EN (fs, low resistors, 85 °C, 1.62 V) and 0.283% from the ramp (fs, high resistors, 85 °C, 1.62 V), and READY never fell after its first rise. The same run at commit cbd2b23, with A1's compensation at 4.2 pF, gave SIGNOFF FAIL: 1.11% from EN at that corner (doc/failures.rst).
+`make range-wake` runs `signoff run signoff/parts/range_wake.toml`, whose rows hold the wakeup and rampup benches at the 60 corners of signoff/parts/range_corners.toml (tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V). The run of 2026-12-24 at commit 86df1a6 (120 runs, 539 s on 8 jobs) gave SIGNOFF PASS. READY rose 15.5 µs after EN at 52 corners and up to 18.5 µs at the others, all at 1.62 V with high resistors, where the VDDA-good detector decides last. From the ramp's 1.62 V mark it rose after 13.0 to 18.0 µs. The settle error at READY was at most 0.610% from EN (fs, low resistors, 85 °C, 1.62 V) and 0.404% from the ramp (fs, high resistors, 85 °C, 1.98 V), and READY never fell after its first rise. The same run at commit cbd2b23, with A1's compensation at 4.2 pF, gave SIGNOFF FAIL: 1.11% from EN at that corner (doc/failures.rst).
 
-`make range-bias` runs `signoff run signoff/parts/range_bias.toml` with the block benches (the output stack's headroom at the ripple trough, A1's folding ratio, the core mirror's headroom, A2's tail, the start-up detectors), the stability bench and the ripple bench at the same 60 corners. The run of 2026-12-24 at commit a9e42e7 (420 runs, 1164 s on 8 jobs; the drawn core from its extraction wherever a bench holds it, every other block from its schematic) gave SIGNOFF PASS:
+`make range-bias` runs `signoff run signoff/parts/range_bias.toml` with the block benches (the output stack's headroom at the ripple trough, A1's folding ratio, the core mirror's headroom, A2's tail, the start-up detectors), the stability bench and the ripple bench at the same 60 corners. The run of 2026-12-24 at commit 86df1a6 (420 runs, 498 s on 8 jobs) gave SIGNOFF PASS:
 
 | Row | Worst over the 60 corners | Where | Limit |
 |---|---|---|---|
 | range_out_headroom | 50.06 mV | ss, low resistors, 85 °C, 1.62 V | at least 50 mV |
-| range_fold_ratio | 1.404 | sf, high resistors, −40 °C, 1.62 V | at least 1.3 |
+| range_fold_ratio | 1.404 | sf, low resistors, −40 °C, 1.62 V | at least 1.3 |
 | range_core_mirror_headroom | 75.8 mV | ff, high resistors, −40 °C, 1.62 V | at least 50 mV |
-| range_a2_tail | 0.194 to 0.197 µA | fs, high resistors, 85 °C, 1.62 V (low end) | 0.17 to 0.23 µA |
+| range_a2_tail | 0.194 to 0.197 µA | fs, low resistors, 85 °C, 1.62 V (low end) | 0.17 to 0.23 µA |
 | range_detector_margin | 5.01 | ff, high resistors, −40 °C, 1.98 V | at least 2 |
 | range_pm_ptat | 78.3° | sf, high resistors, 85 °C, 1.98 V | at least 50° |
-| range_pm_ctat | 69.6° | sf, high resistors, −40 °C, 1.62 V | at least 50° |
-| range_ripple | 0.388% | fs, low resistors, 85 °C, 1.62 V | at most 0.5%, design 0.4% |
+| range_pm_ctat | 69.7° | sf, high resistors, −40 °C, 1.62 V | at least 50° |
+| range_ripple | 0.391% | fs, low resistors, 85 °C, 1.62 V | at most 0.5%, design 0.4% |
 | range_ripple_falls | 0 | every corner | 0 |
 
 The detectors bench runs without mismatch there. The output cascodes sit 6.6 mV below their VDSsat at the ripple trough with fs devices, high resistors, 85 °C and 1.62 V (headroom bench of the same run, printed, no row); the source devices under them keep their 50 mV.
