@@ -370,5 +370,5 @@ The self-trim search, its comparison block and the VDDA-good detector were revie
    * - 57
      - The VDDA-good detector's reference copies lose their headroom below about 1.2 V, the reference collapses and the comparator reads a high VDDA, so GOOD alone does not keep READY low on a slow ramp.
      - serious
-     - Open. The ITRIM check at ISUM/4 keeps READY low up to its trip near 1.3 V. A qualifier that holds GOOD low while the reference is not valid is still to be designed.
+     - Open, listed in signoff/pending. The ITRIM check at ISUM/4 keeps READY low up to about 1.3 V when cold, but only up to 0.94 V at 85 °C. The reference must stay valid down to about 0.9 V, or a qualifier must hold GOOD low while it is not.
      - ``make slowramp`` (slowramp_ready_vdda, min 1.465 V)

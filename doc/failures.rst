@@ -637,5 +637,5 @@ Symptom
    With the ITRIM check at ISUM/8 and the VDDA-good detector in core_ok, ``make slowramp`` at commit 86df1a6 raised READY at VDDA 0.93 to 1.31 V with tt devices (16 corners finished before the run was stopped), below the outputs' headroom limit.
 Cause
    The reference copies lose their headroom below about 1.2 V at tt, the reference falls from 0.5 V towards VSS while the divided VDDA does not, and the comparator then reads a high VDDA. The start-up's own detectors weigh copies against references from the same starved currents, so they pass too.
-Fix
-   The ITRIM check is back at ISUM/4, whose trip near 1.3 V holds READY low below the range where the reference is valid. The detector itself must still hold GOOD low while its reference is not valid.
+Status
+   Open. The ITRIM check is back at ISUM/4, but on the same ramp at commit 2cd8708 READY still rose at 0.92 to 1.34 V at eight corners of the whole range: the check trips near 1.3 V when cold and only near 0.94 V at 85 °C. The detector must hold GOOD low while its reference is not valid.
