@@ -34,7 +34,7 @@ XCMPR VDDD VSS CMP_A CMP_D pwr_schmitt
 
 * start-up and power control
 XSTART VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_RUN CLAMP startup
-XGOOD VDDA VSS VGP VGC ST_EN ST_EN_B VDDA_GOOD vdda_good
+XGOOD VDDA VSS VGP VGC VCP ST_EN ST_EN_B VDDA_GOOD vdda_good
 XCOK CORE_RUN VDDA_GOOD CORE_OK VDDA VSS pwr_and2
 XPWR VDDA VDDD VSS BIAS_EN STARTUP_EN CLAMP_N CORE_OK AVDD_OK_D CORE_OK_D ST_EN ST_EN_B CLAMP VGP VGC VGO ISUM VBP VBN VCP VCN pwr
 

@@ -1,15 +1,12 @@
 * vdda_good
-.subckt vdda_good VDDA VSS VGP VGC ENABLE ENABLE_B GOOD
+.subckt vdda_good VDDA VSS VGP VGC VCP ENABLE ENABLE_B GOOD
 
 * reference, an eighth of ip and a sixth of ic into a resistor of r1's kind
-* The copies have no cascode. On VCP they starved below VDDA 1.2 V, the reference fell and the
-* comparator read a high VDDA; without it they hold their current down to about 0.8 V, and the
-* 64 um stacks keep the copy error from their drain voltage small.
 * The drop is set by ratios to R1 and R2, not by sheet resistance. Equal shares of ip and ic would
 * keep the current flat and leave the drop with res_high_po's +514 ppm/K, some 1.9% from 27 to 85 C;
 * the larger ic share makes the drop itself nearly flat.
-XCP VDDA VGP REF vdda_good_eighth
-XCC VDDA VGC REF vdda_good_sixth
+XCP VDDA VGP VCP REF vdda_good_eighth
+XCC VDDA VGC VCP REF vdda_good_sixth
 * 0.29 uA into 70 segments of R1's own unit (w 1.41, 25 kohm), about 0.5 V at tt
 * The pair needs this common mode. At 0.3 V its source sat only 30 mV above the mirror's drains
 * with fs devices at 85 C, and the divider's gain on the pair's offset was 5 in place of 3.
@@ -113,7 +110,7 @@ XIG GOOD GOODB VDDA VSS vdda_good_inv
 .ends vdda_good
 
 * fractions of a core mirror unit, cascoded as the unit is
-.subckt vdda_good_eighth VDDA GATE DRAIN
+.subckt vdda_good_eighth VDDA GATE VCP DRAIN
 * eight 3/8 units in series, 3/64 at the unit's density (gm/ID 6); 192 um2 for sigma VT 0.8 mV
 XS1 S1 GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS2 S2 GATE S1 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -122,17 +119,21 @@ XS4 S4 GATE S3 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 
 XS5 S5 GATE S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS6 S6 GATE S5 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS7 S7 GATE S6 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS8 DRAIN GATE S7 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS8 MID GATE S7 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1/1 at the unit cascode's density, 0.13 uA/um
+XC DRAIN VCP MID VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vdda_good_eighth
 
-.subckt vdda_good_sixth VDDA GATE DRAIN
+.subckt vdda_good_sixth VDDA GATE VCP DRAIN
 * six 3/8 units in series, 3/48; sigma VT 0.9 mV
 XS1 S1 GATE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS2 S2 GATE S1 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS3 S3 GATE S2 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS4 S4 GATE S3 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS5 S5 GATE S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS6 DRAIN GATE S5 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS6 MID GATE S5 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1/1 at the unit cascode's density, 0.13 uA/um
+XC DRAIN VCP MID VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vdda_good_sixth
 
 * a sixteenth of ip, bias only
