@@ -275,7 +275,7 @@ The macro at commit 8e7fc20 was read as netlists, CI waveforms and logs, with ru
    * - 41
      - The ITRIM headroom check weighs the ITRIM sense copy (ITRIM/2) against ISUM/4, so its copy-to-reference ratio is 2(30 + code)/39 at best, 1.5 to 1.7 at the locked corners in the detectors bench.
      - moderate
-     - Open, listed in signoff/pending. A reference of ISUM/8 gave 3.2 to 3.4, and with the VDDA-good detector READY still fell in the 1.05 V dip. On a 1 ms VDDA ramp, though, READY then rose at 0.93 to 1.31 V with tt devices, because the detector's reference is not valid below about 1.2 V and reads as a high VDDA there (row 57). The check at ISUM/4 is the only guard below that, so it stays.
+     - Open, listed in signoff/pending. A reference of ISUM/8 gave 3.2 to 3.4, and with the VDDA-good detector READY still fell in the 1.05 V dip. On a 1 ms VDDA ramp, though, READY then rose at 0.93 to 1.31 V with tt devices, because the detector's reference is not valid there and reads as a high VDDA (row 57). The check at ISUM/4 is the only guard below that, so it stays.
      - detectors (itrim_detector_margin, min 2, 12 samples at each locked corner, in signoff/pending); ``make slowramp``
    * - 42
      - core_ok rises when each copy passes about half its current, so the 1% at READY rests on the fixed clock count.
@@ -368,7 +368,7 @@ The self-trim search, its comparison block and the VDDA-good detector were revie
      - The level shifters' inputs are gates, and no row is on VDDD. ``make seq-cost`` simulates the netlist on transistor cells, and on the self-trim case both views gave the same code and READY within 5 ns.
      - ``make seq-cost``; logic_bench on the gate netlist; the flow's timing rows
    * - 57
-     - The VDDA-good detector's reference copies lose their headroom below about 1.2 V, the reference collapses and the comparator reads a high VDDA, so GOOD alone does not keep READY low on a slow ramp.
+     - Below about 1.1 V on a slow ramp the core has not reached its operating point, the start-up's ratio detectors pass, and the VDDA-good reference, made from the same low currents, is near VSS, so the comparator reads a high VDDA and READY rises near 0.94 V at 85 °C.
      - serious
-     - Open, listed in signoff/pending. The ITRIM check at ISUM/4 keeps READY low up to about 1.3 V when cold, but only up to 0.94 V at 85 °C. The reference must stay valid down to about 0.9 V, or a qualifier must hold GOOD low while it is not.
+     - Open, listed in signoff/pending. The ITRIM check at ISUM/4 keeps READY low up to about 1.3 V when cold, but only up to 0.94 V at 85 °C. A qualifier must hold GOOD low until the reference has been seen valid.
      - ``make slowramp`` (slowramp_ready_vdda, min 1.465 V)

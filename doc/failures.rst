@@ -636,6 +636,6 @@ VDDA-good detector fooled by its own reference on a slow ramp
 Symptom
    With the ITRIM check at ISUM/8 and the VDDA-good detector in core_ok, ``make slowramp`` at commit 86df1a6 raised READY at VDDA 0.93 to 1.31 V with tt devices (16 corners finished before the run was stopped), below the outputs' headroom limit.
 Cause
-   The reference copies lose their headroom below about 1.2 V at tt, the reference falls from 0.5 V towards VSS while the divided VDDA does not, and the comparator then reads a high VDDA. The start-up's own detectors weigh copies against references from the same starved currents, so they pass too.
+   The reference is made from the core's currents, and below about 1.2 V at tt it falls from 0.5 V towards VSS while the divided VDDA does not, so the comparator reads a high VDDA. The start-up's own detectors weigh copies against references from the same low currents, so they pass too.
 Status
-   Open. The ITRIM check is back at ISUM/4, but on the same ramp at commit 2cd8708 READY still rose at 0.92 to 1.34 V at eight corners of the whole range: the check trips near 1.3 V when cold and only near 0.94 V at 85 °C. The detector must hold GOOD low while its reference is not valid.
+   Open. The ITRIM check is back at ISUM/4, but on the same ramp at commit 2cd8708 READY still rose at 0.92 to 1.34 V at eight corners of the whole range. A probe at tt and 85 °C showed the core itself short of its operating point below about 1.1 V (E1 at 0.50 to 0.60 V), with the start-up's ratio detectors passing and the reference at 0.04 to 0.17 V. Reference copies without their cascode (commit 392f34d, reverted) changed no figure. The detector must hold GOOD low until its reference has been seen valid.
