@@ -165,7 +165,7 @@ core_ok is asserted when the IP and IC sense copies each carry more than their d
 Trim
 ~~~~
 
-Each output current is half of (30 + code)/39 of ISUM. A step is 2.2 to 3.2% of the current at the code below, 2.7% on average, and codes 0 and 15 sit at −20.7% and +18.1% of the code 8 current (model sweep at tt, see Typical curves). The trim is chosen at 27 °C and 1.8 V for each part, as the code whose output current lies nearest 1 µA, by the tester or by the self-trim search below. The unit count of 39 centres code 8 over the process and resistor corners, which move the code 8 current by about −12% and +20%, mostly through the resistors. In the Monte Carlo run below the chosen code ranged over CODES, so no part reached the end of the span.
+Each output current is half of (30 + code)/39 of ISUM. A step is 2.2 to 3.2% of the current at the code below, 2.7% on average, and codes 0 and 15 sit at −20.7% and +18.1% of the code 8 current (model sweep at tt, see Typical curves). The trim is chosen at 27 °C and 1.8 V for each part, as the code whose output current lies nearest 1 µA, by the tester or by the self-trim search below. The unit count of 39 centres code 8 over the process and resistor corners, which move the code 8 current by about −12% and +20%, mostly through the resistors. In the Monte Carlo run of commit 3797563 the chosen codes were 6 to 9 at tt, 11 to 14 at ss_cold and 1 to 4 at ff_hot, so no part there reached the end of the span. Over every process and resistor corner the span is short at the top (Self-trim).
 
 Self-trim
 ~~~~~~~~~
@@ -216,6 +216,10 @@ The edges below are counted as in the wake-up table, with core_ok held in time.
 
 Each comparison lasts eight clock periods (COMPARE_CYCLES in rtl/trim_search.sv). CMP enters through a two-flop synchroniser and is sampled by its first stage six periods after the code changes, so the DAC, the 20 pF output gate line and the comparison node must settle within 6 µs. The largest code step during the search is four units. The search takes 40 clock periods, and READY rises 44 periods later than in a normal wake-up, 60 µs after EN at 1 MHz.
 
+At tt the selftrim bench found code 8, the nearest code by a DC search on the same part, with an output error of 0.073% at 27 °C and at most 1.08% over −40 to 85 °C, 1.62 to 1.98 V and outputs at 0.3 to 1.1 V (``signoff sim signoff/cotbias.toml selftrim --corner tt`` at commit e1cc5f5). CMP_EN was high for 53 µs and READY rose 59.5 µs after EN.
+
+The trim span's margin, as mean less 3σ of mismatch, is 1.09% at the bottom (code 0, ss devices, low resistors) and −1.81% at the top (code 15, ff devices, high resistors, 20 samples), from ``make trim-span`` at commit bad720b. A part at ff devices and high resistors can therefore need more than code 15, and SPAN_END marks it.
+
 TRIMQ holds the code in use. It follows TRIM except after a finished search, when it holds the found code until EN or avdd_ok falls, so the microcontroller must read it while EN is high. SPAN_END high means that IREF may lie at or beyond the end of the trim span.
 
 A loss of core_ok during the search sets CODE back to 8 with HALF low, and the search starts again from its first comparison once core_ok has held for two edges, as READY would. EN or avdd_ok low resets the search with the rest of the sequencer. CAL is meant to stay high through the search. If it is seen low before the search has finished, the sequencer finishes as if CAL had been low: CODE and TRIMQ return to TRIM, HALF and CMP_EN fall, the clamp opens at that edge and READY follows four edges later. A drop seen before edge 12 therefore gives exactly the normal wake-up timing. CAL raised after edge 1 has no effect until the next wake-up.
@@ -227,7 +231,7 @@ Supply events
 
 core_ok needs the ITRIM sense copy to carry its share of current into 1.2 MΩ, as an output near the top of its range does. On a VDDA dip to 1.05 V for 10 µs with EN high, READY is low for 16 to 18 µs and rises again with every output within 0.14% of its current before the dip (vdda_dip bench in the CI run of commit a9e42e7, locked corners), and within 0.38% with ss devices at −40 °C, 1.98 V and high resistors (crossing_dip_return). While a current is absent the start-up holds VBP at VSS again, and the detectors' references follow their own gate lines down, so a real loss of the core restarts it. READY is no supply monitor: a shallower dip can leave READY high over outputs at 1.1 V without headroom.
 
-On a 1 ms VDDA ramp with EN high, READY rose at VDDA = 1.32 V at tt, 1.31 V at ss and 1.36 V at ff on the old output stage (``make slowramp`` at commit 0b6fca1, not run again since), below the 1.5 V that outputs at 1.1 V need. This is why the ramp condition above applies.
+On a 1 ms VDDA ramp with EN high, READY rises at VDDA 0.92 to 1.34 V (eight corners of signoff/parts/slowramp.toml at commit 2cd8708, 0.92 V with ff devices, low resistors, 85 °C and 1.98 V), below the 1.465 V that outputs at 1.1 V need. Below about 1.1 V the core has not reached its operating point, and the VDDA-good detector, whose reference comes from the core's currents, reads a high VDDA there. This is why the ramp condition above applies.
 
 VDDA-good detector
 ~~~~~~~~~~~~~~~~~~

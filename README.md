@@ -128,7 +128,24 @@ The detectors bench runs without mismatch there. The output cascodes sit 6.6 mV 
 
 ## Pins and operating conditions
 
-Pins, operating conditions, the supply order, the VDDA ramp and EN rules, and the behaviour on a supply dip are in doc/datasheet.rst. In short, VDDD must be up before VDDA is switched on, and READY is guaranteed for a VDDA ramp of 0.36 V/µs or faster with EN high, or with EN raised after VDDA reaches 1.62 V. On a 1 ms VDDA ramp with EN high, READY rises at VDDA = 1.32 V at tt, 1.31 V at ss and 1.36 V at ff (`make slowramp`, schematic, run on 2026-12-22 at commit 0b6fca1), below the 1.5 V that outputs at 1.1 V need.
+Pins, operating conditions, the supply order, the VDDA ramp and EN rules, and the behaviour on a supply dip are in doc/datasheet.rst. In short, VDDD must be up before VDDA is switched on, and READY is guaranteed for a VDDA ramp of 0.36 V/µs or faster with EN high, or with EN raised after VDDA reaches 1.62 V. On a 1 ms VDDA ramp with EN high, READY still rises at VDDA 0.92 to 1.34 V (`signoff sim` of signoff/parts/slowramp.toml at eight corners of the whole range, commit 2cd8708), below the 1.465 V that outputs at 1.1 V need, so the ramp rule stays. The row stands in signoff/pending with its cause.
+
+## Self-trim and VDDA good
+
+With CAL high at a wake-up the sequencer searches the trim code against 1 µA forced into IREF and shows it on TRIMQ (doc/datasheet.rst, Self-trim). The selftrim bench (scripts/selftrim.py) runs the whole macro through the search at 27 °C and 1.8 V, then finds the nearest code by a DC search on the outputs' mean with the same mismatch draw, and reads the error over temperature, supply and output voltage with the found code. At tt it found code 8, the nearest code, with 0.073% error at 27 °C and 1.08% over the conditions; READY rose 59.5 µs after EN (`signoff sim`, commit e1cc5f5).
+
+`make trim-span` runs signoff/parts/trim_span.toml, the trim search alone at the 15 process and resistor corners with 20 mismatch samples each and 100 at each end's worst corner, and signoff/parts/selftrim_span.toml. The run of trim_span.toml at commit bad720b (2770 s on 6 jobs) gave these margins of 1 µA inside the span, as mean less 3σ:
+
+| End | Least margin | Where | Samples |
+|---|---|---|---|
+| Code 0 below 1 µA | 1.09% | ss, low resistors | 20 |
+| Code 0 below 1 µA | 3.54% | ff, low resistors | 100 |
+| Code 15 above 1 µA | −1.81% | ff, high resistors | 20 |
+| Code 15 above 1 µA | 0.21% | ss, high resistors | 100 |
+
+The codes chosen ranged over 1 to 15. The top end's miss stands in signoff/pending: a part with ff devices and high resistors can need more than code 15, and SPAN_END then marks it. The self-trim rows of that run were voided by a netlist edit during the run, and selftrim_span.toml has not been run since.
+
+The VDDA-good detector (spice/vdda_good.spice) gates core_ok. `make vdda-good` runs signoff/parts/vdda_good.toml. At commit de40e11 (2790 s on 2 jobs) it rose at 1.544 to 1.567 V and fell at 1.498 to 1.523 V over 30 corners without mismatch, drew at most 0.532 µA and stayed high through the ripple, but its mismatch rows missed (mean + 3σ of the rise 1.637 V, mean − 3σ of the fall 1.449 V), and both stand in signoff/pending. Its rows at the locked corners are in signoff/cotbias.toml.
 
 ## Matching in simulation
 
@@ -144,7 +161,7 @@ A kit device drawn as N parallel units is simulated with m=N mult=N, because the
 | rtl/trim_search.sv | Self-trim search, instanced by the sequencer |
 | model/ | Verilog-A model of the output currents (OpenVAF) |
 | flow/seq/ | Configuration, constraints and timing script of the sequencer in the stock OpenROAD flow |
-| benches/ | ngspice testbenches, one a row group, and block benches under benches/blocks/: the drawn core, and the output stack's headroom (out_tb.sp) |
+| benches/ | ngspice testbenches, one a row group, block benches under benches/blocks/ (the drawn core, the output stack's headroom, the comparison block, the VDDA-good detector), and the sequencer's logic view for the macro benches (seq_event.v, seq_event.spice.in) |
 | scripts/ | gm/ID tables, corner model headers, the whole-range corner list, sequencer synthesis to SPICE, the model bench and sweep, the sequencer's bench and flow, measurements, the Monte Carlo and whole-range summaries, datasheet plots |
 | tests/ | pytest tests of the measurements, the model fit, the flow's report reading, the Monte Carlo and whole-range summaries and the sequencer, the sequencer's SystemVerilog testbenches, planted faults under tests/faults/ |
 | signoff/ | Sign-off configurations (cotbias, core, crossings), the locked limits, shared parts (with the crossing and whole-range corners) and the pending list |
@@ -162,7 +179,7 @@ Run the tests and the sign-off, as CI does:
 
     .ci/run
 
-`make gmid` writes the gm/ID tables that the device comments cite to build/gmid/. `make slowramp` ramps VDDA over 1 ms with EN high through the whole macro at each corner and records the VDDA at which READY rises. It runs outside CI. `make crossings` runs every macro bench at the twelve crossing corners and writes build/crossings/results.txt, also outside CI. `make range-wake` and `make range-bias` run `signoff run` on signoff/parts/range_wake.toml and signoff/parts/range_bias.toml, whose rows hold the wake-up, the core bias, the start-up detectors, stability and ripple at the 60 corners of the whole range, outside CI. `make montecarlo` runs the accuracy bench with 100 samples at each locked corner (SAMPLES, SEED and MC_CORNERS change that) and prints each target as met or missed. `make range` runs chosen benches (RANGE_BENCHES, by default ripple and stability; headroom is the output stack's block bench) at the 60 corners of signoff/parts/range_corners.toml, which scripts/range_corners.py generates, and writes build/range/summary.txt with the worst of each figure. Both run outside CI. `make layout` draws the core into build/layout/, and `make layout-png` renders doc/layout.png.
+`make gmid` writes the gm/ID tables that the device comments cite to build/gmid/. `make slowramp`, `make vdda-good` and `make trim-span` run `signoff run` on signoff/parts/slowramp.toml (READY's VDDA on a 1 ms ramp at the 60 corners), signoff/parts/vdda_good.toml (the detector's thresholds over the whole range and with mismatch) and the two trim span configurations, outside CI. `make crossings` runs every macro bench at the twelve crossing corners and writes build/crossings/results.txt, also outside CI. `make range-wake` and `make range-bias` run `signoff run` on signoff/parts/range_wake.toml and signoff/parts/range_bias.toml, whose rows hold the wake-up, the core bias, the start-up detectors, stability and ripple at the 60 corners of the whole range, outside CI. `make montecarlo` runs the accuracy bench with 100 samples at each locked corner (SAMPLES, SEED and MC_CORNERS change that) and prints each target as met or missed. `make range` runs chosen benches (RANGE_BENCHES, by default ripple and stability; headroom is the output stack's block bench) at the 60 corners of signoff/parts/range_corners.toml, which scripts/range_corners.py generates, and writes build/range/summary.txt with the worst of each figure. Both run outside CI. `make layout` draws the core into build/layout/, and `make layout-png` renders doc/layout.png.
 
 The macro benches run the sequencer's gate netlist as logic: Icarus simulates it with the kit's functional cell models and unit delays inside ngspice's d_cosim, behind bridges at half of VDDD (benches/seq_event.v and benches/seq_event.spice.in, built into build/seq/). On transistor cells the 127-cell netlist made each macro bench two to three times slower. `make models seq-cost` runs the gate netlist alone on transistor cells at tt for 50 µs with CAL low (benches/blocks/seq_cost.sp) and prints ngspice's CPU time, outside CI. On the same netlist with CAL high and CMP low, both views ended on code 15 with SPAN_END high and raised READY at 61.501 µs (cells) and 61.505 µs (logic).
 
