@@ -231,7 +231,7 @@ Supply events
 
 core_ok needs the ITRIM sense copy to carry its share of current into 1.2 MΩ, as an output near the top of its range does. On a VDDA dip to 1.05 V for 10 µs with EN high, READY is low for 16 to 18 µs and rises again with every output within 0.14% of its current before the dip (vdda_dip bench in the CI run of commit a9e42e7, locked corners), and within 0.38% with ss devices at −40 °C, 1.98 V and high resistors (crossing_dip_return). While a current is absent the start-up holds VBP at VSS again, and the detectors' references follow their own gate lines down, so a real loss of the core restarts it. READY is no supply monitor: a shallower dip can leave READY high over outputs at 1.1 V without headroom.
 
-On a 1 ms VDDA ramp with EN high, READY rises at VDDA 0.92 to 1.34 V (eight corners of signoff/parts/slowramp.toml at commit 2cd8708, 0.92 V with ff devices, low resistors, 85 °C and 1.98 V), below the 1.465 V that outputs at 1.1 V need. Below about 1.1 V the core has not reached its operating point, and the VDDA-good detector, whose reference comes from the core's currents, reads a high VDDA there. This is why the ramp condition above applies.
+On a 1 ms VDDA ramp with EN high, READY rises at VDDA 0.92 to 1.34 V (eight corners of signoff/parts/slowramp.toml at commit 2cd8708, 0.92 V with ff devices, low resistors, 85 °C and 1.98 V), below the 1.465 V that outputs at 1.1 V need. Below about 1.1 V the core has not reached its operating point, its start-up detectors pass, and the VDDA-good detector, whose reference comes from the core's currents and which was wired in for that run, read a high VDDA there. This is why the ramp condition above applies.
 
 VDDA-good detector
 ~~~~~~~~~~~~~~~~~~
@@ -284,7 +284,7 @@ The thresholds are measured on the running core with VDDA ramped at 1.25 mV/µs 
 
 With mismatch the thresholds are not yet met at 3σ. Over 30 samples the rise with sf devices, low resistors and −40 °C had mean 1.569 V and σ 22.6 mV (mean + 3σ 1.637 V), and the fall with fs devices, high resistors and 85 °C had mean 1.499 V and σ 16.5 mV (mean − 3σ 1.449 V). Most of the spread comes from the reference, which copies the untrimmed IP and IC. Both rows stand in signoff/pending.
 
-In cotbias_analog the detector is enabled with the start-up, and GOOD and the start-up's own core_ok pass through an AND in the VDDA domain before the level shift, so READY waits for both and falls with either.
+The block also passes the start-up's core_ok on only while GOOD is high (CORE_RUN in, CORE_OK out). It is not instanced in cotbias_analog. Wired in at commit 86df1a6, its res_xhigh_po divider broke the DC operating point in 8 of 12 mismatch samples of the accuracy bench, and on a slow ramp it let READY rise below 1.0 V (see Supply events), so READY does not wait for it yet.
 
 Error budget
 ~~~~~~~~~~~~

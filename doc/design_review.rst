@@ -225,7 +225,7 @@ The macro signed off at commit ccf1087 was read as netlists, logs and waveforms 
    * - 34
      - READY can rise before VDDA gives the outputs headroom, and a VDDA-good flag now fits.
      - moderate
-     - A VDDA-good detector (spice/vdda_good.spice) gates core_ok. Its thresholds come from IP/8 and IC/6 in R1's resistor unit. Both thresholds hold at every corner without mismatch, and both mismatch rows are open in signoff/pending (row 53).
+     - Open. A VDDA-good detector (spice/vdda_good.spice) has thresholds from IP/8 and IC/6 in R1's resistor unit, which hold at every corner without mismatch. Its mismatch rows are open in signoff/pending (row 53), and it is not instanced in the macro yet (rows 57 and 58).
      - vdda_good_rise, vdda_good_fall, vdda_good_ripple and vdda_good_current at the locked corners; ``make vdda-good``; ``make slowramp`` (slowramp_ready_vdda, min 1.465 V)
    * - 35
      - The start-up detectors sit near their thresholds with fast NMOS devices, cold, at 1.98 V, and READY chattered. The latch of row 29 stops the chatter in the ripple bench at those corners (0.07% with ff and 0.10% with sf devices), but the factor-of-two margin is not there.
@@ -355,7 +355,7 @@ The self-trim search, its comparison block and the VDDA-good detector were revie
    * - 54
      - With the detector in core_ok, READY rises up to three edges later at 1.62 V with high resistors, where the comparator's overdrive is small.
      - moderate
-     - None needed: READY still rises within 20 µs.
+     - None needed while the detector was wired: READY still rose within 20 µs (run at commit 86df1a6).
      - ``make range-wake`` (range_enable_time, range_ramp_time)
    * - 55
      - A slip in the comparison block or in the search's last step must be caught.
@@ -372,3 +372,8 @@ The self-trim search, its comparison block and the VDDA-good detector were revie
      - serious
      - Open, listed in signoff/pending. The ITRIM check at ISUM/4 keeps READY low up to about 1.3 V when cold, but only up to 0.94 V at 85 °C. A qualifier must hold GOOD low until the reference has been seen valid.
      - ``make slowramp`` (slowramp_ready_vdda, min 1.465 V)
+   * - 58
+     - Wired into the macro, the detector's res_xhigh_po divider broke the DC operating point in 8 of 12 mismatch samples of the accuracy bench (``out of range for ^`` in the resistor model) and in some of the selftrim bench's.
+     - serious
+     - Open. The detector is taken out of cotbias_analog until its divider converges in every DC bench, for example in res_high_po units.
+     - accuracy, model and selftrim benches (``signoff sim`` at tt with 12 samples, commit 3d8f935)

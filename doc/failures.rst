@@ -639,3 +639,13 @@ Cause
    The reference is made from the core's currents, and below about 1.2 V at tt it falls from 0.5 V towards VSS while the divided VDDA does not, so the comparator reads a high VDDA. The start-up's own detectors weigh copies against references from the same low currents, so they pass too.
 Status
    Open. The ITRIM check is back at ISUM/4, but on the same ramp at commit 2cd8708 READY still rose at 0.92 to 1.34 V at eight corners of the whole range. A probe at tt and 85 °C showed the core itself short of its operating point below about 1.1 V (E1 at 0.50 to 0.60 V), with the start-up's ratio detectors passing and the reference at 0.04 to 0.17 V. Reference copies without their cascode (commit 392f34d, reverted) changed no figure. The detector must hold GOOD low until its reference has been seen valid.
+
+DC operating points broken by the VDDA-good divider
+---------------------------------------------------
+
+Symptom
+   With the detector in cotbias_analog (commit 3d8f935), CI's accuracy, model and selftrim benches gave no value, first from a missing AND cell in their netlists and then, with that fixed, because 8 of 12 mismatch samples of the accuracy bench failed their DC points with ``out of range for ^`` and a singular matrix in the detector's res_xhigh_po divider.
+Cause
+   The kit's res_xhigh_po model can run away to absurd voltages during gmin stepping, and the divider's nodes have nothing else to hold them.
+Status
+   Open. The detector is out of cotbias_analog, so READY does not wait for it. Its divider must converge in every DC bench first.

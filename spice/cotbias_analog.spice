@@ -10,7 +10,6 @@
 .include out_mirror.spice
 .include pwr.spice
 .include trim_compare.spice
-.include vdda_good.spice
 
 .subckt cotbias_analog VDDA VDDD VSS BIAS_EN STARTUP_EN CLAMP_N AVDD_OK_D CORE_OK_D TRIM0 TRIM1 TRIM2 TRIM3 OUT0 OUT1 OUT2 OUT3
 + HALF CMP_EN IREF CMP_D
@@ -33,9 +32,7 @@ XCMP VDDA VSS VGO VCO IREF CMP_ON CMP_ON_B CMP_A trim_compare
 XCMPR VDDD VSS CMP_A CMP_D pwr_schmitt
 
 * start-up and power control
-XSTART VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_RUN CLAMP startup
-XGOOD VDDA VSS VGP VGC VCP ST_EN ST_EN_B VDDA_GOOD vdda_good
-XCOK CORE_RUN VDDA_GOOD CORE_OK VDDA VSS pwr_and2
+XSTART VDDA VSS ST_EN ST_EN_B VGP VGC VGO VBP VCP ISTP ISTC ISTO CORE_OK CLAMP startup
 XPWR VDDA VDDD VSS BIAS_EN STARTUP_EN CLAMP_N CORE_OK AVDD_OK_D CORE_OK_D ST_EN ST_EN_B CLAMP VGP VGC VGO ISUM VBP VBN VCP VCN pwr
 
 * estimated wire loads

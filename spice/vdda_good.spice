@@ -1,5 +1,5 @@
 * vdda_good
-.subckt vdda_good VDDA VSS VGP VGC VCP ENABLE ENABLE_B GOOD
+.subckt vdda_good VDDA VSS VGP VGC VCP ENABLE ENABLE_B CORE_RUN GOOD CORE_OK
 
 * reference, an eighth of ip and a sixth of ic into a resistor of r1's kind
 * The drop is set by ratios to R1 and R2, not by sheet resistance. Equal shares of ip and ic would
@@ -107,6 +107,9 @@ XOB B ENABLE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 XNO B ENABLE_B GOOD VDDA VSS vdda_good_nor2
 XIG GOOD GOODB VDDA VSS vdda_good_inv
 
+* the start-up's core_ok, passed on only with GOOD
+XOK CORE_RUN GOOD CORE_OK VDDA VSS vdda_good_and2
+
 .ends vdda_good
 
 * fractions of a core mirror unit, cascoded as the unit is
@@ -176,3 +179,12 @@ XPB Y B N1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends vdda_good_nor2
+
+.subckt vdda_good_and2 A B Y VDDA VSS
+XPA YB A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB YB B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA YB A MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPO Y YB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNO Y YB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends vdda_good_and2

@@ -4,6 +4,7 @@
 * throughout.
 .param vddd = 1.8
 .include ../../spice/cotbias_analog.spice
+.include ../../spice/vdda_good.spice
 .include ../drive.inc
 .include ../loads.inc
 
@@ -49,7 +50,7 @@ CWVBT VBT 0 5f
 
 * detector on its own supply branch
 vdet VDDA VDET 0
-XDET VDET 0 VGP VGC VCP ST_EN ST_EN_B GOOD vdda_good
+XDET VDET 0 VGP VGC VCP ST_EN ST_EN_B VDET GOOD GOOD_CORE vdda_good
 CGOOD GOOD 0 5f
 .nodeset v(VGP)=0.5 v(VGC)=0.5 v(VGO)=0.5 v(E1F)=0.7 v(R1F)=0.7 v(R2F)=0.7
 

@@ -108,7 +108,7 @@ In the CI run of commit a9e42e7, signoff/crossings.toml met all 16 of its rows: 
 
 ## Whole range
 
-`make range-wake` runs `signoff run signoff/parts/range_wake.toml`, whose rows hold the wakeup and rampup benches at the 60 corners of signoff/parts/range_corners.toml (tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V). The run of 2026-12-24 at commit 86df1a6 (120 runs, 539 s on 8 jobs) gave SIGNOFF PASS. READY rose 15.5 µs after EN at 52 corners and up to 18.5 µs at the others, all at 1.62 V with high resistors, where the VDDA-good detector decides last. From the ramp's 1.62 V mark it rose after 13.0 to 18.0 µs. The settle error at READY was at most 0.610% from EN (fs, low resistors, 85 °C, 1.62 V) and 0.404% from the ramp (fs, high resistors, 85 °C, 1.98 V), and READY never fell after its first rise. The same run at commit cbd2b23, with A1's compensation at 4.2 pF, gave SIGNOFF FAIL: 1.11% from EN at that corner (doc/failures.rst).
+`make range-wake` runs `signoff run signoff/parts/range_wake.toml`, whose rows hold the wakeup and rampup benches at the 60 corners of signoff/parts/range_corners.toml (tt, ss, ff, sf and fs devices, each with resistors and capacitors low, nominal and high, at −40 and 85 °C and VDDA 1.62 and 1.98 V). The run of 2026-12-24 at commit 86df1a6 (120 runs, 539 s on 8 jobs) gave SIGNOFF PASS. READY rose 15.5 µs after EN at 52 corners and up to 18.5 µs at the others, all at 1.62 V with high resistors, where the VDDA-good detector, wired in at that commit, decided last. From the ramp's 1.62 V mark it rose after 13.0 to 18.0 µs. The settle error at READY was at most 0.610% from EN (fs, low resistors, 85 °C, 1.62 V) and 0.404% from the ramp (fs, high resistors, 85 °C, 1.98 V), and READY never fell after its first rise. The same run at commit cbd2b23, with A1's compensation at 4.2 pF, gave SIGNOFF FAIL: 1.11% from EN at that corner (doc/failures.rst).
 
 `make range-bias` runs `signoff run signoff/parts/range_bias.toml` with the block benches (the output stack's headroom at the ripple trough, A1's folding ratio, the core mirror's headroom, A2's tail, the start-up detectors), the stability bench and the ripple bench at the same 60 corners. The run of 2026-12-24 at commit 86df1a6 (420 runs, 498 s on 8 jobs) gave SIGNOFF PASS:
 
@@ -145,7 +145,7 @@ With CAL high at a wake-up the sequencer searches the trim code against 1 µA fo
 
 The codes chosen ranged over 1 to 15. The top end's miss stands in signoff/pending: a part with ff devices and high resistors can need more than code 15, and SPAN_END then marks it. The self-trim rows of that run were voided by a netlist edit during the run, and selftrim_span.toml has not been run since.
 
-The VDDA-good detector (spice/vdda_good.spice) gates core_ok. `make vdda-good` runs signoff/parts/vdda_good.toml. At commit de40e11 (2790 s on 2 jobs) it rose at 1.544 to 1.567 V and fell at 1.498 to 1.523 V over 30 corners without mismatch, drew at most 0.532 µA and stayed high through the ripple, but its mismatch rows missed (mean + 3σ of the rise 1.637 V, mean − 3σ of the fall 1.449 V), and both stand in signoff/pending. Its rows at the locked corners are in signoff/cotbias.toml.
+The VDDA-good detector (spice/vdda_good.spice) is a block with its own bench and rows, not yet instanced in the macro (doc/failures.rst). `make vdda-good` runs signoff/parts/vdda_good.toml. At commit de40e11 (2790 s on 2 jobs) it rose at 1.544 to 1.567 V and fell at 1.498 to 1.523 V over 30 corners without mismatch, drew at most 0.532 µA and stayed high through the ripple, but its mismatch rows missed (mean + 3σ of the rise 1.637 V, mean − 3σ of the fall 1.449 V), and both stand in signoff/pending. Its rows at the locked corners are in signoff/cotbias.toml.
 
 ## Matching in simulation
 
