@@ -19,36 +19,43 @@ Cotbias is a power-gated bias macro for a SKY130 microcontroller. It sources fou
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-24 at commit a9e42e7, with nothing else running on the 8 cores: exit 0 in 1605 s (26.8 min). The corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). signoff/core.toml and signoff/crossings.toml were SIGNOFF PASS in that run. signoff/cotbias.toml was SIGNOFF OPEN: every row but itrim_detector_margin was met and every planted fault was caught, and that row stands in signoff/pending. The crossings are in the Crossings section. Every analog row simulates the drawn core (pnp_pair, res_r1r2 and ota_ptat) from its C-only extraction with the other blocks as schematics and estimated wire loads; signoff marks such rows "met on the schematic", because not every block is drawn. Accuracy rows hold 12 mismatch samples a corner. Only SIGNOFF PASS is signed off.
+The figures below come from `.ci/run` on a clean clone with an empty HOME on 2026-12-24 at commit e2dacf6, with nothing else running on the 8 cores: exit 0 in 2200 s (36.7 min). The corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C, res and cap high) and ff_hot (1.98 V, 85 °C, res and cap low). signoff/core.toml and signoff/crossings.toml were SIGNOFF PASS in that run. signoff/cotbias.toml was SIGNOFF OPEN: every row but itrim_detector_margin was met and every planted fault was caught, and that row stands in signoff/pending. The crossings are in the Crossings section. Every analog row simulates the drawn core (pnp_pair, res_r1r2 and ota_ptat) from its C-only extraction with the other blocks as schematics and estimated wire loads; signoff marks such rows "met on the schematic", because not every block is drawn. Accuracy rows hold 12 mismatch samples a corner. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst over the corners | Met |
 |---|---|---|---|
 | function_typical, error at code 8, tt | 5% | 0.073% | yes |
 | function_corners, error at code 8 | 20% | 15.1% (ff_hot) | yes |
-| accuracy_trimmed | 5% | 2.62% (tt sample 1) | yes |
+| accuracy_trimmed | 5% | 3.23% (tt sample 2) | yes |
 | untrimmed_spread (reported) | | 19.1% | |
-| supply_ripple | 0.5% | 0.198% (ss_cold) | yes |
+| supply_ripple | 0.5% | 0.205% (ss_cold) | yes |
 | ready_enable_time | 20 µs | 15.5 µs | yes |
 | ready_enable_settle, and the design's 0.8% | 1% | 0.027% (ff_hot) | yes |
 | ready_ramp_time | 20 µs | 14.0 µs | yes |
 | ready_ramp_settle, and the design's 0.8% | 1% | 0.046% (ff_hot) | yes |
 | startup_slow_ramp | ≥ 0.75 µA | 0.883 µA (ss_cold) | yes |
-| powerdown_current, ff_hot | 50 nA | 9.65 nA | yes |
+| powerdown_current, ff_hot | 50 nA | 9.73 nA | yes |
 | supply_current, tt | 40 µA | 39.0 µA | yes |
 | pm_ptat | ≥ 50° | 79.3° (ff_hot) | yes |
 | pm_ctat | ≥ 50° | 70.1° (ss_cold) | yes |
 | model_agreement, tt | 1% | 0.178% | yes |
 | drift_box (model, stretch) | 100 ppm/°C | 67.8 ppm/°C (ss_cold), 56 at tt | yes |
 | logic_bench, logic_reset | 0 | 0 | yes |
-| flow_setup_slack, flow_hold_slack | ≥ 0 ns | 797.5 ns, 0.16 ns | yes |
+| flow_setup_slack, flow_hold_slack | ≥ 0 ns | 794.7 ns, 0.15 ns | yes |
 | flow_violations | 0 | 0 | yes |
 | dip_ready_falls (own row) | ≥ 1 µs | 16 µs (ff_hot) | yes |
 | dip_return_settle (own row), and the design's 0.8% | 1% | 0.135% (ss_cold) | yes |
 | ready_enable_falls, ready_ripple_falls (own rows) | 0 | 0 | yes |
-| detector_margin (own row), 12 samples at tt | ≥ 2 | 5.92 | yes |
-| itrim_detector_margin (own row), 12 samples at tt | ≥ 2 | 1.59 | no, in signoff/pending |
+| detector_margin (own row), 12 samples a corner | ≥ 2 | 5.48 | yes |
+| itrim_detector_margin (own row), 12 samples a corner | ≥ 2 | 1.53 (ss_cold sample 7) | no, in signoff/pending |
 | core_mirror_headroom (own row) | ≥ 50 mV | 94.1 mV (ss_cold) | yes |
 | a2_tail (own row) | 0.17 to 0.23 µA | 0.196 µA | yes |
+| selftrim_code (own row), distance from the nearest code, 6 samples a corner | ≤ 1 | 1 | yes |
+| selftrim_accuracy (own row) | 5% | 3.81% | yes |
+| selftrim_span_end (own row) | ≥ 1 | 1 | yes |
+| selftrim_ready (own row), from EN | 62 µs | 59.50 µs | yes |
+| selftrim_same_draw (own row) | 0.05% | 0.0051% | yes |
+| vdda_good_rise, vdda_good_fall (own rows, block bench) | ≤ 1.60 V, ≥ 1.465 V | 1.562 V, 1.502 V | yes |
+| vdda_good_ripple, vdda_good_current (own rows) | 0, 0.6 µA | 0, 0.532 µA | yes |
 
 The detector rows were judged at tt alone in that run. They are judged at every locked corner from commit 5421290 on: in a later `.ci/run` of that commit on a clean clone (exit 0, its time not a clean figure, because other simulations ran beside it), detector_margin read 5.44 at worst (ff_hot sample 11) over 36 samples, and itrim_detector_margin 1.51 to 1.68 (ss_cold lowest), still listed in signoff/pending.
 
@@ -56,7 +63,7 @@ The supply current grew from 26.4 to 39.0 µA at tt with A1's larger folding cur
 
 The accuracy bench trims at 27 °C and 1.8 V, then reads −40, −10, 27, 55 and 85 °C at 1.62 and 1.98 V with the outputs at 0.3 and 1.1 V. The chosen codes and the per-output spread over 100 samples a corner are in the Monte Carlo section below; no sample reached the end of the span. The stretch row drift_box is now met at every locked corner.
 
-Four planted faults are caught in the same run: A2's compensation taken to VSS (supply_ripple), the output gate's parking switch drawn as a leaky lvt device (model_agreement), READY gated by the unsynchronised core_ok (logic_bench), and, in signoff/core.toml, the R1 sense strap drawn on the force strap (LVS).
+Six planted faults are caught in the same run: A2's compensation taken to VSS (supply_ripple), the output gate's parking switch drawn as a leaky lvt device (model_agreement), READY gated by the unsynchronised core_ok (logic_bench), the comparison block's decision inverted (selftrim_code), the search's final comparison ignored (logic_bench), and, in signoff/core.toml, the R1 sense strap drawn on the force strap (LVS).
 
 The drawn core is judged in its own configuration, `signoff run signoff/core.toml`, SIGNOFF PASS in the same CI run. It passes DRC in Magic's full rules and the kit's KLayout deck and matches in netgen, with these rows on the extracted cells.
 
