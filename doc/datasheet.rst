@@ -214,7 +214,7 @@ The edges below are counted as in the wake-up table, with core_ok held in time.
    * - 60
      - READY high, four edges after the clamp release as in a normal wake-up.
 
-Each comparison lasts eight clock periods (COMPARE_CYCLES in rtl/trim_search.sv). CMP enters through a two-flop synchroniser and is sampled by its first stage six periods after the code changes, so the DAC, the 20 pF output gate line and the comparison node must settle within 6 µs. The largest code step during the search is four units. The search takes 40 clock periods, and READY rises 44 periods later than in a normal wake-up, 60 µs after EN at 1 MHz.
+Each comparison lasts eight clock periods (COMPARE_CYCLES in rtl/trim_search.sv). CMP enters through a two-flop synchroniser and is sampled by its first stage six periods after the code changes, so the DAC, the 20 pF output gate line and the comparison node have 6 µs to settle. At tt the first comparison's CMP can settle later than that (Known limits). The largest code step during the search is four units. The search takes 40 clock periods, and READY rises 44 periods later than in a normal wake-up, 60 µs after EN at 1 MHz.
 
 At tt the selftrim bench found code 8, the nearest code by a DC search on the same part, with an output error of 0.073% at 27 °C and at most 1.08% over −40 to 85 °C, 1.62 to 1.98 V and outputs at 0.3 to 1.1 V (``signoff sim signoff/cotbias.toml selftrim --corner tt`` at commit e1cc5f5). CMP_EN was high for 53 µs and READY rose 59.5 µs after EN.
 
@@ -507,7 +507,7 @@ model/cotbias.va is a Verilog-A model of the four output currents against temper
 
 where r_P is the 7:1 mirror's ratio error, V_OS1 and V_OS2 the amplifier offsets, k_P and k_C the copies into ISUM, d_0, d_u and w_i the DAC's base, unit count and bit weights, and k_O, k_s and k_o the output mirror's ratio, supply slope and output-voltage slope. The mirror ratios, offsets and DAC terms carry a linear temperature coefficient each.
 
-The model bench (scripts/model.py) takes every parameter from block simulations at the corner being judged, through the same netlists as the other benches. Each block is held at its operating point by ideal sources: the PNP pair at three currents, R1 and R2 across the pair's voltages, the core mirror with ideal loops in place of A1 and A2, each amplifier in a unity loop, the trim DAC at code 0, at each bit alone and at code 15, and the output mirror. They run at 14 temperatures from −40 to 85 °C and, at 27 °C, at three supplies. Each group of parameters is a linear least-squares fit. The bench then compiles the model, checks that it gives what its equations give, and compares it with cotbias_analog on transistors at code 8 over the same 14 temperatures. At tt the worst difference is 0.16% (model_agreement, limit 1%; model bench at commit 3797563). Its fitted R2/R1 is 14.00 and V_G0 1.110 V.
+The model bench (scripts/model.py) takes every parameter from block simulations at the corner being judged, through the same netlists as the other benches. Each block is held at its operating point by ideal sources: the PNP pair at three currents, R1 and R2 across the pair's voltages, the core mirror with ideal loops in place of A1 and A2, each amplifier in a unity loop, the trim DAC at code 0, at each bit alone and at code 15, and the output mirror. They run at 14 temperatures from −40 to 85 °C and, at 27 °C, at three supplies. Each group of parameters is a linear least-squares fit. The bench then compiles the model, checks that it gives what its equations give, and compares it with cotbias_analog on transistors at code 8 over the same 14 temperatures. At tt the worst difference is 0.16% (model_agreement, limit 1%; model bench at commit 3797563). Its fitted R2/R1 is 14.00 and V_G0 1.110 V. The parameter defaults in model/cotbias.va are placeholders; an instance takes the fitted set of its corner from the model bench's model_params.json (``make modelsweep`` reads the tt one).
 
 The model's trimmed drift is the box drift at the code nearest 1 µA at 27 °C and 1.8 V, at 1.8 V over −40 to 85 °C. It reads 60 ppm/°C at tt, 73 at ss_cold and 56 at ff_hot (model bench at commit 3797563), within the specification's stretch goal of 100 ppm/°C. Trim switches sized by bit weight removed most of the DAC's drift at low codes, which ff_hot parts select. The model sweep records every code over temperature and supply on the model fitted at tt (build/modelsweep/trim.csv and grid.csv). Drift there rises from 53 ppm/°C at code 0 to 66 ppm/°C at code 15.
 
@@ -595,7 +595,7 @@ Known limits
 
 Over the whole range the wake-up rows were met at every one of the 60 corners at commit 627f98c (``make range-wake``), and the output and core headroom, A1's folding ratio, A2's tail, the detectors, both phase margins and the ripple at commit a9e42e7 (``make range-bias``, see the README). The margins that are thinnest or not yet shown:
 
-- The settle error at READY is 0.510% from EN with fs devices, low resistors, 85 °C and 1.62 V, against the limit of 1% and the design's own 0.8%.
+- The settle error at READY is 0.510% from EN at trim code 8 with fs devices, low resistors, 85 °C and 1.62 V, against the limit of 1% and the design's own 0.8%.
 - The output source devices keep 50.06 mV above their VDSsat at the ripple trough with ss devices, low resistors, 85 °C and 1.62 V, against the design's 50 mV, and the output cascodes sit 6.6 mV below theirs with fs devices, high resistors, 85 °C and 1.62 V.
 - Ripple reaches 0.388% with fs devices, low resistors, 85 °C and 1.62 V, against the limit of 0.5% and the design's own 0.4%.
 - The ITRIM headroom check's copy is only 1.5 to 1.7 times its reference (itrim_detector_margin, listed as unmet in signoff/pending, design review row 41), against the factor of two that the IP and IC detectors keep.
@@ -603,4 +603,4 @@ Over the whole range the wake-up rows were met at every one of the 60 corners at
 - The code 8 error is up to 17.8% with ss devices, low resistors, −40 °C and 1.62 V (function_corners, limit 20%), because the resistors alone move code 8 by about −12% and +20%.
 - A 100-sample accuracy row is run by ``make montecarlo`` outside CI, not by CI, and was last run before the bias changes (see the README).
 - READY can rise before VDDA gives outputs at 1.1 V their headroom on a slow VDDA ramp (design review rows 32 and 34).
-- Self-trim is verified on the sequencer alone. The comparison block, the CAL, IREF and TRIMQ pins and the sequencer's new ports are not yet in the macro netlist, and the 6 µs that each comparison leaves the analog to settle has not been checked on transistors.
+- At tt the first comparison's CMP can settle later than the six clock periods that the search allows, so that decision is taken on CMP's earlier state.

@@ -283,7 +283,7 @@ The macro at commit 8e7fc20 was read as netlists, CI waveforms and logs, with ru
      - core_ok keeps its meaning, and the datasheet states it. The analog settles well inside the count: the gate and bias lines settle within 2 mV by about 12 µs after EN at the locked corners, and READY rises at 15.5 µs.
      - wakeup and rampup (vgp, vgc, vgo, vbn, vbp, vcp and vcn settle times, settle_err_pct) and the settle margin rows at 0.8% in signoff/cotbias.toml and signoff/crossings.toml
    * - 43
-     - With fs devices, −40 °C, 1.62 V and low resistors the core mirror's IC source device kept |VDS| 0.296 V against a VDSsat of 0.313 V, because VCP came from a PTAT branch while IC is largest when cold.
+     - With fs devices, −40 °C, 1.62 V and low resistors the core mirror's IC source device kept \|VDS\| 0.296 V against a VDSsat of 0.313 V, because VCP came from a PTAT branch while IC is largest when cold.
      - serious
      - VCP comes from a copy of IP + IC into the VCP diode, and the diode is 0.6/8, which lowers VCP and gives the source devices room from the cascodes. A narrower diode (0.6 instead of 0.75 µm) was needed after ``make range-bias`` found 41 mV with ff devices at −40 °C and 1.62 V.
      - core (core_mirror_headroom, min 50 mV) at the locked corners; ``make range-bias`` (range_core_mirror_headroom)
@@ -377,3 +377,8 @@ The self-trim search, its comparison block and the VDDA-good detector were revie
      - serious
      - Open. The detector is taken out of cotbias_analog until its divider converges in every DC bench, for example in res_high_po units.
      - accuracy, model and selftrim benches (``signoff sim`` at tt with 12 samples, commit 3d8f935)
+   * - 59
+     - At tt the first comparison's CMP can settle after its six-period sample, so that decision reads CMP's earlier state.
+     - moderate
+     - Open; the datasheet's Known limits.
+     - selftrim_code at tt; no row times CMP.
